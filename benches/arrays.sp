@@ -1,0 +1,56 @@
+TERAC library arrays: device ratios at a fixed test current
+
+* Every device is fed 2 uA at its _p end with its _n end and the substrate grounded.
+.param itest = 2u
+
+* res_ab_5k: a and b, ratio 1
+Xab ab_a_p 0 ab_b_p 0 0 res_ab_5k
+Iab_a 0 ab_a_p {itest}
+Iab_b 0 ab_b_p {itest}
+
+* res_int1_strings: rin, rcm and rfb of 4, 5 and 32 units
+Xst st_rin_p 0 st_rcm_p 0 st_rfb_p 0 0 res_int1_strings
+Ist_rin 0 st_rin_p {itest}
+Ist_rcm 0 st_rcm_p {itest}
+Ist_rfb 0 st_rfb_p {itest}
+
+* res_pair_0p35 to res_pair_5p73: a and b, ratio 1
+Xw1 w1_a_p 0 w1_b_p 0 0 res_pair_0p35
+Iw1_a 0 w1_a_p {itest}
+Iw1_b 0 w1_b_p {itest}
+Xw2 w2_a_p 0 w2_b_p 0 0 res_pair_0p69
+Iw2_a 0 w2_a_p {itest}
+Iw2_b 0 w2_b_p {itest}
+Xw3 w3_a_p 0 w3_b_p 0 0 res_pair_2p85
+Iw3_a 0 w3_a_p {itest}
+Iw3_b 0 w3_b_p {itest}
+Xw4 w4_a_p 0 w4_b_p 0 0 res_pair_5p73
+Iw4_a 0 w4_a_p {itest}
+Iw4_b 0 w4_b_p {itest}
+
+* The resistors draw nothing from the supply
+Vsupply vdd 0 {vdd}
+
+.control
+op
+let itest = @iab_a[dc]
+
+* Ratio error of each device against the cell's reference, in percent
+let e = 100 * (v(ab_b_p) / v(ab_a_p) - 1)
+echo "ratio_err_pct = $&e"
+let e = 100 * (v(st_rcm_p) / v(st_rin_p) / 1.25 - 1)
+echo "ratio_err_pct = $&e"
+let e = 100 * (v(st_rfb_p) / v(st_rin_p) / 8 - 1)
+echo "ratio_err_pct = $&e"
+foreach cell w1 w2 w3 w4
+  let e = 100 * (v({$cell}_b_p) / v({$cell}_a_p) - 1)
+  echo "ratio_err_pct = $&e"
+end
+
+* Reference values
+let r = v(ab_a_p) / itest
+echo "res_ab_5k_a_ohm = $&r"
+let r = v(st_rin_p) / itest
+echo "res_int1_strings_rin_ohm = $&r"
+.endc
+.end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+This table holds every finding against the TERAC plan, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of the plan before any design work. Rows 12 and 13 come from a second review of the plan and the specification, which was done by reading only. Row 14 was found while the strip array was built. No limit of the specification was changed for any row.
+
+Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - ngspice gives the res_xhigh_po body no thermal noise, because the kit models it as a voltage-dependent resistor. A 20 kΩ strip shows 1.5 nV/√Hz where 18.2 nV/√Hz is expected, so noise_10k would pass falsely.
+     - high
+     - The noise bench adds, across every body, an ideal resistor of the body's value at the corner in parallel with a noiseless VCCS of −1/R.
+     - Not written yet. Step 2 brings the resistor-floor bench with an ideal OTA (36.1 nV/√Hz ±5 % at tt, failing below 30 nV/√Hz); step 6 brings the int1 noise bench.
+   * - 2
+     - With C1p from vgp to outn the integrator is non-inverting, so the straight bench loop is positive and latches, while the AC magnitudes look plausible.
+     - high
+     - The bench loop is closed crossed, from outp to fbn and from outn to fbp.
+     - Not written yet. Step 6: the trim bench prints ``dc_gain``, which must be near +8, and the chop offset on the schematic must stay below 10 mV.
+   * - 3
+     - Driving both chopper phases from one net shorts every differential pair at once, so the offset reads a few tens of µV and the planted fault is not caught.
+     - high
+     - The planted patch ties the phases to static levels, pass asserted and swap deasserted, so no quad chops.
+     - Not written yet. Step 7: the chop bench on the patched copy must print millivolt offsets in every sample.
+   * - 4
+     - Standard-threshold transmission gates barely conduct near mid-rail at ss_cold (15.9 kΩ for 50 µm/100 µm at 0.9 V), which breaks rc_trim, the DC gain and the phase margin.
+     - high
+     - Every chopper and trim switch is an nfet_01v8_lvt and pfet_01v8_lvt gate sized from its on-resistance at ss_cold at its own common mode.
+     - Not written yet. Step 2 brings the switch on-resistance bench at ss_cold, sf_hot and tt; step 6 the loop bench at ss_cold and ff_hot.
+   * - 5
+     - At ss_hot the resistors alone give 42.2 nV/√Hz against the 40 nV/√Hz row, and with the planned 4000 µm² input pair the total at tt is 40.7 nV/√Hz.
+     - high
+     - The limit stays. noise_10k stays open with this analysis, the input pair is sized from simulated 10 kHz noise (about 8000 µm² per device), and its input capacitance enters the stability and time-constant budgets.
+     - Not written yet. Step 2 brings the OTA noise run and the sizing report; steps 6 and 8 bring the noise bench at every corner.
+   * - 6
+     - The on-resistance mismatch of CHIN (R_A + R_C − R_B − R_D) is not chopped and sets the CM-to-DM gain. Gates of 218 Ω give about −54 dB at one sigma.
+     - high
+     - CHIN and CHFB are wide enough for 65 Ω or less and a mismatch sigma of 0.9 Ω or less, and their charge injection enters the offset budget.
+     - Not written yet. Step 2 sizes the gates; step 6 runs the chop bench with 30 samples at tt, ss_hot and ff_cold.
+   * - 7
+     - The first trim levels were centred on the element spread only, so the margin at ss_hot was 1.6 % or less, and the array description could not have produced them.
+     - medium
+     - Levels 0.77, 0.91, 1.05 and 1.19 of 20 pF, with the description carrying the R·C spread and the block's overhead.
+     - Not written yet. Step 5 brings the compiler coverage test; steps 7 and 8 run rc_trim at ss_hot and ff_cold on the extracted netlist.
+   * - 8
+     - Opening the bit-0 segment of one side leaves levels that still cover every corner, so that planted fault would never be caught.
+     - medium
+     - The planted patch opens the bit-1 segment on both sides.
+     - Not written yet. Step 7: the trim bench on the patched netlist at ff_cold and tt, and a compiler test with one segment removed.
+   * - 9
+     - In a cells configuration a cell counts as a row cell unless told otherwise, so abutment, routing and the LEF site check would fail on every primitive, and the logic check needs a binding row for a cell with no logic.
+     - medium
+     - ``row = false`` for every cell, LEF CLASS BLOCK, and the ``arrays`` bench with the locked ``ratio`` row as the bench of every cell.
+     - ``signoff run signoff/library.toml`` in ``.ci/run``, which reports abutment and routed as not applicable and passes the logic check through the arrays bench.
+   * - 10
+     - A chop run with a 10 ns step limit takes about 56 s for 96 µs, which does not fit the CI budget for 80 runs.
+     - low
+     - The chop bench limits its step to 50 ns.
+     - Not written yet. Step 6: one comparison of the chop figures at 50 ns and 10 ns at tt, within 10 % of the limit of each row.
+   * - 11
+     - A 100 mV common-mode tone lifts cmo to about 1.52 V at 1.62 V, leaving 0.10 V for the CM regulator's output device.
+     - low
+     - The tone is 50 mV peak, and the output device stays saturated up to 1.45 V at 1.62 V.
+     - Not written yet. Step 6: the chop bench at ss_hot and ss_cold on the schematic.
+   * - 12
+     - The two chopper phases take their length from the high and low times of ck, and nothing controls its duty. At 49 % duty the chopped errors cancel only to 2 %, so about 4 mV sigma of unchopped offset leaves 80 µV sigma (240 µV at 3σ against 200 µV), and the CM-to-DM gain reaches about −51 dB. A bench with an ideal 50 % clock passes both rows.
+     - high
+     - ck comes in at 250 kHz and is divided by two from a defined start state ahead of the non-overlap generator, so both phases last one ck period whatever its duty. The chop bench runs with an input duty well away from 50 %.
+     - Not built yet (pending row ``int1:case:chop_clock_duty``). Step 6 brings the clock generator and the chop bench with an off-centre duty.
+   * - 13
+     - With CHB at the outputs of a two-stage Miller OTA, the Miller capacitors must swap their charge at every chop edge. The running DC gain then falls to about 2π·GBW/(4·f_chop), near 251 (48 dB), whatever the static gain. The gain bench holds the chopper and the chop bench has no differential input, so no bench shows it.
+     - high
+     - CHB sits inside the OTA, between the first stage and the nodes where the Miller capacitors connect, so those nodes stay in baseband. The gain bench measures the OTA gain with ck running and a differential input applied.
+     - Not built yet (pending row ``int1:case:chb_inside_ota``). Step 6 brings the OTA and the running gain bench.
+   * - 14
+     - In the first strip array each head reached its jumper through a li1 stub whose length grew with the track index, and the pin pads sat beyond the last track. With wiring resistance extracted, rfb against rin read −0.51 % at ff_cold, past the ±0.5 % ratio row.
+     - medium
+     - Every unit head carries the same li1, mcon and met1 stack, ports are labelled on that pad, and jumpers run on met2 tracks that widen with the strip. The library is signed off with ``parasitics = "rc"``. The worst ratio then read −0.098 % at ff_cold.
+     - ``signoff run signoff/library.toml`` (``ratio`` row on the RC-extracted netlists at tt, ss_hot and ff_cold), and the arrays bench tests in ``tests/simulation.rs``.

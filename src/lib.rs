@@ -1,0 +1,8 @@
+//! TERAC: trimmed element resistor and capacitor array compiler
+
+pub mod error;
+pub mod layout;
+pub mod library;
+pub mod netlist;
+pub mod primitives;
+pub mod tech;

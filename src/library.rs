@@ -1,0 +1,106 @@
+//! Library descriptions and the build
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::error::{Error, Result};
+use crate::layout::{gds, lef};
+use crate::primitives::Built;
+use crate::primitives::res_strip::{StripArray, StripDevice};
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Description {
+    #[serde(default)]
+    strip_array: Vec<StripArrayEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StripArrayEntry {
+    name: String,
+    width: f64,
+    unit_length: f64,
+    pattern: String,
+    devices: Vec<DeviceEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DeviceEntry {
+    name: String,
+    key: char,
+    units: usize,
+}
+
+/// Read a library description and build every cell in memory
+pub fn build_all(path: &Path) -> Result<Vec<Built>> {
+    let text = fs::read_to_string(path).map_err(|e| Error::Io {
+        path: path.display().to_string(),
+        source: e,
+    })?;
+    let desc: Description = toml::from_str(&text).map_err(|e| Error::Description {
+        path: path.display().to_string(),
+        why: e.to_string(),
+    })?;
+    if desc.strip_array.is_empty() {
+        return Err(Error::Description {
+            path: path.display().to_string(),
+            why: "describes no cell".into(),
+        });
+    }
+    let mut cells = Vec::new();
+    for e in &desc.strip_array {
+        if cells.iter().any(|c: &Built| c.layout.name == e.name) {
+            return Err(Error::Description {
+                path: path.display().to_string(),
+                why: format!("cell '{}' is described twice", e.name),
+            });
+        }
+        let devices = e
+            .devices
+            .iter()
+            .map(|d| StripDevice {
+                name: d.name.clone(),
+                key: d.key,
+                units: d.units,
+            })
+            .collect();
+        let array = StripArray::new(&e.name, e.width, e.unit_length, devices, &e.pattern)?;
+        cells.push(array.build()?);
+    }
+    Ok(cells)
+}
+
+/// Paths of the three views of a cell under an output folder
+pub fn view_paths(out: &Path, cell: &str) -> [PathBuf; 3] {
+    [
+        out.join("gds").join(format!("{cell}.gds")),
+        out.join("spice").join(format!("{cell}.spice")),
+        out.join("lef").join(format!("{cell}.lef")),
+    ]
+}
+
+/// Write the views of cells that were all built without error
+pub fn write_all(cells: &[Built], out: &Path) -> Result<()> {
+    for sub in ["gds", "spice", "lef"] {
+        let dir = out.join(sub);
+        fs::create_dir_all(&dir).map_err(|e| Error::Io {
+            path: dir.display().to_string(),
+            source: e,
+        })?;
+    }
+    for c in cells {
+        let [g, s, l] = view_paths(out, &c.layout.name);
+        gds::write(&c.layout, &g)?;
+        fs::write(&s, c.netlist.to_spice()).map_err(|e| Error::Io {
+            path: s.display().to_string(),
+            source: e,
+        })?;
+        let ground: Vec<&str> = c.ground.iter().map(|s| s.as_str()).collect();
+        lef::write(&c.layout, &c.netlist.ports, &ground, &l)?;
+    }
+    Ok(())
+}

@@ -1,0 +1,16 @@
+//! Primitive cells
+
+pub mod guard_ring;
+pub mod res_strip;
+
+use crate::layout::Cell;
+use crate::netlist::Subckt;
+
+/// A finished cell: layout and netlist made from one device list
+#[derive(Debug, Clone)]
+pub struct Built {
+    pub layout: Cell,
+    pub netlist: Subckt,
+    /// Ports that are supply or substrate nets
+    pub ground: Vec<String>,
+}

@@ -1,0 +1,155 @@
+//! Bad input to the strip array and to terac build
+
+mod common;
+
+use std::process::Command;
+
+use terac::error::Error;
+use terac::primitives::res_strip::{StripArray, StripDevice};
+use terac::tech::{ResWidth, to_grid};
+
+fn two(units_a: usize) -> Vec<StripDevice> {
+    vec![
+        StripDevice {
+            name: "a".into(),
+            key: 'A',
+            units: units_a,
+        },
+        StripDevice {
+            name: "b".into(),
+            key: 'B',
+            units: 2,
+        },
+    ]
+}
+
+#[test]
+fn widths_are_the_kit_widths_only() {
+    for w in [0.35, 0.69, 1.41, 2.85, 5.73] {
+        assert_eq!(ResWidth::from_um(w).unwrap().um(), w);
+    }
+    for w in [1.415, 1.405, 1.0, 0.0, -1.41, f64::NAN] {
+        assert!(
+            matches!(ResWidth::from_um(w), Err(Error::Width { .. })),
+            "width {w}"
+        );
+    }
+}
+
+#[test]
+fn sizes_must_be_on_the_grid() {
+    assert_eq!(to_grid("l", 3.35).unwrap(), 3350);
+    assert_eq!(to_grid("l", 3.355).unwrap(), 3355);
+    for v in [3.352, 3.3501, 0.0, -1.0, f64::INFINITY] {
+        assert!(
+            matches!(to_grid("l", v), Err(Error::Size { .. })),
+            "length {v}"
+        );
+    }
+}
+
+#[test]
+fn constructor_refuses_each_bad_input() {
+    assert!(StripArray::new("c", 1.41, 3.35, two(2), "ABBA").is_ok());
+    assert!(StripArray::new("c", 1.41, 0.5, two(2), "ABBA").is_ok());
+    assert!(matches!(
+        StripArray::new("c", 1.415, 3.35, two(2), "ABBA"),
+        Err(Error::Width { .. })
+    ));
+    assert!(matches!(
+        StripArray::new("c", 1.41, 3.352, two(2), "ABBA"),
+        Err(Error::Size { .. })
+    ));
+    assert!(matches!(
+        StripArray::new("c", 1.41, 0.495, two(2), "ABBA"),
+        Err(Error::Size { .. })
+    ));
+    assert!(matches!(
+        StripArray::new("c", 1.41, 3.35, two(0), "BB"),
+        Err(Error::Units { .. })
+    ));
+    assert!(matches!(
+        StripArray::new("c", 1.41, 3.35, two(2), "ABXA"),
+        Err(Error::Pattern { .. })
+    ));
+    assert!(matches!(
+        StripArray::new("c", 1.41, 3.35, two(2), "ABB"),
+        Err(Error::Pattern { .. })
+    ));
+    assert!(matches!(
+        StripArray::new("c", 1.41, 3.35, two(2), "ABBAA"),
+        Err(Error::Pattern { .. })
+    ));
+    assert!(StripArray::new("c", 1.41, 3.35, vec![], "").is_err());
+}
+
+/// Run terac build on a description and return (success, stderr, files written)
+fn build(case: &str, out: &std::path::Path) -> (bool, String, usize) {
+    let output = Command::new(env!("CARGO_BIN_EXE_terac"))
+        .args(["build", "--cells"])
+        .arg(common::root().join("tests/cases").join(case))
+        .arg("--out")
+        .arg(out)
+        .output()
+        .expect("terac runs");
+    let written = walk(out);
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+        written,
+    )
+}
+
+fn walk(dir: &std::path::Path) -> usize {
+    let Ok(entries) = std::fs::read_dir(dir) else {
+        return 0;
+    };
+    entries
+        .flatten()
+        .map(|e| {
+            if e.path().is_dir() {
+                walk(&e.path())
+            } else {
+                1
+            }
+        })
+        .sum()
+}
+
+#[test]
+fn build_fails_cleanly_on_each_bad_description() {
+    let cases = [
+        ("bad_width.toml", "not a res_xhigh_po width"),
+        ("zero_units.toml", "has 0 units"),
+        ("off_grid.toml", "off the 5 nm grid"),
+        ("short_unit.toml", "below the least body length"),
+        ("unknown_key.toml", "names no device"),
+        ("short_pattern.toml", "places 1 units of device 'a'"),
+        ("garbled.toml", "cell description"),
+        ("empty.toml", "describes no cell"),
+        ("missing.toml", "No such file"),
+        ("one_bad_of_two.toml", "has 0 units"),
+    ];
+    for (case, says) in cases {
+        let out = common::scratch(&format!("bad_{case}"));
+        let (ok, stderr, written) = build(case, &out);
+        println!("{case}: {}", stderr.trim());
+        assert!(!ok, "{case} must fail");
+        assert!(
+            stderr.contains(says),
+            "{case} must say '{says}', said: {stderr}"
+        );
+        assert_eq!(written, 0, "{case} must write no view");
+    }
+}
+
+#[test]
+fn build_writes_three_views_of_a_good_description() {
+    let out = common::scratch("good_case");
+    let (ok, stderr, written) = build("good.toml", &out);
+    assert!(ok, "{stderr}");
+    assert_eq!(written, 3);
+    for p in terac::library::view_paths(&out, "res_case") {
+        assert!(p.is_file(), "{}", p.display());
+    }
+}

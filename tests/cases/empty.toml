@@ -1,0 +1,1 @@
+# Bad input: a description with no cell

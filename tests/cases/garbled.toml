@@ -1,0 +1,3 @@
+# Bad input: a file that is not TOML
+[[strip_array
+name = 

@@ -1,0 +1,85 @@
+//! Test helpers
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use terac::primitives::Built;
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A fresh folder under target/ for one test
+pub fn scratch(name: &str) -> PathBuf {
+    let dir = root().join("target").join("test-runs").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).expect("scratch folder");
+    dir
+}
+
+pub fn library() -> Vec<Built> {
+    terac::library::build_all(&root().join("arrays/library.toml")).expect("library builds")
+}
+
+pub fn cell(name: &str) -> Built {
+    library()
+        .into_iter()
+        .find(|c| c.layout.name == name)
+        .unwrap_or_else(|| panic!("no cell {name}"))
+}
+
+/// The kit's combined model library
+pub fn kit_models() -> PathBuf {
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for simulation tests");
+    let lib = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(
+        lib.is_file(),
+        "kit model library {} is missing",
+        lib.display()
+    );
+    lib
+}
+
+/// Run one ngspice deck in batch mode in its own folder and return what it printed
+pub fn ngspice(dir: &Path, deck: &str) -> String {
+    let path = dir.join("run.sp");
+    std::fs::write(&path, deck).expect("write deck");
+    std::fs::write(
+        dir.join(".spiceinit"),
+        "set ngbehavior=hsa\nset num_threads=1\n",
+    )
+    .expect("write spiceinit");
+    println!("running ngspice in {}", dir.display());
+    let out = Command::new("ngspice")
+        .arg("-b")
+        .arg("run.sp")
+        .current_dir(dir)
+        .output()
+        .expect("ngspice must be installed for simulation tests");
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
+    std::fs::write(dir.join("run.log"), &text).expect("write log");
+    assert!(
+        out.status.success(),
+        "ngspice failed in {}:\n{text}",
+        dir.display()
+    );
+    text
+}
+
+/// Every value printed as `name = number`, in order
+pub fn figures(log: &str, name: &str) -> Vec<f64> {
+    let prefix = format!("{name} = ");
+    log.lines()
+        .filter_map(|l| l.trim().strip_prefix(&prefix))
+        .map(|v| {
+            v.trim()
+                .parse::<f64>()
+                .unwrap_or_else(|_| panic!("unparsed figure line: {name} = {v}"))
+        })
+        .collect()
+}

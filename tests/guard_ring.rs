@@ -1,0 +1,108 @@
+//! Guard ring
+
+mod common;
+
+use terac::layout::{Cell, Rect};
+use terac::primitives::guard_ring::{GuardRing, RING_WIDTH, RingKind};
+use terac::tech::{LI1, LICON, Layer, MCON, MET1, MET1_LABEL, PSDM, TAP};
+
+/// The ring's shapes on one layer cover every point of a closed band around the inner box
+fn closed(cell: &Cell, layer: Layer, inner: &Rect) -> bool {
+    let outer = inner.grow(RING_WIDTH);
+    let step = RING_WIDTH / 2;
+    let mut points = Vec::new();
+    let mid = RING_WIDTH / 2;
+    let mut x = outer.x0 + mid;
+    while x <= outer.x1 - mid {
+        points.push((x, outer.y0 + mid));
+        points.push((x, outer.y1 - mid));
+        x += step;
+    }
+    let mut y = outer.y0 + mid;
+    while y <= outer.y1 - mid {
+        points.push((outer.x0 + mid, y));
+        points.push((outer.x1 - mid, y));
+        y += step;
+    }
+    points
+        .iter()
+        .all(|&(x, y)| cell.on(layer).any(|r| r.contains(x, y)))
+}
+
+fn ring(inner: Rect) -> Cell {
+    let mut cell = Cell::new("ring");
+    GuardRing {
+        inner,
+        kind: RingKind::PTap,
+        net: "sub".into(),
+    }
+    .draw(&mut cell);
+    cell
+}
+
+#[test]
+fn ring_is_closed_on_tap_li1_and_met1_and_labelled_once() {
+    for inner in [
+        Rect::new(0, 0, 5000, 3000),
+        Rect::new(0, 0, 3000, 5000),
+        Rect::new(-1000, -2000, 20000, 700),
+    ] {
+        let cell = ring(inner);
+        for layer in [TAP, LI1, MET1] {
+            assert!(
+                closed(&cell, layer, &inner),
+                "{} ring around {inner:?}",
+                layer.name
+            );
+        }
+        let labels: Vec<_> = cell
+            .labels
+            .iter()
+            .filter(|l| l.layer == MET1_LABEL)
+            .collect();
+        assert_eq!(labels.len(), 1);
+        assert_eq!(labels[0].text, "sub");
+
+        // Contacts lie on the ring, none inside the box
+        for layer in [LICON, MCON] {
+            assert!(cell.on(layer).count() > 8);
+            assert!(
+                cell.on(layer).all(|c| !c.overlaps(&inner)),
+                "{} inside the ring",
+                layer.name
+            );
+        }
+        let implant = cell.on(PSDM).copied().reduce(|a, b| a.union(&b)).unwrap();
+        assert_eq!(implant, inner.grow(RING_WIDTH + 125));
+    }
+}
+
+#[test]
+fn a_ring_with_one_side_missing_is_not_closed() {
+    let inner = Rect::new(0, 0, 5000, 3000);
+    let mut cell = ring(inner);
+    let left = Rect::new(-RING_WIDTH, 0, 0, 3000);
+    cell.shapes.retain(|s| !(s.layer == TAP && s.rect == left));
+    assert!(!closed(&cell, TAP, &inner));
+    assert!(closed(&cell, MET1, &inner));
+}
+
+#[test]
+fn every_library_cell_sits_inside_its_ring() {
+    for c in common::library() {
+        let taps: Vec<Rect> = c.layout.on(TAP).copied().collect();
+        let outer = taps.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        let inner = outer.grow(-RING_WIDTH);
+        assert!(closed(&c.layout, TAP, &inner), "{}", c.layout.name);
+        for layer in [terac::tech::POLY, terac::tech::URPM, terac::tech::MET2] {
+            assert!(
+                c.layout
+                    .on(layer)
+                    .all(|r| inner.contains(r.x0, r.y0) && inner.contains(r.x1, r.y1)),
+                "{} {}",
+                c.layout.name,
+                layer.name
+            );
+        }
+    }
+}

@@ -1,0 +1,153 @@
+//! Device values and the arrays bench in ngspice
+
+mod common;
+
+use std::path::Path;
+
+use terac::primitives::Built;
+use terac::tech::{ResWidth, res_xhigh_po_typical_ohm};
+
+/// A deck of the kit's tt models, the given cells and the body of a bench
+fn deck(dir: &Path, cells: &[Built], body: &str) -> String {
+    let mut text = String::from("* TERAC test deck\n");
+    text += &format!(
+        ".lib {} tt\n.temp 27\n.param vdd=1.8\n",
+        common::kit_models().display()
+    );
+    for c in cells {
+        let path = dir.join(format!("{}.spice", c.netlist.name));
+        std::fs::write(&path, c.netlist.to_spice()).unwrap();
+        text += &format!(".include {}\n", path.display());
+    }
+    text + body
+}
+
+/// The arrays bench without its title line
+fn arrays_bench() -> String {
+    let text = std::fs::read_to_string(common::root().join("benches/arrays.sp"))
+        .expect("benches/arrays.sp");
+    text.lines().skip(1).map(|l| format!("{l}\n")).collect()
+}
+
+/// Lengthen every unit of one device of a cell
+fn lengthen(mut cell: Built, device: &str, l: &str) -> Built {
+    for d in &mut cell.netlist.devices {
+        if d.nodes.iter().any(|n| n.starts_with(&format!("{device}_"))) {
+            d.params = vec![("l".into(), l.into())];
+        }
+    }
+    cell
+}
+
+#[test]
+fn string_values_equal_unit_count_times_the_hand_unit_value() {
+    let dir = common::scratch("ratio_by_hand");
+    let cell = common::cell("res_int1_strings");
+    let body = "\
+Xst rin_p 0 rcm_p 0 rfb_p 0 0 res_int1_strings
+Irin 0 rin_p 1u
+Ircm 0 rcm_p 1u
+Irfb 0 rfb_p 1u
+.control
+op
+let rin = v(rin_p) / 1u
+let rcm = v(rcm_p) / 1u
+let rfb = v(rfb_p) / 1u
+echo \"rin_ohm = $&rin\"
+echo \"rcm_ohm = $&rcm\"
+echo \"rfb_ohm = $&rfb\"
+.endc
+.end
+";
+    let log = common::ngspice(&dir, &deck(&dir, &[cell], body));
+
+    // Unit of 3.35 um at 1.41 um: body 2000 * 3.2908 / 1.354 plus two heads of 188.2 / 2.764
+    let unit = res_xhigh_po_typical_ohm(ResWidth::W1p41, 3.35);
+    assert!((unit - 4997.0).abs() < 1.0, "hand unit value {unit}");
+    for (name, units) in [("rin_ohm", 4.0), ("rcm_ohm", 5.0), ("rfb_ohm", 32.0)] {
+        let sim = common::figures(&log, name);
+        assert_eq!(sim.len(), 1, "{name} printed once");
+        let hand = units * unit;
+        let err = sim[0] / hand - 1.0;
+        println!(
+            "{name}: ngspice {:.1} ohm, hand {:.1} ohm, {:+.3} %",
+            sim[0],
+            hand,
+            100.0 * err
+        );
+        assert!(
+            err.abs() < 0.002,
+            "{name} differs from the hand value by {:.3} %",
+            100.0 * err
+        );
+    }
+}
+
+#[test]
+fn arrays_bench_reads_near_zero_on_the_schematic() {
+    let dir = common::scratch("arrays_bench");
+    let log = common::ngspice(&dir, &deck(&dir, &common::library(), &arrays_bench()));
+    let errs = common::figures(&log, "ratio_err_pct");
+    println!("ratio_err_pct: {errs:?}");
+    assert_eq!(
+        errs.len(),
+        7,
+        "one figure for every device against its reference"
+    );
+    assert!(errs.iter().all(|e| e.abs() < 0.05));
+}
+
+#[test]
+fn arrays_bench_sees_a_long_device_with_the_right_sign_and_size() {
+    // Units of 3.37 um are 0.6 % longer in body than 3.35 um, just past the 0.5 % row
+    let longer = 100.0
+        * (res_xhigh_po_typical_ohm(ResWidth::W1p41, 3.37)
+            / res_xhigh_po_typical_ohm(ResWidth::W1p41, 3.35)
+            - 1.0);
+    println!("a 3.37 um unit is {longer:.3} % above a 3.35 um unit");
+    assert!(longer > 0.5 && longer < 0.7);
+
+    for (device, sign) in [("rfb", 1.0), ("rin", -1.0)] {
+        let dir = common::scratch(&format!("arrays_bench_long_{device}"));
+        let cells: Vec<Built> = common::library()
+            .into_iter()
+            .map(|c| {
+                if c.netlist.name == "res_int1_strings" {
+                    lengthen(c, device, "3.37")
+                } else {
+                    c
+                }
+            })
+            .collect();
+        let log = common::ngspice(&dir, &deck(&dir, &cells, &arrays_bench()));
+        let errs = common::figures(&log, "ratio_err_pct");
+        println!("{device} long: ratio_err_pct {errs:?}");
+        assert_eq!(errs.len(), 7);
+
+        // rcm against rin moves only when rin is the long one; rfb against rin moves in both cases
+        let expect_rcm = if device == "rin" {
+            -longer / (1.0 + longer / 100.0)
+        } else {
+            0.0
+        };
+        let expect_rfb = if device == "rfb" {
+            longer
+        } else {
+            -longer / (1.0 + longer / 100.0)
+        };
+        assert!(
+            (errs[1] - expect_rcm).abs() < 0.05,
+            "rcm/rin {} against {expect_rcm}",
+            errs[1]
+        );
+        assert!(
+            (errs[2] - expect_rfb).abs() < 0.05,
+            "rfb/rin {} against {expect_rfb}",
+            errs[2]
+        );
+        assert!(
+            errs[2] * sign > 0.5,
+            "past the row's limit with the sign of the long device"
+        );
+    }
+}

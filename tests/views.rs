@@ -1,0 +1,147 @@
+//! Netlister, GDS and LEF writers
+
+mod common;
+
+use std::collections::BTreeSet;
+
+use terac::layout::{gds, lef};
+use terac::tech::{MET1_LABEL, metal_of};
+
+#[test]
+fn gds_reads_back_the_same_shapes_and_labels() {
+    let dir = common::scratch("gds_roundtrip");
+    for c in common::library() {
+        let path = dir.join(format!("{}.gds", c.layout.name));
+        gds::write(&c.layout, &path).unwrap();
+        let back = gds::read(&path).unwrap();
+        println!(
+            "{}: {} shapes, {} labels",
+            back.name,
+            back.shapes.len(),
+            back.labels.len()
+        );
+        assert_eq!(back.name, c.layout.name);
+        let mut a = c.layout.shapes.clone();
+        let mut b = back.shapes.clone();
+        a.sort();
+        b.sort();
+        assert_eq!(a, b, "shapes of {}", c.layout.name);
+        let mut a = c.layout.labels.clone();
+        let mut b = back.labels.clone();
+        a.sort();
+        b.sort();
+        assert_eq!(a, b, "labels of {}", c.layout.name);
+    }
+}
+
+#[test]
+fn gds_read_refuses_a_garbled_file() {
+    let dir = common::scratch("gds_garbled");
+    let path = dir.join("garbled.gds");
+    std::fs::write(&path, b"this is no stream file").unwrap();
+    assert!(gds::read(&path).is_err());
+    assert!(gds::read(&dir.join("missing.gds")).is_err());
+}
+
+#[test]
+fn lef_pins_equal_the_labelled_ports() {
+    let dir = common::scratch("lef_pins");
+    for c in common::library() {
+        let path = dir.join(format!("{}.lef", c.layout.name));
+        let ground: Vec<&str> = c.ground.iter().map(|s| s.as_str()).collect();
+        lef::write(&c.layout, &c.netlist.ports, &ground, &path).unwrap();
+        let lib = lef::read(&path).unwrap();
+        assert_eq!(lib.macros.len(), 1);
+        let mac = &lib.macros[0];
+        assert!(
+            matches!(mac.class, Some(lef21::LefMacroClass::Block { .. })),
+            "CLASS BLOCK"
+        );
+
+        // Pin names, labels on metal and netlist ports are one set
+        let pins: BTreeSet<String> = mac.pins.iter().map(|p| p.name.clone()).collect();
+        let labels: BTreeSet<String> = c
+            .layout
+            .labels
+            .iter()
+            .filter(|l| metal_of(l.layer).is_some())
+            .map(|l| l.text.clone())
+            .collect();
+        let ports: BTreeSet<String> = c.netlist.ports.iter().cloned().collect();
+        println!("{}: pins {:?}", c.layout.name, pins);
+        assert_eq!(pins, labels, "LEF pins against labels of {}", c.layout.name);
+        assert_eq!(
+            pins, ports,
+            "LEF pins against netlist ports of {}",
+            c.layout.name
+        );
+        assert!(
+            c.layout.labels.iter().all(|l| l.layer == MET1_LABEL),
+            "every label is on met1"
+        );
+
+        // Every label sits on a pin shape of its own net
+        for l in &c.layout.labels {
+            assert!(
+                c.layout
+                    .pins
+                    .iter()
+                    .any(|p| p.net == l.text && p.rect.contains(l.x, l.y)),
+                "label {} of {} is on no pin of its net",
+                l.text,
+                c.layout.name
+            );
+        }
+    }
+}
+
+#[test]
+fn lef_refuses_a_port_that_is_not_drawn() {
+    let c = common::cell("res_ab_5k");
+    let mut ports = c.netlist.ports.clone();
+    ports.push("floating".into());
+    assert!(lef::to_library(&c.layout, &ports, &["sub"]).is_err());
+    let ports: Vec<String> = c
+        .netlist
+        .ports
+        .iter()
+        .filter(|p| *p != "a_p")
+        .cloned()
+        .collect();
+    assert!(lef::to_library(&c.layout, &ports, &["sub"]).is_err());
+}
+
+#[test]
+fn netlist_uses_the_kit_model_and_fixed_width() {
+    for c in common::library() {
+        let text = c.netlist.to_spice();
+        println!("{text}");
+        assert!(text.contains(&format!(
+            ".subckt {} {}",
+            c.netlist.name,
+            c.netlist.ports.join(" ")
+        )));
+        assert!(
+            text.trim_end()
+                .ends_with(&format!(".ends {}", c.netlist.name))
+        );
+        for d in &c.netlist.devices {
+            assert!(
+                d.model.starts_with("sky130_fd_pr__res_xhigh_po_"),
+                "{}",
+                d.model
+            );
+            assert_eq!(d.nodes.len(), 3);
+            assert_eq!(d.nodes[2], "sub", "body of {} on the substrate net", d.name);
+            assert!(d.params.iter().any(|(k, _)| k == "l"));
+        }
+    }
+}
+
+#[test]
+fn every_unit_in_the_netlist_is_drawn_once() {
+    for c in common::library() {
+        let bodies = c.layout.on(terac::tech::POLY_RES).count();
+        assert_eq!(bodies, c.netlist.devices.len(), "{}", c.layout.name);
+    }
+}

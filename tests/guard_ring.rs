@@ -106,3 +106,21 @@ fn every_library_cell_sits_inside_its_ring() {
         }
     }
 }
+
+#[test]
+fn ring_alone_is_a_cell_with_one_port_in_every_view() {
+    let built = GuardRing {
+        inner: Rect::new(0, 0, 4000, 4000),
+        kind: RingKind::PTap,
+        net: "vsub".into(),
+    }
+    .build("ring_4u");
+    assert_eq!(built.netlist.ports, vec!["vsub".to_string()]);
+    assert!(built.netlist.devices.is_empty());
+    let bbox = built.layout.bbox().unwrap();
+    assert_eq!((bbox.x0, bbox.y0), (0, 0));
+    let lef =
+        terac::layout::lef::to_library(&built.layout, &built.netlist.ports, &["vsub"]).unwrap();
+    let pins: Vec<String> = lef.macros[0].pins.iter().map(|p| p.name.clone()).collect();
+    assert_eq!(pins, vec!["vsub".to_string()]);
+}

@@ -151,3 +151,22 @@ fn arrays_bench_sees_a_long_device_with_the_right_sign_and_size() {
         );
     }
 }
+
+#[test]
+fn arrays_bench_prints_no_ratio_without_one_of_its_cells() {
+    let dir = common::scratch("arrays_bench_missing_cell");
+    let cells: Vec<Built> = common::library()
+        .into_iter()
+        .filter(|c| c.netlist.name != "res_pair_2p85")
+        .collect();
+    let (ok, log) = common::ngspice_status(&dir, &deck(&dir, &cells, &arrays_bench()));
+    let errs = common::figures(&log, "ratio_err_pct");
+    println!(
+        "without res_pair_2p85: ngspice ok = {ok}, {} figures",
+        errs.len()
+    );
+    assert!(
+        !ok || errs.is_empty(),
+        "a bench with a missing cell must fail or print nothing"
+    );
+}

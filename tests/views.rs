@@ -145,3 +145,48 @@ fn every_unit_in_the_netlist_is_drawn_once() {
         assert_eq!(bodies, c.netlist.devices.len(), "{}", c.layout.name);
     }
 }
+
+#[test]
+fn each_device_is_one_series_string_from_its_p_to_its_n_port() {
+    for c in common::library() {
+        let devs = &c.netlist.devices;
+        for port in c.netlist.ports.iter().filter(|p| p.ends_with("_p")) {
+            let name = port.trim_end_matches("_p");
+            let end = format!("{name}_n");
+
+            // Walk the string from the _p port, one unit at a time
+            let mut node = port.clone();
+            let mut used = vec![false; devs.len()];
+            let mut units = 0;
+            while node != end {
+                let next = devs
+                    .iter()
+                    .enumerate()
+                    .find(|(i, d)| !used[*i] && (d.nodes[0] == node || d.nodes[1] == node));
+                let (i, d) = next
+                    .unwrap_or_else(|| panic!("{}: string {name} breaks at {node}", c.layout.name));
+                used[i] = true;
+                units += 1;
+                node = if d.nodes[0] == node {
+                    d.nodes[1].clone()
+                } else {
+                    d.nodes[0].clone()
+                };
+            }
+            let inner = devs
+                .iter()
+                .filter(|d| {
+                    d.nodes[..2]
+                        .iter()
+                        .any(|n| n.starts_with(&format!("{name}_")))
+                })
+                .count();
+            println!("{}: {name} has {units} units in series", c.layout.name);
+            assert_eq!(
+                units, inner,
+                "{}: every unit of {name} is on its string",
+                c.layout.name
+            );
+        }
+    }
+}

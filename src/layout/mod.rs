@@ -89,6 +89,55 @@ pub fn cut_grid(area: &Rect, size: i64, space: i64, margin: i64) -> Vec<Rect> {
     cuts
 }
 
+/// Orientation of a placed cell: a rotation, or a mirror about an axis through the origin
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Orient {
+    R0,
+    R90,
+    R180,
+    R270,
+    /// Mirror about the x axis (y becomes -y)
+    MX,
+    /// Mirror about the y axis (x becomes -x)
+    MY,
+}
+
+/// Orientation about the origin, then a shift
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Transform {
+    pub orient: Orient,
+    pub dx: i64,
+    pub dy: i64,
+}
+
+impl Transform {
+    pub fn shift(dx: i64, dy: i64) -> Transform {
+        Transform {
+            orient: Orient::R0,
+            dx,
+            dy,
+        }
+    }
+
+    pub fn point(&self, x: i64, y: i64) -> (i64, i64) {
+        let (x, y) = match self.orient {
+            Orient::R0 => (x, y),
+            Orient::R90 => (-y, x),
+            Orient::R180 => (-x, -y),
+            Orient::R270 => (y, -x),
+            Orient::MX => (x, -y),
+            Orient::MY => (-x, y),
+        };
+        (x + self.dx, y + self.dy)
+    }
+
+    pub fn rect(&self, r: &Rect) -> Rect {
+        let (x0, y0) = self.point(r.x0, r.y0);
+        let (x1, y1) = self.point(r.x1, r.y1);
+        Rect::new(x0, y0, x1, y1)
+    }
+}
+
 /// A rectangle on one layer
 #[derive(Debug, Clone, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Shape {
@@ -152,6 +201,32 @@ impl Cell {
         });
     }
 
+    /// Place an instance of another cell; its shapes, labels and pins are copied in flat
+    pub fn place(&mut self, child: &Cell, t: Transform) {
+        for s in &child.shapes {
+            self.shapes.push(Shape {
+                layer: s.layer,
+                rect: t.rect(&s.rect),
+            });
+        }
+        for l in &child.labels {
+            let (x, y) = t.point(l.x, l.y);
+            self.labels.push(Label {
+                layer: l.layer,
+                text: l.text.clone(),
+                x,
+                y,
+            });
+        }
+        for p in &child.pins {
+            self.pins.push(Pin {
+                net: p.net.clone(),
+                layer: p.layer,
+                rect: t.rect(&p.rect),
+            });
+        }
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes
             .iter()
@@ -167,16 +242,9 @@ impl Cell {
     }
 
     pub fn translate(&mut self, dx: i64, dy: i64) {
-        for s in &mut self.shapes {
-            s.rect = s.rect.shifted(dx, dy);
-        }
-        for l in &mut self.labels {
-            l.x += dx;
-            l.y += dy;
-        }
-        for p in &mut self.pins {
-            p.rect = p.rect.shifted(dx, dy);
-        }
+        let moved = std::mem::take(self);
+        self.name = moved.name.clone();
+        self.place(&moved, Transform::shift(dx, dy));
     }
 
     /// Port names in the order they were first drawn

@@ -1,6 +1,8 @@
 //! Guard ring
 
+use super::Built;
 use crate::layout::{Cell, Label, Pin, Rect};
+use crate::netlist::Subckt;
 use crate::tech::{
     LI1, LICON as LICON_LAYER, MCON as MCON_LAYER, MET1, MET1_LABEL, MET1_PIN, PSDM, TAP, rules::*,
 };
@@ -49,6 +51,24 @@ fn contact_row(start: i64, end: i64, size: i64) -> Vec<i64> {
 impl GuardRing {
     pub fn outer(&self) -> Rect {
         self.inner.grow(RING_WIDTH)
+    }
+
+    /// The ring alone as a cell whose one port is its net
+    pub fn build(&self, name: &str) -> Built {
+        let mut layout = Cell::new(name);
+        self.draw(&mut layout);
+        let bbox = layout.bbox().expect("a ring has shapes");
+        layout.translate(-bbox.x0, -bbox.y0);
+        let netlist = Subckt {
+            name: name.into(),
+            ports: vec![self.net.clone()],
+            devices: Vec::new(),
+        };
+        Built {
+            layout,
+            netlist,
+            ground: vec![self.net.clone()],
+        }
     }
 
     /// Draw the ring into a cell

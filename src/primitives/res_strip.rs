@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use super::Built;
 use super::guard_ring::{GuardRing, RING_WIDTH, RingKind};
 use crate::error::{Error, Result};
-use crate::layout::{Cell, Rect, cut_grid};
+use crate::layout::{Cell, Rect, Transform, cut_grid};
 use crate::netlist::{self, Device, Subckt};
 use crate::tech::{
     LI1, LICON as LICON_LAYER, MCON as MCON_LAYER, MET1, MET2, METALS, NPC, POLY, POLY_RES, PSDM,
@@ -180,7 +180,11 @@ impl StripArray {
 
             // Alternate the entry head so that each unit joins the next on one side
             let (into, out) = (node(j), node(j + 1));
-            let (bottom, top) = if j.is_multiple_of(2) { (into, out) } else { (out, into) };
+            let (bottom, top) = if j.is_multiple_of(2) {
+                (into, out)
+            } else {
+                (out, into)
+            };
             strips.push(Strip {
                 device: Some(d),
                 bottom,
@@ -258,36 +262,10 @@ impl StripArray {
             ),
         };
 
-        // Strips
-        for (i, _) in strips.iter().enumerate() {
-            let x = x_of(i);
-            let poly = Rect::new(x, 0, x + w, height);
-            cell.rect(POLY, poly);
-            cell.rect(POLY_RES, Rect::new(x, RES_HEAD, x + w, RES_HEAD + l));
-            cell.rect(NPC, poly.grow(NPC_ENCLOSE_POLY));
-
-            // Head contacts
-            let n = self.width.head_slots();
-            let span = (n - 1) * RES_SLOT_PITCH + RES_SLOT_WIDTH;
-            let first = x + (w - span) / 2;
-            for k in 0..n {
-                let sx = first + k * RES_SLOT_PITCH;
-                cell.rect(
-                    LICON_LAYER,
-                    Rect::new(sx, RES_POLY_PAST_SLOT, sx + RES_SLOT_WIDTH, RES_HEAD),
-                );
-                cell.rect(
-                    LICON_LAYER,
-                    Rect::new(
-                        sx,
-                        RES_HEAD + l,
-                        sx + RES_SLOT_WIDTH,
-                        RES_HEAD + l + RES_SLOT_LENGTH,
-                    ),
-                );
-            }
-            cell.rect(LI1, head(i, Side::Bottom));
-            cell.rect(LI1, head(i, Side::Top));
+        // Strips: one unit cell placed at every position
+        let unit = self.unit_cell();
+        for i in 0..strips.len() {
+            cell.place(&unit, Transform::shift(x_of(i), 0));
         }
         let strip_box = Rect::new(0, 0, x_of(strips.len() - 1) + w, height);
         cell.rect(PSDM, strip_box.grow(PSDM_ENCLOSE_POLY));
@@ -409,5 +387,43 @@ impl StripArray {
         let bbox = cell.bbox().expect("cell has shapes");
         cell.translate(-bbox.x0, -bbox.y0);
         Ok(cell)
+    }
+    /// One strip: poly, body marker, contact slots and li1 over both heads
+    pub fn unit_cell(&self) -> Cell {
+        let w = self.width.nm();
+        let l = self.unit_length;
+        let height = 2 * RES_HEAD + l;
+        let mut cell = Cell::new(format!("{}_unit", self.name));
+        let poly = Rect::new(0, 0, w, height);
+        cell.rect(POLY, poly);
+        cell.rect(POLY_RES, Rect::new(0, RES_HEAD, w, RES_HEAD + l));
+        cell.rect(NPC, poly.grow(NPC_ENCLOSE_POLY));
+
+        // Head contacts
+        let n = self.width.head_slots();
+        let span = (n - 1) * RES_SLOT_PITCH + RES_SLOT_WIDTH;
+        let first = (w - span) / 2;
+        for k in 0..n {
+            let x = first + k * RES_SLOT_PITCH;
+            cell.rect(
+                LICON_LAYER,
+                Rect::new(x, RES_POLY_PAST_SLOT, x + RES_SLOT_WIDTH, RES_HEAD),
+            );
+            cell.rect(
+                LICON_LAYER,
+                Rect::new(
+                    x,
+                    RES_HEAD + l,
+                    x + RES_SLOT_WIDTH,
+                    RES_HEAD + l + RES_SLOT_LENGTH,
+                ),
+            );
+        }
+        cell.rect(LI1, Rect::new(0, 0, w, RES_HEAD + LI1_ENCLOSE_SLOT));
+        cell.rect(
+            LI1,
+            Rect::new(0, RES_HEAD + l - LI1_ENCLOSE_SLOT, w, height),
+        );
+        cell
     }
 }

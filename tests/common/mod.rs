@@ -43,6 +43,13 @@ pub fn kit_models() -> PathBuf {
 
 /// Run one ngspice deck in batch mode in its own folder and return what it printed
 pub fn ngspice(dir: &Path, deck: &str) -> String {
+    let (ok, text) = ngspice_status(dir, deck);
+    assert!(ok, "ngspice failed in {}:\n{text}", dir.display());
+    text
+}
+
+/// Run one ngspice deck and return whether it succeeded, with what it printed
+pub fn ngspice_status(dir: &Path, deck: &str) -> (bool, String) {
     let path = dir.join("run.sp");
     std::fs::write(&path, deck).expect("write deck");
     std::fs::write(
@@ -63,12 +70,7 @@ pub fn ngspice(dir: &Path, deck: &str) -> String {
         String::from_utf8_lossy(&out.stderr)
     );
     std::fs::write(dir.join("run.log"), &text).expect("write log");
-    assert!(
-        out.status.success(),
-        "ngspice failed in {}:\n{text}",
-        dir.display()
-    );
-    text
+    (out.status.success(), text)
 }
 
 /// Every value printed as `name = number`, in order

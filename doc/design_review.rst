@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the TERAC plan, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of the plan before any design work. Rows 12 and 13 come from a second review of the plan and the specification, which was done by reading only. Row 14 was found while the strip array was built. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 

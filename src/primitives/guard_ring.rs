@@ -11,6 +11,15 @@ use crate::tech::{
 pub const RING_WIDTH: i64 = 600;
 const CONTACT_PITCH: i64 = 510;
 
+// Choices above against the rules
+const _: () = {
+    assert!(
+        RING_WIDTH >= TAP_MIN_WIDTH && RING_WIDTH >= LI1_MIN_WIDTH && RING_WIDTH >= MET1_MIN_WIDTH
+    );
+    assert!(RING_WIDTH >= LICON + 2 * MET1_ENCLOSE_MCON);
+    assert!(CONTACT_PITCH - LICON >= LICON_SPACE && CONTACT_PITCH - MCON >= MCON_SPACE);
+};
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum RingKind {
     /// p+ tap to the substrate

@@ -19,6 +19,15 @@ const TRACK_SPACE: i64 = 200;
 const MCON_MARGIN: i64 = 80;
 const RING_CLEARANCE: i64 = 1000;
 
+// Choices above against the rules
+const _: () = {
+    assert!(TRACK_MIN_WIDTH >= MET2_MIN_WIDTH && TRACK_SPACE >= MET2_SPACE);
+    assert!(TRACK_MIN_WIDTH >= VIA + 2 * MET2_ENCLOSE_VIA);
+    assert!(MCON_MARGIN >= MET1_ENCLOSE_MCON);
+    assert!(RES_SPACE >= LI1_SPACE && RES_SPACE >= MET1_SPACE);
+    assert!(RING_CLEARANCE > URPM_ENCLOSE_POLY + PSDM_ENCLOSE_TAP);
+};
+
 /// Net of the dummy strips and the guard ring
 pub const GUARD_NET: &str = "sub";
 

@@ -1,6 +1,7 @@
 TERAC library arrays: device ratios at a fixed test current
 
 * Every device is fed 2 uA at its _p end with its _n end and the substrate grounded.
+* The 500 kOhm devices of res_rcmin then carry 1 V, the others 0.32 V or less.
 .param itest = 2u
 
 * res_ab_5k: a and b, ratio 1
@@ -28,7 +29,11 @@ Xw4 w4_a_p 0 w4_b_p 0 0 res_pair_5p73
 Iw4_a 0 w4_a_p {itest}
 Iw4_b 0 w4_b_p {itest}
 
-* The resistors draw nothing from the supply
+* res_rcmin: a and b, ratio 1, with its n-well ring on the supply
+Xcm cm_a_p 0 cm_b_p 0 0 vdd res_rcmin
+Icm_a 0 cm_a_p {itest}
+Icm_b 0 cm_b_p {itest}
+
 Vsupply vdd 0 {vdd}
 
 .control
@@ -42,7 +47,7 @@ let e = 100 * (v(st_rcm_p) / v(st_rin_p) / 1.25 - 1)
 echo "ratio_err_pct = $&e"
 let e = 100 * (v(st_rfb_p) / v(st_rin_p) / 8 - 1)
 echo "ratio_err_pct = $&e"
-foreach cell w1 w2 w3 w4
+foreach cell w1 w2 w3 w4 cm
   let e = 100 * (v({$cell}_b_p) / v({$cell}_a_p) - 1)
   echo "ratio_err_pct = $&e"
 end

@@ -25,6 +25,8 @@ struct StripArrayEntry {
     unit_length: f64,
     pattern: String,
     devices: Vec<DeviceEntry>,
+    #[serde(default)]
+    nwell_ring: bool,
 }
 
 #[derive(Debug, Deserialize)]
@@ -68,7 +70,8 @@ pub fn build_all(path: &Path) -> Result<Vec<Built>> {
                 units: d.units,
             })
             .collect();
-        let array = StripArray::new(&e.name, e.width, e.unit_length, devices, &e.pattern)?;
+        let mut array = StripArray::new(&e.name, e.width, e.unit_length, devices, &e.pattern)?;
+        array.nwell_ring = e.nwell_ring;
         cells.push(array.build()?);
     }
     Ok(cells)
@@ -100,7 +103,8 @@ pub fn write_all(cells: &[Built], out: &Path) -> Result<()> {
             source: e,
         })?;
         let ground: Vec<&str> = c.ground.iter().map(|s| s.as_str()).collect();
-        lef::write(&c.layout, &c.netlist.ports, &ground, &l)?;
+        let power: Vec<&str> = c.power.iter().map(|s| s.as_str()).collect();
+        lef::write(&c.layout, &c.netlist.ports, &ground, &power, &l)?;
     }
     Ok(())
 }

@@ -4,7 +4,8 @@ mod common;
 
 use terac::layout::{Cell, Rect};
 use terac::primitives::guard_ring::{GuardRing, RING_WIDTH, RingKind};
-use terac::tech::{LI1, LICON, Layer, MCON, MET1, MET1_LABEL, PSDM, TAP};
+use terac::tech::rules::NWELL_ENCLOSE_TAP;
+use terac::tech::{LI1, LICON, Layer, MCON, MET1, MET1_LABEL, NSDM, NWELL, PSDM, TAP};
 
 /// The ring's shapes on one layer cover every point of a closed band around the inner box
 fn closed(cell: &Cell, layer: Layer, inner: &Rect) -> bool {
@@ -87,12 +88,22 @@ fn a_ring_with_one_side_missing_is_not_closed() {
     assert!(closed(&cell, MET1, &inner));
 }
 
+/// The inner box of the ring whose taps lie under the given implant
+fn ring_inner(cell: &Cell, implant: Layer) -> Option<Rect> {
+    let taps: Vec<Rect> = cell
+        .on(TAP)
+        .filter(|t| cell.on(implant).any(|i| i.overlaps(t)))
+        .copied()
+        .collect();
+    taps.into_iter()
+        .reduce(|a, b| a.union(&b))
+        .map(|outer| outer.grow(-RING_WIDTH))
+}
+
 #[test]
-fn every_library_cell_sits_inside_its_ring() {
+fn every_library_cell_sits_inside_its_rings() {
     for c in common::library() {
-        let taps: Vec<Rect> = c.layout.on(TAP).copied().collect();
-        let outer = taps.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
-        let inner = outer.grow(-RING_WIDTH);
+        let inner = ring_inner(&c.layout, PSDM).expect("a p-tap ring");
         assert!(closed(&c.layout, TAP, &inner), "{}", c.layout.name);
         for layer in [terac::tech::POLY, terac::tech::URPM, terac::tech::MET2] {
             assert!(
@@ -104,7 +115,42 @@ fn every_library_cell_sits_inside_its_ring() {
                 layer.name
             );
         }
+        let has_port = c.netlist.ports.iter().any(|p| p == "vnw");
+        match ring_inner(&c.layout, NSDM) {
+            Some(outer) => {
+                println!("{}: p-tap ring inside an n-well ring", c.layout.name);
+                assert!(has_port && c.power == vec!["vnw".to_string()]);
+                assert!(closed(&c.layout, TAP, &outer) && closed(&c.layout, NWELL, &outer));
+                assert!(outer.contains(inner.x0 - RING_WIDTH, inner.y0 - RING_WIDTH));
+                assert!(outer.contains(inner.x1 + RING_WIDTH, inner.y1 + RING_WIDTH));
+            }
+            None => assert!(!has_port && c.power.is_empty(), "{}", c.layout.name),
+        }
     }
+}
+
+#[test]
+fn ntap_ring_is_closed_in_its_well_and_is_a_power_pin() {
+    let inner = Rect::new(0, 0, 6000, 4000);
+    let built = GuardRing {
+        inner,
+        kind: RingKind::NTap,
+        net: "vnw".into(),
+    }
+    .build("nring");
+    let cell = &built.layout;
+    let inner = inner.shifted(
+        RING_WIDTH + NWELL_ENCLOSE_TAP,
+        RING_WIDTH + NWELL_ENCLOSE_TAP,
+    );
+    for layer in [TAP, LI1, MET1, NWELL, NSDM] {
+        assert!(closed(cell, layer, &inner), "{}", layer.name);
+    }
+    assert_eq!(cell.on(PSDM).count(), 0);
+    let well = cell.on(NWELL).copied().reduce(|a, b| a.union(&b)).unwrap();
+    assert_eq!(well, inner.grow(RING_WIDTH + NWELL_ENCLOSE_TAP));
+    let lef = terac::layout::lef::to_library(cell, &built.netlist.ports, &[], &["vnw"]).unwrap();
+    assert_eq!(lef.macros[0].pins[0].use_, Some(lef21::LefPinUse::Power));
 }
 
 #[test]
@@ -119,8 +165,8 @@ fn ring_alone_is_a_cell_with_one_port_in_every_view() {
     assert!(built.netlist.devices.is_empty());
     let bbox = built.layout.bbox().unwrap();
     assert_eq!((bbox.x0, bbox.y0), (0, 0));
-    let lef =
-        terac::layout::lef::to_library(&built.layout, &built.netlist.ports, &["vsub"]).unwrap();
+    let lef = terac::layout::lef::to_library(&built.layout, &built.netlist.ports, &["vsub"], &[])
+        .unwrap();
     let pins: Vec<String> = lef.macros[0].pins.iter().map(|p| p.name.clone()).collect();
     assert_eq!(pins, vec!["vsub".to_string()]);
 }

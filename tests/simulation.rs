@@ -29,6 +29,14 @@ fn arrays_bench() -> String {
     text.lines().skip(1).map(|l| format!("{l}\n")).collect()
 }
 
+/// One ratio for every device of the library but each cell's reference device
+fn figure_count() -> usize {
+    common::library()
+        .iter()
+        .map(|c| c.netlist.ports.iter().filter(|p| p.ends_with("_p")).count() - 1)
+        .sum()
+}
+
 /// Lengthen every unit of one device of a cell
 fn lengthen(mut cell: Built, device: &str, l: &str) -> Built {
     for d in &mut cell.netlist.devices {
@@ -91,7 +99,7 @@ fn arrays_bench_reads_near_zero_on_the_schematic() {
     println!("ratio_err_pct: {errs:?}");
     assert_eq!(
         errs.len(),
-        7,
+        figure_count(),
         "one figure for every device against its reference"
     );
     assert!(errs.iter().all(|e| e.abs() < 0.05));
@@ -122,7 +130,7 @@ fn arrays_bench_sees_a_long_device_with_the_right_sign_and_size() {
         let log = common::ngspice(&dir, &deck(&dir, &cells, &arrays_bench()));
         let errs = common::figures(&log, "ratio_err_pct");
         println!("{device} long: ratio_err_pct {errs:?}");
-        assert_eq!(errs.len(), 7);
+        assert_eq!(errs.len(), figure_count());
 
         // rcm against rin moves only when rin is the long one; rfb against rin moves in both cases
         let expect_rcm = if device == "rin" {

@@ -23,7 +23,12 @@ fn lef_rect(r: &Rect) -> LefGeometry {
 }
 
 /// Build the abstract of a cell whose lower-left corner is the origin
-pub fn to_library(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<LefLibrary> {
+pub fn to_library(
+    cell: &Cell,
+    ports: &[String],
+    ground: &[&str],
+    power: &[&str],
+) -> Result<LefLibrary> {
     let bbox = cell.bbox().ok_or_else(|| Error::Cell {
         cell: cell.name.clone(),
         why: "has no shapes".into(),
@@ -83,6 +88,8 @@ pub fn to_library(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<LefL
             direction: Some(LefPinDirection::Inout),
             use_: Some(if ground.contains(&net.as_str()) {
                 LefPinUse::Ground
+            } else if power.contains(&net.as_str()) {
+                LefPinUse::Power
             } else {
                 LefPinUse::Signal
             }),
@@ -118,8 +125,8 @@ pub fn to_library(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<LefL
 }
 
 /// LEF text of a cell
-pub fn to_text(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<String> {
-    let lib = to_library(cell, ports, ground)?;
+pub fn to_text(cell: &Cell, ports: &[String], ground: &[&str], power: &[&str]) -> Result<String> {
+    let lib = to_library(cell, ports, ground, power)?;
     let text = lib.to_string().map_err(|e| Error::Lef {
         path: cell.name.clone(),
         why: format!("{e:?}"),
@@ -144,8 +151,14 @@ pub fn to_text(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<String>
         + "\n")
 }
 
-pub fn write(cell: &Cell, ports: &[String], ground: &[&str], path: &Path) -> Result<()> {
-    let text = to_text(cell, ports, ground)?;
+pub fn write(
+    cell: &Cell,
+    ports: &[String],
+    ground: &[&str],
+    power: &[&str],
+    path: &Path,
+) -> Result<()> {
+    let text = to_text(cell, ports, ground, power)?;
     std::fs::write(path, text).map_err(|e| Error::Io {
         path: path.display().to_string(),
         source: e,

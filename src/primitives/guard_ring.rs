@@ -4,7 +4,8 @@ use super::Built;
 use crate::layout::{Cell, Label, Pin, Rect};
 use crate::netlist::Subckt;
 use crate::tech::{
-    LI1, LICON as LICON_LAYER, MCON as MCON_LAYER, MET1, MET1_LABEL, MET1_PIN, PSDM, TAP, rules::*,
+    LI1, LICON as LICON_LAYER, MCON as MCON_LAYER, MET1, MET1_LABEL, MET1_PIN, NSDM, NWELL, PSDM,
+    TAP, rules::*,
 };
 
 /// Ring width of tap, li1 and met1
@@ -18,12 +19,15 @@ const _: () = {
     );
     assert!(RING_WIDTH >= LICON + 2 * MET1_ENCLOSE_MCON);
     assert!(CONTACT_PITCH - LICON >= LICON_SPACE && CONTACT_PITCH - MCON >= MCON_SPACE);
+    assert!(RING_WIDTH + 2 * NWELL_ENCLOSE_TAP >= NWELL_MIN_WIDTH);
 };
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum RingKind {
     /// p+ tap to the substrate
     PTap,
+    /// n+ tap in a ring of n-well
+    NTap,
 }
 
 /// A closed ring of tap, li1 and met1 around an inner box, tied to one labelled net
@@ -73,17 +77,23 @@ impl GuardRing {
             ports: vec![self.net.clone()],
             devices: Vec::new(),
         };
+        let (ground, power) = match self.kind {
+            RingKind::PTap => (vec![self.net.clone()], Vec::new()),
+            RingKind::NTap => (Vec::new(), vec![self.net.clone()]),
+        };
         Built {
             layout,
             netlist,
-            ground: vec![self.net.clone()],
+            ground,
+            power,
         }
     }
 
     /// Draw the ring into a cell
     pub fn draw(&self, cell: &mut Cell) {
-        let implant = match self.kind {
-            RingKind::PTap => PSDM,
+        let (implant, enclosure) = match self.kind {
+            RingKind::PTap => (PSDM, PSDM_ENCLOSE_TAP),
+            RingKind::NTap => (NSDM, NSDM_ENCLOSE_TAP),
         };
         let w = RING_WIDTH;
         let o = self.outer();
@@ -102,11 +112,16 @@ impl GuardRing {
         }
 
         // Implant
-        for r in sides(
-            &self.inner.grow(-PSDM_ENCLOSE_TAP),
-            w + 2 * PSDM_ENCLOSE_TAP,
-        ) {
+        for r in sides(&self.inner.grow(-enclosure), w + 2 * enclosure) {
             cell.rect(implant, r);
+        }
+        if self.kind == RingKind::NTap {
+            for r in sides(
+                &self.inner.grow(-NWELL_ENCLOSE_TAP),
+                w + 2 * NWELL_ENCLOSE_TAP,
+            ) {
+                cell.rect(NWELL, r);
+            }
         }
 
         // Contacts along each side

@@ -11,6 +11,8 @@ use crate::netlist::Subckt;
 pub struct Built {
     pub layout: Cell,
     pub netlist: Subckt,
-    /// Ports that are supply or substrate nets
+    /// Ports that are ground or substrate nets
     pub ground: Vec<String>,
+    /// Ports that are supply nets, such as an n-well ring
+    pub power: Vec<String>,
 }

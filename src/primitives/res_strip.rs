@@ -31,6 +31,12 @@ const _: () = {
 /// Net of the dummy strips and the guard ring
 pub const GUARD_NET: &str = "sub";
 
+/// Net of the outer n-well ring, where there is one
+pub const NWELL_NET: &str = "vnw";
+
+// Gap from the p-tap ring to the n-well of the outer ring
+const NWELL_RING_GAP: i64 = 1000;
+
 /// One device of the array: a series string of equal units
 #[derive(Debug, Clone, PartialEq)]
 pub struct StripDevice {
@@ -49,6 +55,8 @@ pub struct StripArray {
     pub devices: Vec<StripDevice>,
     /// Device index of each unit position, left to right, dummies excluded
     pub pattern: Vec<usize>,
+    /// Add an n-tap ring in an n-well around the p-tap ring
+    pub nwell_ring: bool,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -115,6 +123,7 @@ impl StripArray {
                     .chars()
                     .all(|c| c.is_ascii_alphanumeric() || c == '_')
                 || d.name == GUARD_NET
+                || d.name == NWELL_NET
             {
                 return Err(Error::Cell {
                     cell: name.into(),
@@ -154,6 +163,7 @@ impl StripArray {
             unit_length,
             devices: devices.clone(),
             pattern: order,
+            nwell_ring: false,
         })
     }
 
@@ -216,6 +226,9 @@ impl StripArray {
             ports.push(n);
         }
         ports.push(GUARD_NET.into());
+        if self.nwell_ring {
+            ports.push(NWELL_NET.into());
+        }
         ports
     }
 
@@ -242,10 +255,16 @@ impl StripArray {
         let strips = self.strips();
         let netlist = self.netlist(&strips);
         let layout = self.layout(&strips)?;
+        let power = if self.nwell_ring {
+            vec![NWELL_NET.into()]
+        } else {
+            Vec::new()
+        };
         Ok(Built {
             layout,
             netlist,
             ground: vec![GUARD_NET.into()],
+            power,
         })
     }
 
@@ -303,6 +322,7 @@ impl StripArray {
             }
             let want = if ports.contains(net) { 1 } else { 2 };
             if net != GUARD_NET && list.len() != want {
+                // An inner node joins exactly two heads, a port one
                 return Err(Error::Cell {
                     cell: self.name.clone(),
                     why: format!("net {net} joins {} heads", list.len()),
@@ -375,6 +395,14 @@ impl StripArray {
             net: GUARD_NET.into(),
         };
         ring.draw(&mut cell);
+        if self.nwell_ring {
+            let outer = GuardRing {
+                inner: ring.outer().grow(NWELL_RING_GAP + NWELL_ENCLOSE_TAP),
+                kind: RingKind::NTap,
+                net: NWELL_NET.into(),
+            };
+            outer.draw(&mut cell);
+        }
 
         // Tie the end dummies to the ring through their heads
         for (i, s) in strips.iter().enumerate() {

@@ -26,12 +26,14 @@ impl Layer {
 }
 
 // Front end
+pub const NWELL: Layer = Layer::new("nwell", 64, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
 pub const POLY: Layer = Layer::new("poly", 66, 20);
 pub const POLY_RES: Layer = Layer::new("poly.res", 66, 13);
 pub const LICON: Layer = Layer::new("licon1", 66, 44);
 pub const NPC: Layer = Layer::new("npc", 95, 20);
 pub const PSDM: Layer = Layer::new("psdm", 94, 20);
+pub const NSDM: Layer = Layer::new("nsdm", 93, 44);
 pub const URPM: Layer = Layer::new("urpm", 79, 20);
 
 // Interconnect
@@ -48,9 +50,9 @@ pub const MET2_LABEL: Layer = Layer::new("met2.label", 69, 5);
 pub const MET2_PIN: Layer = Layer::new("met2.pin", 69, 16);
 
 /// Every layer that the generators draw
-pub const LAYERS: [Layer; 18] = [
-    TAP, POLY, POLY_RES, LICON, NPC, PSDM, URPM, LI1, LI1_LABEL, LI1_PIN, MCON, MET1, MET1_LABEL,
-    MET1_PIN, VIA, MET2, MET2_LABEL, MET2_PIN,
+pub const LAYERS: [Layer; 20] = [
+    NWELL, TAP, POLY, POLY_RES, LICON, NPC, PSDM, NSDM, URPM, LI1, LI1_LABEL, LI1_PIN, MCON, MET1,
+    MET1_LABEL, MET1_PIN, VIA, MET2, MET2_LABEL, MET2_PIN,
 ];
 
 /// Routing layers that carry nets, with the LEF name, pin and label layers

@@ -32,6 +32,9 @@ pub const MET1_SPACE: i64 = 140;
 pub const MET2_MIN_WIDTH: i64 = 140;
 pub const MET2_SPACE: i64 = 140;
 
-// Substrate tap
+// Taps and wells
 pub const TAP_MIN_WIDTH: i64 = 150;
 pub const PSDM_ENCLOSE_TAP: i64 = 125;
+pub const NSDM_ENCLOSE_TAP: i64 = 125;
+pub const NWELL_ENCLOSE_TAP: i64 = 180;
+pub const NWELL_MIN_WIDTH: i64 = 840;

@@ -49,13 +49,14 @@ devices = [
 | res_ab_5k | 1.41 | a (4), b (4), interdigitated ABAB | 1.25 kΩ |
 | res_int1_strings | 1.41 | rin (4), rcm (5), rfb (32) | 5 kΩ |
 | res_pair_0p35, _0p69, _2p85, _5p73 | 0.35 to 5.73 | a (2), b (2), common centroid ABBA | 2 µm long |
+| res_rcmin | 0.35 | a (10), b (10), common centroid ABBA | 50 kΩ, in an n-well ring as well |
 
-Each device is a series string of equal units. Its ends are the ports `NAME_p` and `NAME_n`, and the port `sub` is the guard ring, the substrate and the two end dummies. The layout of a strip array is as follows:
+Each device is a series string of equal units. Its ends are the ports `NAME_p` and `NAME_n`, and the port `sub` is the guard ring, the substrate and the two end dummies. With `nwell_ring = true` an n-tap ring in an n-well surrounds the p-tap ring, and its port `vnw` goes to the supply. The layout of a strip array is as follows:
 
 - The units stand side by side at one pitch, with one dummy strip at each end. Both heads of a dummy are tied to the guard ring, and the dummies are netlisted as shorted devices.
 - Every unit head carries the same stack of li1, an mcon array and a met1 pad, so every end of a unit adds the same wiring. Ports are labelled on the met1 pad of their head.
 - Units of one device are joined by met2 tracks outside the heads, packed per side. The tracks widen with the strip, so a long jumper adds little more resistance than a short one.
-- A closed p-tap ring of tap, li1 and met1 surrounds the array.
+- A closed p-tap ring of tap, li1 and met1 surrounds the array. The outer n-tap ring, where there is one, is drawn the same way in its own ring of n-well.
 
 The sign-off extracts wiring resistance as well as capacitance (`parasitics = "rc"`), so the `ratio` row sees the wiring of each device. `doc/library.md` gives the figures of the last sign-off run.
 

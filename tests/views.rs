@@ -191,3 +191,24 @@ fn each_device_is_one_series_string_from_its_p_to_its_n_port() {
         }
     }
 }
+
+#[test]
+fn two_builds_write_the_same_bytes() {
+    let a = common::scratch("build_a");
+    let b = common::scratch("build_b");
+    let cells = common::library();
+    terac::library::write_all(&cells, &a).unwrap();
+    terac::library::write_all(&common::library(), &b).unwrap();
+    for c in &cells {
+        let pa = terac::library::view_paths(&a, &c.layout.name);
+        let pb = terac::library::view_paths(&b, &c.layout.name);
+        for (x, y) in pa.iter().zip(pb.iter()) {
+            assert_eq!(
+                std::fs::read(x).unwrap(),
+                std::fs::read(y).unwrap(),
+                "{}",
+                x.display()
+            );
+        }
+    }
+}

@@ -102,9 +102,7 @@ pub fn write_all(cells: &[Built], out: &Path) -> Result<()> {
             path: s.display().to_string(),
             source: e,
         })?;
-        let ground: Vec<&str> = c.ground.iter().map(|s| s.as_str()).collect();
-        let power: Vec<&str> = c.power.iter().map(|s| s.as_str()).collect();
-        lef::write(&c.layout, &c.netlist.ports, &ground, &power, &l)?;
+        lef::write(&c.layout, &c.netlist.ports, &c.ground, &c.power, &l)?;
     }
     Ok(())
 }

@@ -149,7 +149,8 @@ fn ntap_ring_is_closed_in_its_well_and_is_a_power_pin() {
     assert_eq!(cell.on(PSDM).count(), 0);
     let well = cell.on(NWELL).copied().reduce(|a, b| a.union(&b)).unwrap();
     assert_eq!(well, inner.grow(RING_WIDTH + NWELL_ENCLOSE_TAP));
-    let lef = terac::layout::lef::to_library(cell, &built.netlist.ports, &[], &["vnw"]).unwrap();
+    let lef =
+        terac::layout::lef::to_library(cell, &built.netlist.ports, &[], &built.power).unwrap();
     assert_eq!(lef.macros[0].pins[0].use_, Some(lef21::LefPinUse::Power));
 }
 
@@ -165,8 +166,9 @@ fn ring_alone_is_a_cell_with_one_port_in_every_view() {
     assert!(built.netlist.devices.is_empty());
     let bbox = built.layout.bbox().unwrap();
     assert_eq!((bbox.x0, bbox.y0), (0, 0));
-    let lef = terac::layout::lef::to_library(&built.layout, &built.netlist.ports, &["vsub"], &[])
-        .unwrap();
+    let lef =
+        terac::layout::lef::to_library(&built.layout, &built.netlist.ports, &built.ground, &[])
+            .unwrap();
     let pins: Vec<String> = lef.macros[0].pins.iter().map(|p| p.name.clone()).collect();
     assert_eq!(pins, vec!["vsub".to_string()]);
 }

@@ -48,9 +48,7 @@ fn lef_pins_equal_the_labelled_ports() {
     let dir = common::scratch("lef_pins");
     for c in common::library() {
         let path = dir.join(format!("{}.lef", c.layout.name));
-        let ground: Vec<&str> = c.ground.iter().map(|s| s.as_str()).collect();
-        let power: Vec<&str> = c.power.iter().map(|s| s.as_str()).collect();
-        lef::write(&c.layout, &c.netlist.ports, &ground, &power, &path).unwrap();
+        lef::write(&c.layout, &c.netlist.ports, &c.ground, &c.power, &path).unwrap();
         let lib = lef::read(&path).unwrap();
         assert_eq!(lib.macros.len(), 1);
         let mac = &lib.macros[0];
@@ -101,7 +99,7 @@ fn lef_refuses_a_port_that_is_not_drawn() {
     let c = common::cell("res_ab_5k");
     let mut ports = c.netlist.ports.clone();
     ports.push("floating".into());
-    assert!(lef::to_library(&c.layout, &ports, &["sub"], &[]).is_err());
+    assert!(lef::to_library(&c.layout, &ports, &c.ground, &[]).is_err());
     let ports: Vec<String> = c
         .netlist
         .ports
@@ -109,7 +107,7 @@ fn lef_refuses_a_port_that_is_not_drawn() {
         .filter(|p| *p != "a_p")
         .cloned()
         .collect();
-    assert!(lef::to_library(&c.layout, &ports, &["sub"], &[]).is_err());
+    assert!(lef::to_library(&c.layout, &ports, &c.ground, &[]).is_err());
 }
 
 #[test]

@@ -26,8 +26,8 @@ fn lef_rect(r: &Rect) -> LefGeometry {
 pub fn to_library(
     cell: &Cell,
     ports: &[String],
-    ground: &[&str],
-    power: &[&str],
+    ground: &[String],
+    power: &[String],
 ) -> Result<LefLibrary> {
     let bbox = cell.bbox().ok_or_else(|| Error::Cell {
         cell: cell.name.clone(),
@@ -86,9 +86,9 @@ pub fn to_library(
                 layers,
             }],
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if ground.contains(&net.as_str()) {
+            use_: Some(if ground.contains(&net) {
                 LefPinUse::Ground
-            } else if power.contains(&net.as_str()) {
+            } else if power.contains(&net) {
                 LefPinUse::Power
             } else {
                 LefPinUse::Signal
@@ -125,7 +125,12 @@ pub fn to_library(
 }
 
 /// LEF text of a cell
-pub fn to_text(cell: &Cell, ports: &[String], ground: &[&str], power: &[&str]) -> Result<String> {
+pub fn to_text(
+    cell: &Cell,
+    ports: &[String],
+    ground: &[String],
+    power: &[String],
+) -> Result<String> {
     let lib = to_library(cell, ports, ground, power)?;
     let text = lib.to_string().map_err(|e| Error::Lef {
         path: cell.name.clone(),
@@ -154,8 +159,8 @@ pub fn to_text(cell: &Cell, ports: &[String], ground: &[&str], power: &[&str]) -
 pub fn write(
     cell: &Cell,
     ports: &[String],
-    ground: &[&str],
-    power: &[&str],
+    ground: &[String],
+    power: &[String],
     path: &Path,
 ) -> Result<()> {
     let text = to_text(cell, ports, ground, power)?;

@@ -280,15 +280,7 @@ impl StripArray {
         // Widen the tracks with the strips so that a long jumper adds little more than a short one
         let track_width = TRACK_MIN_WIDTH.max(w / 2 - (w / 2).rem_euclid(crate::tech::GRID));
         let track_pitch = track_width + TRACK_SPACE;
-        let head = |i: usize, side: Side| match side {
-            Side::Bottom => Rect::new(x_of(i), 0, x_of(i) + w, RES_HEAD + LI1_ENCLOSE_SLOT),
-            Side::Top => Rect::new(
-                x_of(i),
-                RES_HEAD + l - LI1_ENCLOSE_SLOT,
-                x_of(i) + w,
-                height,
-            ),
-        };
+        let head = |i: usize, side: Side| self.head(side).shifted(x_of(i), 0);
 
         // Strips: one unit cell placed at every position
         let unit = self.unit_cell();
@@ -320,9 +312,9 @@ impl StripArray {
                     why: format!("net {net} reaches both sides"),
                 });
             }
+            // An inner node joins exactly two heads, a port one
             let want = if ports.contains(net) { 1 } else { 2 };
             if net != GUARD_NET && list.len() != want {
-                // An inner node joins exactly two heads, a port one
                 return Err(Error::Cell {
                     cell: self.name.clone(),
                     why: format!("net {net} joins {} heads", list.len()),
@@ -425,6 +417,16 @@ impl StripArray {
         cell.translate(-bbox.x0, -bbox.y0);
         Ok(cell)
     }
+
+    /// The li1 over one head of a strip whose poly starts at the origin
+    fn head(&self, side: Side) -> Rect {
+        let (w, l) = (self.width.nm(), self.unit_length);
+        match side {
+            Side::Bottom => Rect::new(0, 0, w, RES_HEAD + LI1_ENCLOSE_SLOT),
+            Side::Top => Rect::new(0, RES_HEAD + l - LI1_ENCLOSE_SLOT, w, 2 * RES_HEAD + l),
+        }
+    }
+
     /// One strip: poly, body marker, contact slots and li1 over both heads
     pub fn unit_cell(&self) -> Cell {
         let w = self.width.nm();
@@ -456,11 +458,8 @@ impl StripArray {
                 ),
             );
         }
-        cell.rect(LI1, Rect::new(0, 0, w, RES_HEAD + LI1_ENCLOSE_SLOT));
-        cell.rect(
-            LI1,
-            Rect::new(0, RES_HEAD + l - LI1_ENCLOSE_SLOT, w, height),
-        );
+        cell.rect(LI1, self.head(Side::Bottom));
+        cell.rect(LI1, self.head(Side::Top));
         cell
     }
 }

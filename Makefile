@@ -4,7 +4,7 @@ CARGO ?= cargo
 TERAC := target/release/terac
 CONFIGS := signoff/library.toml
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff sweep test clean
 
 all: signoff
 
@@ -19,6 +19,13 @@ signoff: build
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# DRC, LVS, extraction and LEF of the strip array at the limits the generator accepts
+sweep:
+	$(CARGO) build --release --locked
+	rm -rf build/sweep
+	$(TERAC) build --cells tests/cases/strip_limits.toml --out build/sweep
+	signoff run tests/cases/strip_limits.signoff.toml --only drc,lvs,pex,lef
 
 test:
 	$(CARGO) test --release --locked

@@ -34,6 +34,14 @@ Xcm cm_a_p 0 cm_b_p 0 0 vdd res_rcmin
 Icm_a 0 cm_a_p {itest}
 Icm_b 0 cm_b_p {itest}
 
+* res_least_0p35 and res_least_5p73: a and b, ratio 1, at the least body length
+Xl1 l1_a_p 0 l1_b_p 0 0 res_least_0p35
+Il1_a 0 l1_a_p {itest}
+Il1_b 0 l1_b_p {itest}
+Xl2 l2_a_p 0 l2_b_p 0 0 vdd res_least_5p73
+Il2_a 0 l2_a_p {itest}
+Il2_b 0 l2_b_p {itest}
+
 Vsupply vdd 0 {vdd}
 
 .control
@@ -47,7 +55,7 @@ let e = 100 * (v(st_rcm_p) / v(st_rin_p) / 1.25 - 1)
 echo "ratio_err_pct = $&e"
 let e = 100 * (v(st_rfb_p) / v(st_rin_p) / 8 - 1)
 echo "ratio_err_pct = $&e"
-foreach cell w1 w2 w3 w4 cm
+foreach cell w1 w2 w3 w4 cm l1 l2
   let e = 100 * (v({$cell}_b_p) / v({$cell}_a_p) - 1)
   echo "ratio_err_pct = $&e"
 end

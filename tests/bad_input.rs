@@ -49,19 +49,37 @@ fn sizes_must_be_on_the_grid() {
 }
 
 #[test]
+fn least_length_is_accepted_and_one_grid_step_less_refused_at_every_width() {
+    for w in ResWidth::ALL {
+        let width = w.um();
+        assert!(
+            StripArray::new("c", width, 0.51, two(2), "ABBA").is_ok(),
+            "0.51 um at {width} um"
+        );
+        for short in [0.505, 0.5] {
+            let refused = StripArray::new("c", width, short, two(2), "ABBA");
+            println!("{short} um at {width} um: {:?}", refused.as_ref().err());
+            let Err(e) = refused else {
+                panic!("{short} um at {width} um must be refused");
+            };
+            assert!(matches!(e, Error::Size { .. }));
+            assert!(
+                e.to_string().contains("least body length of 0.51 um"),
+                "the error names the least length: {e}"
+            );
+        }
+    }
+}
+
+#[test]
 fn constructor_refuses_each_bad_input() {
     assert!(StripArray::new("c", 1.41, 3.35, two(2), "ABBA").is_ok());
-    assert!(StripArray::new("c", 1.41, 0.5, two(2), "ABBA").is_ok());
     assert!(matches!(
         StripArray::new("c", 1.415, 3.35, two(2), "ABBA"),
         Err(Error::Width { .. })
     ));
     assert!(matches!(
         StripArray::new("c", 1.41, 3.352, two(2), "ABBA"),
-        Err(Error::Size { .. })
-    ));
-    assert!(matches!(
-        StripArray::new("c", 1.41, 0.495, two(2), "ABBA"),
         Err(Error::Size { .. })
     ));
     assert!(matches!(

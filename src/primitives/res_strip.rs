@@ -90,7 +90,7 @@ impl StripArray {
                 what: "unit_length".into(),
                 value: unit_length_um,
                 why: format!(
-                    "is below the least body length of {} um",
+                    "is below the least body length of {} um (P+poly.1a in Magic's deck)",
                     RES_MIN_LENGTH as f64 / 1000.0
                 ),
             });

@@ -7,11 +7,16 @@ pub const RES_SLOT_LENGTH: i64 = 2000;
 pub const RES_SLOT_PITCH: i64 = 710;
 pub const RES_POLY_PAST_SLOT: i64 = 80;
 pub const RES_HEAD: i64 = RES_SLOT_LENGTH + RES_POLY_PAST_SLOT;
-pub const RES_MIN_LENGTH: i64 = 500;
 pub const NPC_ENCLOSE_POLY: i64 = 95;
 pub const PSDM_ENCLOSE_POLY: i64 = 110;
 pub const URPM_ENCLOSE_POLY: i64 = 200;
 pub const LI1_ENCLOSE_SLOT: i64 = 80;
+
+// Least body length. Magic's deck takes 0.08 um of poly at each end of the body as part of
+// the head before it applies P+poly.1a (body at least 0.35 um), so a 0.5 um body fails there.
+pub const RES_BODY_MIN: i64 = 350;
+pub const MAGIC_HEAD_GROWTH: i64 = 80;
+pub const RES_MIN_LENGTH: i64 = RES_BODY_MIN + 2 * MAGIC_HEAD_GROWTH;
 
 // Contacts
 pub const LICON: i64 = 170;

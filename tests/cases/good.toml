@@ -2,7 +2,7 @@
 [[strip_array]]
 name = "res_case"
 width = 1.41
-unit_length = 0.5
+unit_length = 0.51
 pattern = "ABBA"
 devices = [
   { name = "a", key = "A", units = 2 },

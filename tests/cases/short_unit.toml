@@ -2,7 +2,7 @@
 [[strip_array]]
 name = "res_case"
 width = 1.41
-unit_length = 0.495
+unit_length = 0.505
 pattern = "ABBA"
 devices = [
   { name = "a", key = "A", units = 2 },

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, and row 15 when descriptions outside the library were taken through the sign-off. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -84,3 +84,8 @@ Where the covering test is not written yet, the row says so and names the step o
      - medium
      - Every unit head carries the same li1, mcon and met1 stack, ports are labelled on that pad, and jumpers run on met2 tracks that widen with the strip. The library is signed off with ``parasitics = "rc"``. The worst ratio then read −0.098 % at ff_cold.
      - ``signoff run signoff/library.toml`` (``ratio`` row on the RC-extracted netlists at tt, ss_hot and ff_cold), and the arrays bench tests in ``tests/simulation.rs``.
+   * - 15
+     - A strip whose body is 0.5 µm long, the least length that ``terac build`` accepted, fails Magic's P+poly.1a ("uhrpoly resistor width < 0.35um") on every strip at every width. Magic counts 0.08 µm of poly at each end of the body as head, so it checks a body of L as L − 0.16 µm. The library passed only because none of its cells sat at the least length.
+     - medium
+     - The least body length is 0.51 µm (0.35 µm of P+poly.1a plus 0.08 µm at each end), and ``terac build`` refuses anything shorter with an error that names it. The library holds a cell at that length at the narrowest and the widest width, and ``make sweep`` takes the generator's other limits (a single unit, 256 units, 26 devices, 1000 µm units, the n-well ring at every width) through DRC, LVS, extraction and the LEF check. None of them failed.
+     - ``tests/bad_input.rs`` (0.51 µm accepted, 0.505 µm and 0.5 µm refused at every width), ``signoff run signoff/library.toml`` with res_least_0p35 and res_least_5p73, and ``make sweep``, which is not part of ``.ci/run``.

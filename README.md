@@ -11,7 +11,7 @@ Two commands set up and check a fresh machine:
 | `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
 | `make test` | runs the Rust tests, including the ngspice tests of the device values and of the arrays bench |
 
-`make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
+`make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator in `tests/cases/strip_limits.toml` into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 48 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever the strip generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 
 ## Tools
 
@@ -42,7 +42,9 @@ devices = [
 ]
 ```
 
-`terac build` refuses a width that is not one of the kit's widths, a device with no units, a length off the 5 nm grid or below 0.5 µm, a pattern key that names no device and a pattern whose unit counts disagree with the devices. It builds every cell in memory first and writes no view when any cell fails. `terac build --cells FILE --out DIR` builds another description into another folder.
+`terac build` refuses a width that is not one of the kit's widths, a device with no units, a length off the 5 nm grid or below the least body length of 0.51 µm, a pattern key that names no device and a pattern whose unit counts disagree with the devices. It builds every cell in memory first and writes no view when any cell fails. `terac build --cells FILE --out DIR` builds another description into another folder.
+
+The least body length is set by Magic's DRC deck. Magic counts 0.08 µm of poly at each end of the body as part of the head and then applies P+poly.1a, which asks for at least 0.35 µm of body. A 0.5 µm body therefore fails at every width, while 0.51 µm passes in both Magic and KLayout. The kit's own Magic generator defaults to 0.5 µm, so that default is no guide.
 
 | Cell | Width (µm) | Devices (units) | Unit |
 |---|---|---|---|
@@ -50,6 +52,7 @@ devices = [
 | res_int1_strings | 1.41 | rin (4), rcm (5), rfb (32) | 5 kΩ |
 | res_pair_0p35, _0p69, _2p85, _5p73 | 0.35 to 5.73 | a (2), b (2), common centroid ABBA | 2 µm long |
 | res_rcmin | 0.35 | a (10), b (10), common centroid ABBA | 50 kΩ, in an n-well ring as well |
+| res_least_0p35, res_least_5p73 | 0.35, 5.73 | a (2), b (2), common centroid ABBA | 0.51 µm long (the least), res_least_5p73 in an n-well ring as well |
 
 Each device is a series string of equal units. Its ends are the ports `NAME_p` and `NAME_n`, and the port `sub` is the guard ring, the substrate and the two end dummies. With `nwell_ring = true` an n-tap ring in an n-well surrounds the p-tap ring, and its port `vnw` goes to the supply. The layout of a strip array is as follows:
 

@@ -1,6 +1,6 @@
 # Library figures
 
-The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit 46eae7e, on 2026-12-19. That run ended with SIGNOFF PASS. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`).
+The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit c3f51d3, on 2026-12-19. That run ended with SIGNOFF PASS. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`).
 
 ## Device ratios
 
@@ -16,8 +16,12 @@ Each figure is the measured ratio of a device to the cell's reference device, ov
 | res_pair_2p85 | b against a | 1 | −0.015 | −0.013 | −0.017 |
 | res_pair_5p73 | b against a | 1 | −0.028 | −0.024 | −0.032 |
 | res_rcmin | b against a | 1 | +0.00005 | +0.00004 | +0.00005 |
+| res_least_0p35 | b against a | 1 | +0.0031 | +0.0028 | +0.0037 |
+| res_least_5p73 | b against a | 1 | −0.094 | −0.084 | −0.110 |
 
 The rfb and rcm errors come mostly from the wiring. A string adds one jumper per unit, but the rin jumpers span the whole array while most rfb jumpers join neighbours. The kit's substrate voltage coefficient adds about −0.007 % to rfb against rin, because the upper units of the longer string sit at a higher voltage.
+
+The worst figure of the library is res_least_5p73 at ff_cold. Its units are the shortest and widest that the generator accepts, about 212 Ω each, so the wiring weighs most there. In the ABBA order the jumper of a spans three pitches (18.6 µm between its via landings) and that of b one pitch (6.2 µm). The extra 12.4 µm of 2.86 µm wide met2 is 4.3 squares, or about 0.54 Ω at 0.125 Ω/sq. The jumper of b lies on the outer track, so its two met1 reaches are 3.07 µm longer, about 0.13 Ω. The net 0.41 Ω against 424 Ω gives −0.097 % by hand, against −0.094 % simulated at tt.
 
 ## Device values and areas
 
@@ -30,5 +34,30 @@ The rfb and rcm errors come mostly from the wiring. A string adds one jumper per
 | res_pair_2p85 | | | | | 307.3 | 12.6 |
 | res_pair_5p73 | | | | | 651.7 | 25.2 |
 | res_rcmin | | | | | 543.7 | 49.4 |
+| res_least_0p35 | | | | | 83.7 | 5.0 |
+| res_least_5p73 | | | | | 807.1 | 58.5 |
 
 The values include the wiring. On the schematic at tt, the test `string_values_equal_unit_count_times_the_hand_unit_value` in `tests/simulation.rs` read 19987.5 Ω for rin, against 19988.1 Ω from the kit's typical expression (four units of 4997.0 Ω, each 3.35 µm long at 1.41 µm). That test holds rin, rcm and rfb within 0.2 % of the expression, so about 70 Ω of the extracted rin is wiring.
+
+## Least body length
+
+The strip generator accepts a body of 0.51 µm or longer. Magic's deck counts 0.08 µm of poly at each end of the body as part of the head (the contact surround that it grows from each head toward the body) and then applies P+poly.1a, which asks for at least 0.35 µm of body. A body of L is therefore checked as L − 0.16 µm, so 0.5 µm and 0.505 µm fail and 0.51 µm passes. KLayout's deck passed every length from 0.5 µm up. The rule is written as `RES_BODY_MIN + 2 * MAGIC_HEAD_GROWTH` in the generator's rules, and `terac build` refuses a shorter body with an error that names 0.51 µm.
+
+The limit was found with a DRC run (`signoff run --only drc`) of an ABBA pair at every width and every length from 0.500 µm to 0.555 µm in 5 nm steps, 60 cells in all, built from a description outside the repository. All ten cells at 0.500 µm and 0.505 µm failed P+poly.1a in Magic, six strips each. Every cell from 0.510 µm up passed.
+
+res_least_0p35 and res_least_5p73 hold the least length at the narrowest and the widest width in the library, so every library sign-off proves it again.
+
+## Limits of the strip generator
+
+`make sweep` builds the 21 cases of `tests/cases/strip_limits.toml` and runs DRC, LVS, extraction and the LEF check on them. The run on the tree of commit c3f51d3, pinned to two cores, took 3 min 48 s and ended in SIGNOFF PARTIAL (a study with `--only`) with every item passed: drc 21 of 21, lvs 42 of 42, pex 21 of 21 and lef 63 of 63.
+
+| Case | Widths (µm) | What it holds | Largest area (µm²) |
+|---|---|---|---|
+| least | all five | two devices of two units at 0.51 µm | 591.2 |
+| single | all five | one device of one unit at 0.51 µm | 187.4 |
+| nwell | all five | the n-well ring around two devices at 0.51 µm | 807.2 |
+| string | 0.35, 5.73 | one device of 256 units at 0.51 µm, n-well ring | 29159 |
+| tracks | 0.35, 5.73 | 26 interleaved devices of three units, 26 met2 tracks on each side, n-well ring | 86343 |
+| long | 0.35, 5.73 | two single units of 1000 µm, n-well ring | 32252 |
+
+No case failed, so nothing beyond the least length was changed in the generator. The generator has no upper bound on length, unit count or device count, and none was added, because no rule of the kit sets one. The cases sample those ranges and do not cover them in full.

@@ -43,7 +43,7 @@ The values include the wiring. On the schematic at tt, the test `string_values_e
 
 The strip generator accepts a body of 0.51 µm or longer. Magic's deck counts 0.08 µm of poly at each end of the body as part of the head (the contact surround that it grows from each head toward the body) and then applies P+poly.1a, which asks for at least 0.35 µm of body. A body of L is therefore checked as L − 0.16 µm, so 0.5 µm and 0.505 µm fail and 0.51 µm passes. KLayout's deck passed every length from 0.5 µm up. The rule is written as `RES_BODY_MIN + 2 * MAGIC_HEAD_GROWTH` in the generator's rules, and `terac build` refuses a shorter body with an error that names 0.51 µm.
 
-The limit was found with a DRC run (`signoff run --only drc`) of an ABBA pair at every width and every length from 0.500 µm to 0.555 µm in 5 nm steps, 60 cells in all, built from a description outside the repository. All ten cells at 0.500 µm and 0.505 µm failed P+poly.1a in Magic, six strips each. Every cell from 0.510 µm up passed.
+The limit was found with a DRC run (`signoff run --only drc`) of an ABBA pair at every width and every length from 0.500 µm to 0.555 µm in 5 nm steps, 60 cells in all, built by the generator of commit 3f0e845 (which still accepted 0.5 µm) from a description outside the repository. All ten cells at 0.500 µm and 0.505 µm failed P+poly.1a in Magic, six strips each. Every cell from 0.510 µm up passed.
 
 res_least_0p35 and res_least_5p73 hold the least length at the narrowest and the widest width in the library, so every library sign-off proves it again.
 

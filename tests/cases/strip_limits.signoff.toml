@@ -1,23 +1,9 @@
 # DRC, LVS, extraction and LEF of the strip array limit cases, for `make sweep`.
 # This is a study of the generator's range, run with --only; it is not a sign-off, so it
-# carries no specification and no bench.
+# carries no specification, no corner and no bench.
 kind = "cells"
 kit = "sky130"
 name = "strip_limits"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 1.62
-temp = 85
-res = "high"
-cap = "high"
 
 [library]
 cells = [

@@ -4,7 +4,7 @@ CARGO ?= cargo
 TERAC := target/release/terac
 CONFIGS := signoff/library.toml
 
-.PHONY: all build signoff sweep test clean
+.PHONY: all build signoff sweep test clean gmid size
 
 all: signoff
 
@@ -29,6 +29,24 @@ sweep:
 
 test:
 	$(CARGO) test --release --locked
+
+# OTA and switch sizing from the device tables: doc/sizing.md and the files in sizing/
+size:
+	$(CARGO) build --release --locked
+	$(TERAC) size
+
+# Device tables for the OTA and switch sizing, one ngspice run per folder under build/gmid
+GMID_CORNERS := tt ss_hot ff_cold ss_cold ff_hot sf_hot fs_cold
+GMID_RUNS := $(GMID_CORNERS:%=build/gmid/gmid_%) $(GMID_CORNERS:%=build/gmid/ron_%) \
+	$(addprefix build/gmid/spread_,low typical high) $(shell seq -f build/gmid/mismatch_%g 1 200)
+
+.PHONY: $(GMID_RUNS)
+
+gmid: $(GMID_RUNS)
+	sizing/gmid/run.sh tables
+
+$(GMID_RUNS):
+	@sizing/gmid/run.sh run $@
 
 clean:
 	rm -rf build target

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, and row 15 when descriptions outside the library were taken through the sign-off. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, and rows 16 and 17 while the OTA and its switches were sized. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -18,7 +18,7 @@ Where the covering test is not written yet, the row says so and names the step o
      - ngspice gives the res_xhigh_po body no thermal noise, because the kit models it as a voltage-dependent resistor. A 20 kΩ strip shows 1.5 nV/√Hz where 18.2 nV/√Hz is expected, so noise_10k would pass falsely.
      - high
      - The noise bench adds, across every body, an ideal resistor of the body's value at the corner in parallel with a noiseless VCCS of −1/R.
-     - Not written yet. Step 2 brings the resistor-floor bench with an ideal OTA (36.1 nV/√Hz ±5 % at tt, failing below 30 nV/√Hz); step 6 brings the int1 noise bench.
+     - ``benches/body_noise.inc`` restores the body noise; it must come before the kit's ``.lib`` line, because ngspice keeps the first definition of a subcircuit. The test ``noise_floor`` runs ``benches/noise_floor.sp`` on the project's string cells with an ideal OTA: 36.1 nV/√Hz ±5 % at tt, about 42 at ss_hot, and the same bench without the include reads below 30 nV/√Hz and fails. The int1 noise bench comes with step 6.
    * - 2
      - With C1p from vgp to outn the integrator is non-inverting, so the straight bench loop is positive and latches, while the AC magnitudes look plausible.
      - high
@@ -33,17 +33,17 @@ Where the covering test is not written yet, the row says so and names the step o
      - Standard-threshold transmission gates barely conduct near mid-rail at ss_cold (15.9 kΩ for 50 µm/100 µm at 0.9 V), which breaks rc_trim, the DC gain and the phase margin.
      - high
      - Every chopper and trim switch is an nfet_01v8_lvt and pfet_01v8_lvt gate sized from its on-resistance at ss_cold at its own common mode.
-     - Not written yet. Step 2 brings the switch on-resistance bench at ss_cold, sf_hot and tt; step 6 the loop bench at ss_cold and ff_hot.
+     - ``terac size`` sizes every gate at ss_cold and runs ``benches/switch_ron.sp`` at ss_cold, sf_hot and tt against the sizing (Sizing of the int1 OTA and switches, Second simulations; test ``switch_bench_agrees_with_the_sizing``). The loop bench comes with step 6.
    * - 5
      - At ss_hot the resistors alone give 42.2 nV/√Hz against the 40 nV/√Hz row, and with the planned 4000 µm² input pair the total at tt is 40.7 nV/√Hz.
      - high
      - The limit stays. noise_10k stays open with this analysis, the input pair is sized from simulated 10 kHz noise (about 8000 µm² per device), and its input capacitance enters the stability and time-constant budgets.
-     - Not written yet. Step 2 brings the OTA noise run and the sizing report; steps 6 and 8 bring the noise bench at every corner.
+     - ``terac size`` sizes the pair from the tabled 10 kHz noise and checks it with ``.noise`` of the sized OTA at tt (``benches/ota_sizing.sp``, within 10 %). Sizing of the int1 OTA and switches gives the budget at every corner and the analysis of ss_hot. The noise bench at every corner comes with steps 6 and 8.
    * - 6
      - The on-resistance mismatch of CHIN (R_A + R_C − R_B − R_D) is not chopped and sets the CM-to-DM gain. Gates of 218 Ω give about −54 dB at one sigma.
      - high
      - CHIN and CHFB are wide enough for 65 Ω or less and a mismatch sigma of 0.9 Ω or less, and their charge injection enters the offset budget.
-     - Not written yet. Step 2 sizes the gates; step 6 runs the chop bench with 30 samples at tt, ss_hot and ff_cold.
+     - ``terac size`` holds CHIN and CHFB to 0.9 Ω sigma and compares that sigma with 100 Monte Carlo samples of each gate at tt (Sizing of the int1 OTA and switches, Second simulations; test ``switch_sigma_agrees_with_monte_carlo_and_floor_with_the_hand_figure``). Step 6 runs the chop bench with 30 samples at tt, ss_hot and ff_cold.
    * - 7
      - The first trim levels were centred on the element spread only, so the margin at ss_hot was 1.6 % or less, and the array description could not have produced them.
      - medium
@@ -89,3 +89,13 @@ Where the covering test is not written yet, the row says so and names the step o
      - medium
      - The least body length is 0.51 µm (0.35 µm of P+poly.1a plus 0.08 µm at each end), and ``terac build`` refuses anything shorter with an error that names it. The library holds a cell at that length at the narrowest and the widest width, and ``make sweep`` takes the generator's other limits (a single unit, 256 units, 26 devices, 1000 µm units, the n-well ring at every width) through DRC, LVS, extraction and the LEF check. None of them failed.
      - ``tests/bad_input.rs`` (0.51 µm accepted, 0.505 µm and 0.5 µm refused at every width), ``signoff run signoff/library.toml`` with res_least_0p35 and res_least_5p73, and ``make sweep``, which is not part of ``.ci/run``.
+   * - 16
+     - The switch table puts CHB at a 0.9 V common mode, but the first-stage outputs sit one pfet_01v8 gate-source voltage below AVDD, and pfet_01v8 needs 1.1 V of it at ss_cold. CHB therefore works near 0.53 V at ss_cold and near 1.4 V at ff_hot, and the input pair keeps only about 60 mV of headroom at ss_cold.
+     - medium
+     - The second stage runs at a gm/ID of 17 to keep its gate-source voltage low, and CHB is sized at the first-stage output common mode at ss_cold, as ``terac size`` computes it, not at 0.9 V.
+     - Sizing of the int1 OTA and switches, sections Headroom at ss_cold and Switches; the loop model evaluates CHB at each corner's own common mode.
+   * - 17
+     - CHVG and CHA sit at the OTA input, so their thermal noise reaches the block's input multiplied by the noise gain of 1.965. At the 100 Ω and 300 Ω of the switch table they add about 7.2 nV/√Hz at tt, which the noise budget left out. The input pair then needs about 14,000 µm² per device rather than 8,000 µm², with 63 pF to 68 pF of input capacitance, and the loop reaches 60° of phase margin only with 240 µA in the second stage.
+     - medium
+     - The noise left for the OTA is taken after the switches, the OTA loop scales the CHA and CHB targets down and raises the second-stage current until the phase margin holds at every corner, and the AVDD estimate grows to 545 µA, within the 600 µA row. No limit changes.
+     - Sizing of the int1 OTA and switches, sections Noise at 10 kHz and OTA (the loop steps).

@@ -39,6 +39,15 @@ pub enum Error {
 
     #[error("LEF {path}: {why}")]
     Lef { path: String, why: String },
+
+    #[error("table {path}: {why}")]
+    Table { path: String, why: String },
+
+    #[error("sizing: {why}")]
+    Sizing { why: String },
+
+    #[error("bench: {why}")]
+    Bench { why: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;

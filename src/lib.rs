@@ -5,4 +5,5 @@ pub mod layout;
 pub mod library;
 pub mod netlist;
 pub mod primitives;
+pub mod sizing;
 pub mod tech;

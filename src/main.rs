@@ -27,6 +27,24 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Size the int1 OTA and switches from the device tables and write the sizing report
+    Size {
+        /// Folder of the device tables
+        #[arg(long, default_value = "sizing/gmid")]
+        tables: PathBuf,
+        /// Limits file whose corners the budgets use
+        #[arg(long, default_value = "signoff/int1.limits.toml")]
+        limits: PathBuf,
+        /// Folder for the sizes file and the sized netlists
+        #[arg(long, default_value = "sizing")]
+        out: PathBuf,
+        /// Sizing report
+        #[arg(long, default_value = "doc/sizing.md")]
+        doc: PathBuf,
+        /// Run folder of the second simulations
+        #[arg(long, default_value = "build/size")]
+        run: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -53,6 +71,51 @@ fn main() -> ExitCode {
                 );
             }
             ExitCode::SUCCESS
+        }
+        Command::Size {
+            tables,
+            limits,
+            out,
+            doc,
+            run,
+        } => {
+            let paths = terac::sizing::Paths {
+                root: std::env::current_dir().unwrap_or_default(),
+                tables,
+                limits,
+                out,
+                doc,
+                run,
+            };
+            match terac::sizing::run(&paths) {
+                Ok((sizing, checks)) => {
+                    for n in &sizing.noise {
+                        println!(
+                            "noise at {}: {:.1} nV/rtHz ({})",
+                            n.corner,
+                            n.total * 1e9,
+                            n.verdict.word()
+                        );
+                    }
+                    for c in &checks.ota {
+                        println!(
+                            "{}: sizing {:.3} {}, ngspice {:.3} {} ({:+.1} %)",
+                            c.name,
+                            c.sizing,
+                            c.unit,
+                            c.ngspice,
+                            c.unit,
+                            c.error() * 100.0
+                        );
+                    }
+                    println!("wrote {}", paths.doc.display());
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("terac size: {e}");
+                    ExitCode::FAILURE
+                }
+            }
         }
     }
 }

@@ -1,0 +1,426 @@
+//! Second simulations of the sizing in ngspice
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use super::ota::Ota;
+use super::switches::Switch;
+use super::{Corner, Tables, VCM_IN, ota};
+use crate::error::{Error, Result};
+
+fn bench_error(why: impl Into<String>) -> Error {
+    Error::Bench { why: why.into() }
+}
+
+/// The kit's combined model library under PDK_ROOT
+pub fn kit_models() -> Result<PathBuf> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| bench_error("PDK_ROOT is not set"))?;
+    let lib = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !lib.is_file() {
+        return Err(bench_error(format!(
+            "kit model library {} is missing",
+            lib.display()
+        )));
+    }
+    Ok(lib)
+}
+
+/// Run one deck in batch mode in its own folder, on one thread, and return its output
+pub fn ngspice(dir: &Path, deck: &str) -> Result<String> {
+    let io = |e: std::io::Error| Error::Io {
+        path: dir.display().to_string(),
+        source: e,
+    };
+    let _ = fs::remove_dir_all(dir);
+    fs::create_dir_all(dir).map_err(io)?;
+    fs::write(dir.join("run.sp"), deck).map_err(io)?;
+    fs::write(
+        dir.join(".spiceinit"),
+        "set ngbehavior=hsa\nset num_threads=1\n",
+    )
+    .map_err(io)?;
+    let out = Command::new("ngspice")
+        .args(["-b", "run.sp"])
+        .current_dir(dir)
+        .output()
+        .map_err(|e| bench_error(format!("ngspice could not be started: {e}")))?;
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
+    fs::write(dir.join("run.log"), &text).map_err(io)?;
+    if !out.status.success() {
+        return Err(bench_error(format!(
+            "ngspice failed in {}; see run.log there",
+            dir.display()
+        )));
+    }
+    if let Some(line) = text
+        .lines()
+        .find(|l| l.contains("Error") || l.contains("could not find a valid modelname"))
+    {
+        return Err(bench_error(format!(
+            "ngspice in {}: {}",
+            dir.display(),
+            line.trim()
+        )));
+    }
+    Ok(text)
+}
+
+/// Every value printed as `name = number`, in order; an unparsed value is an error
+pub fn figures(log: &str, name: &str) -> Result<Vec<f64>> {
+    let prefix = format!("{name} = ");
+    log.lines()
+        .filter_map(|l| l.trim().strip_prefix(&prefix))
+        .map(|v| {
+            v.trim()
+                .parse::<f64>()
+                .ok()
+                .filter(|x| x.is_finite())
+                .ok_or_else(|| bench_error(format!("unparsed figure line: {name} = {v}")))
+        })
+        .collect()
+}
+
+/// The one value printed under a name
+pub fn figure(log: &str, name: &str) -> Result<f64> {
+    let values = figures(log, name)?;
+    match values.as_slice() {
+        [v] => Ok(*v),
+        [] => Err(bench_error(format!("the bench printed no {name}"))),
+        _ => Err(bench_error(format!(
+            "the bench printed {name} {} times",
+            values.len()
+        ))),
+    }
+}
+
+/// A bench file without its title line
+fn bench_body(root: &Path, name: &str) -> Result<String> {
+    let path = root.join("benches").join(name);
+    let text = fs::read_to_string(&path).map_err(|e| Error::Io {
+        path: path.display().to_string(),
+        source: e,
+    })?;
+    Ok(text.lines().skip(1).map(|l| format!("{l}\n")).collect())
+}
+
+fn header(corner: &Corner, include: &Path) -> Result<String> {
+    header_with(corner, &corner.process, include)
+}
+
+fn header_with(corner: &Corner, section: &str, include: &Path) -> Result<String> {
+    Ok(format!(
+        "* TERAC sizing check at {}\n.lib {} {}\n.temp {}\n.param vdd={}\n.include {}\n",
+        corner.name,
+        kit_models()?.display(),
+        section,
+        corner.temp,
+        corner.vdd,
+        include.display()
+    ))
+}
+
+/// One figure from the sizing beside the same figure from ngspice
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub name: &'static str,
+    pub unit: &'static str,
+    pub sizing: f64,
+    pub ngspice: f64,
+}
+
+impl Comparison {
+    pub fn error(&self) -> f64 {
+        self.ngspice / self.sizing - 1.0
+    }
+}
+
+/// Agreement that the sizing and the second simulation must reach
+pub const AGREEMENT: f64 = 0.10;
+
+/// Whether every comparison agrees within the agreement
+pub fn agree(comparisons: &[Comparison]) -> bool {
+    !comparisons.is_empty() && comparisons.iter().all(|c| c.error().abs() <= AGREEMENT)
+}
+
+/// Operating point and 10 kHz input noise of the sized OTA at tt, against the sizing
+pub fn ota_check(
+    root: &Path,
+    netlist: &Path,
+    run: &Path,
+    ota: &Ota,
+    tables: &Tables,
+    tt: &Corner,
+) -> Result<Vec<Comparison>> {
+    let mut deck = header(tt, netlist)?;
+    deck += &format!(
+        ".param itail={:e} isink={:e} vcm_in={}\n",
+        ota.tail.id, ota.sink.id, VCM_IN
+    );
+    deck += &bench_body(root, "ota_sizing.sp")?;
+    let log = ngspice(run, &deck)?;
+
+    let input = ota.input.point(tables, &tt.name)?;
+    let load = ota.load.point(tables, &tt.name)?;
+    let stage2 = ota.stage2.point(tables, &tt.name)?;
+    let gm_load = load.gm_id * ota.load.id;
+    let gm1 = input.gm_id * ota.input.id;
+    let noise = ota::first_stage_noise(&input, ota.input.w(), &load, ota.load.w(), gm_load / gm1);
+    Ok(vec![
+        Comparison {
+            name: "input pair current, one device",
+            unit: "uA",
+            sizing: ota.input.id * 1e6,
+            ngspice: figure(&log, "id_input")? * 1e6,
+        },
+        Comparison {
+            name: "input pair gm",
+            unit: "mS",
+            sizing: gm1 * 1e3,
+            ngspice: figure(&log, "gm_input")? * 1e3,
+        },
+        Comparison {
+            name: "first-stage load current, one device",
+            unit: "uA",
+            sizing: ota.load.id * 1e6,
+            ngspice: figure(&log, "id_load")? * 1e6,
+        },
+        Comparison {
+            name: "second-stage current, one side",
+            unit: "uA",
+            sizing: ota.stage2.id * 1e6,
+            ngspice: figure(&log, "id_stage2")? * 1e6,
+        },
+        Comparison {
+            name: "second-stage gm, one side",
+            unit: "mS",
+            sizing: stage2.gm_id * ota.stage2.id * 1e3,
+            ngspice: figure(&log, "gm_stage2")? * 1e3,
+        },
+        Comparison {
+            name: "OTA supply current",
+            unit: "uA",
+            sizing: (ota.tail.id + 2.0 * ota.stage2.id) * 1e6,
+            ngspice: figure(&log, "iavdd")? * 1e6,
+        },
+        Comparison {
+            name: "input noise at 10 kHz",
+            unit: "nV/rtHz",
+            sizing: noise * 1e9,
+            ngspice: figure(&log, "vn_10k")?,
+        },
+    ])
+}
+
+/// Tail node and first-stage output of the sized OTA at ss_cold, against the headroom figures
+pub fn headroom_check(
+    root: &Path,
+    netlist: &Path,
+    run: &Path,
+    ota: &Ota,
+    tables: &Tables,
+    ss_cold: &Corner,
+) -> Result<Vec<Comparison>> {
+    let mut deck = header(ss_cold, netlist)?;
+    deck += &format!(
+        ".param itail={:e} isink={:e} vcm_in={}\n",
+        ota.tail.id, ota.sink.id, VCM_IN
+    );
+    deck += &bench_body(root, "ota_sizing.sp")?;
+    let log = ngspice(run, &deck)?;
+    let input = ota.input.point(tables, &ss_cold.name)?;
+    let stage2 = ota.stage2.point(tables, &ss_cold.name)?;
+    Ok(vec![
+        Comparison {
+            name: "tail node at ss_cold",
+            unit: "V",
+            sizing: VCM_IN - input.vgs,
+            ngspice: figure(&log, "v_tail")?,
+        },
+        Comparison {
+            name: "first-stage output at ss_cold",
+            unit: "V",
+            sizing: ss_cold.vdd - stage2.vgs,
+            ngspice: figure(&log, "v_d1")?,
+        },
+    ])
+}
+
+/// On-resistance of one gate of each switch from ngspice at one corner
+#[derive(Debug, Clone, PartialEq)]
+pub struct RonPoint {
+    pub switch: String,
+    pub vch: f64,
+    pub sizing: f64,
+    pub ngspice: f64,
+}
+
+/// The switch bench at one corner, each gate over its own common mode and swing
+pub fn switch_check(
+    root: &Path,
+    netlist: &Path,
+    run: &Path,
+    switches: &[Switch],
+    tables: &Tables,
+    corner: &Corner,
+) -> Result<Vec<RonPoint>> {
+    let deck = header(corner, netlist)? + &bench_body(root, "switch_ron.sp")?;
+    let log = ngspice(run, &deck)?;
+    let vch = figures(&log, "vch")?;
+    if vch.is_empty() {
+        return Err(bench_error("the switch bench printed no vch"));
+    }
+    let table = tables.ron(&corner.name);
+    let mut points = Vec::new();
+    for s in switches {
+        let name = format!("ron_{}", s.spec.name.to_lowercase());
+        let values = figures(&log, &name)?;
+        if values.len() != vch.len() {
+            return Err(bench_error(format!(
+                "the switch bench printed {} values of {name} for {} channel voltages",
+                values.len(),
+                vch.len()
+            )));
+        }
+        let (low, high) = (s.spec.cm - s.spec.swing, s.spec.cm + s.spec.swing);
+        for (&v, &r) in vch.iter().zip(&values) {
+            if v >= low - 1e-9 && v <= high + 1e-9 {
+                points.push(RonPoint {
+                    switch: s.spec.name.to_string(),
+                    vch: v,
+                    sizing: s.ron(table, v)?,
+                    ngspice: r,
+                });
+            }
+        }
+    }
+    Ok(points)
+}
+
+/// Mismatch samples of each gate in the Monte Carlo check
+pub const MISMATCH_SAMPLES: usize = 100;
+
+/// Seed of the Monte Carlo check
+pub const MISMATCH_SEED: u32 = 1;
+
+/// On-resistance sigma of a gate from Monte Carlo against the sizing's figure
+#[derive(Debug, Clone, PartialEq)]
+pub struct SigmaCheck {
+    pub switch: String,
+    pub samples: usize,
+    pub mean: f64,
+    pub sizing: f64,
+    pub ngspice: f64,
+}
+
+/// Sample mean and sigma, with n - 1 in the sigma
+pub fn mean_sigma(values: &[f64]) -> Option<(f64, f64)> {
+    if values.len() < 2 {
+        return None;
+    }
+    let n = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    let var = values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1.0);
+    Some((mean, var.sqrt()))
+}
+
+/// Monte Carlo of the gates held to a sigma, with the kit's mismatch models at tt
+///
+/// The deck places every sample as its own instance, because the kit draws the
+/// mismatch of each instance separately, so one run gives every sample.
+pub fn sigma_check(
+    run: &Path,
+    netlist: &Path,
+    switches: &[Switch],
+    tt: &Corner,
+) -> Result<Vec<SigmaCheck>> {
+    let held: Vec<&Switch> = switches
+        .iter()
+        .filter(|s| s.spec.sigma_max.is_some())
+        .collect();
+    if held.is_empty() {
+        return Err(bench_error("no switch is held to a sigma"));
+    }
+    let mut deck = header_with(tt, "tt_mm", netlist)?;
+    deck += &format!(".option seed={MISMATCH_SEED}\nVdd avdd 0 {{vdd}}\n");
+    let mut control = String::from(".control\nop\n");
+    for s in &held {
+        let name = s.spec.name.to_lowercase();
+        deck += &format!(
+            "Vhigh_{name} high_{name} 0 {:.4}\nVlow_{name} low_{name} 0 {:.4}\n",
+            s.spec.cm + 0.005,
+            s.spec.cm - 0.005
+        );
+        for k in 0..MISMATCH_SAMPLES {
+            deck += &format!(
+                "V{name}_{k} high_{name} a{name}_{k} 0\nX{name}_{k} a{name}_{k} low_{name} avdd 0 avdd 0 tg_{name}\n"
+            );
+            control += &format!("let r = 0.01 / i(v{name}_{k})\necho \"mc_{name} = $&r\"\n");
+        }
+    }
+    deck += &control;
+    deck += ".endc\n.end\n";
+    let log = ngspice(run, &deck)?;
+    let mut checks = Vec::new();
+    for s in held {
+        let name = s.spec.name.to_lowercase();
+        let values = figures(&log, &format!("mc_{name}"))?;
+        if values.len() != MISMATCH_SAMPLES {
+            return Err(bench_error(format!(
+                "the Monte Carlo printed {} samples of {name}, not {MISMATCH_SAMPLES}",
+                values.len()
+            )));
+        }
+        let (mean, sigma) = mean_sigma(&values).unwrap();
+        checks.push(SigmaCheck {
+            switch: s.spec.name.to_string(),
+            samples: values.len(),
+            mean,
+            sizing: s.sigma,
+            ngspice: sigma,
+        });
+    }
+    Ok(checks)
+}
+
+/// The resistor floor at tt: the project's string cells with an ideal OTA and the body
+/// noise restored, against the floor of the nominal values, both in V/rtHz
+pub fn floor_check(root: &Path, run: &Path, tt: &Corner) -> Result<(f64, f64)> {
+    let cells = crate::library::build_all(&root.join("arrays/library.toml"))?;
+    let _ = fs::remove_dir_all(run);
+    fs::create_dir_all(run).map_err(|e| Error::Io {
+        path: run.display().to_string(),
+        source: e,
+    })?;
+
+    // Put the body noise ahead of the models: ngspice keeps the first definition of a subcircuit
+    let mut deck = format!(
+        "* TERAC resistor floor at {}\n.include {}\n.lib {} {}\n.temp {}\n.param vdd={}\n",
+        tt.name,
+        root.join("benches/body_noise.inc").display(),
+        kit_models()?.display(),
+        tt.process,
+        tt.temp,
+        tt.vdd
+    );
+    for name in ["res_int1_strings", "res_rcmin"] {
+        let cell = cells
+            .iter()
+            .find(|c| c.netlist.name == name)
+            .ok_or_else(|| bench_error(format!("the library has no cell {name}")))?;
+        let path = run.join(format!("{name}.spice"));
+        fs::write(&path, cell.netlist.to_spice()).map_err(|e| Error::Io {
+            path: path.display().to_string(),
+            source: e,
+        })?;
+        deck += &format!(".include {}\n", path.display());
+    }
+    deck += &bench_body(root, "noise_floor.sp")?;
+    let log = ngspice(&run.join("bench"), &deck)?;
+    let simulated = figure(&log, "vn_10k")? * 1e-9;
+    Ok((simulated, super::noise::resistor_floor(tt.kelvin(), 1.0)))
+}

@@ -1,0 +1,365 @@
+//! Sizing: tables, budgets and the picks of worst and best
+
+mod common;
+
+use std::f64::consts::PI;
+use std::path::PathBuf;
+
+use terac::error::Error;
+use terac::sizing::circuit::HalfCircuit;
+use terac::sizing::ota::{PairCandidate, Transistor, best_pair, headroom_verdict};
+use terac::sizing::switches::{Switch, SwitchSpec, best_switch, ron_worst};
+use terac::sizing::table::GmIdTable;
+use terac::sizing::{
+    Flavour, RCM_IN, RCM_OUT, RFB, RIN, Verdict, current_verdict, greatest, least, noise,
+};
+
+fn case(name: &str) -> PathBuf {
+    common::root().join("tests/cases/sizing").join(name)
+}
+
+fn table_error(name: &str) -> String {
+    match GmIdTable::read(&case(name), "nfet_01v8", "tt") {
+        Ok(_) => panic!("{name} was read without an error"),
+        Err(e) => {
+            println!("{name}: {e}");
+            e.to_string()
+        }
+    }
+}
+
+#[test]
+fn good_table_is_read_and_interpolated() {
+    let t = GmIdTable::read(&case("good.tsv"), "nfet_01v8", "tt").unwrap();
+    assert_eq!(t.curves.len(), 2);
+    assert_eq!(t.lengths(0.0), vec![1.0, 2.0]);
+    assert_eq!((t.vdd, t.temp, t.finger_w), (1.8, 27.0, 5.0));
+
+    // Halfway in log(ID/W) between 1e-7 and 1e-6 is 3.162e-7
+    let p = t
+        .curve(1.0, 0.0)
+        .unwrap()
+        .at_id_w(1e-7_f64.sqrt() * 1e-6_f64.sqrt())
+        .unwrap();
+    assert!(
+        (p.vgs - 0.45).abs() < 1e-9 && (p.gm_id - 22.5).abs() < 1e-9,
+        "{p:?}"
+    );
+
+    // gm/ID of 16 lies halfway between 20 and 12 on the strong side
+    let p = t.curve(1.0, 0.0).unwrap().at_gm_id(16.0).unwrap();
+    assert!((p.vgs - 0.55).abs() < 1e-9, "{p:?}");
+
+    // Outside the sweep there is no point
+    assert!(t.curve(1.0, 0.0).unwrap().at_id_w(1e-5).is_none());
+    assert!(t.curve(1.0, 0.0).unwrap().at_id_w(1e-8).is_none());
+    assert!(t.curve(3.0, 0.0).is_err());
+}
+
+#[test]
+fn bad_tables_fail_with_a_clear_error() {
+    assert!(table_error("missing_column.tsv").contains("missing column 'gmro'"));
+    let e = table_error("non_numeric.tsv");
+    assert!(
+        e.contains("line 5") && e.contains("gm_id") && e.contains("'abc'"),
+        "{e}"
+    );
+    assert!(table_error("empty_sweep.tsv").contains("empty sweep"));
+    assert!(table_error("truncated.tsv").contains("line 6 has 6 cells"));
+    assert!(table_error("one_point.tsv").contains("empty sweep: l = 2"));
+    assert!(table_error("wrong_corner.tsv").contains("corner is 'ss_cold'"));
+    assert!(table_error("garbled.tsv").contains("missing column"));
+    let missing = GmIdTable::read(&case("no_such_table.tsv"), "nfet_01v8", "tt");
+    assert!(matches!(missing, Err(Error::Io { .. })));
+}
+
+#[test]
+fn worst_and_best_picks_do_not_depend_on_order() {
+    let items = [("a", 3.0), ("b", 7.0)];
+    let reversed = [("b", 7.0), ("a", 3.0)];
+    for list in [&items[..], &reversed[..]] {
+        assert_eq!(greatest(list, |x| x.1).unwrap().0, "b");
+        assert_eq!(least(list, |x| x.1).unwrap().0, "a");
+    }
+    assert!(greatest(&[] as &[(&str, f64)], |x| x.1).is_none());
+}
+
+#[test]
+fn noise_budget_holds_at_the_limit_and_fails_just_past_it() {
+    // The floor at 27 C with typical resistors, by hand: 8kT * RIN * 1.965 = 36.09 nV/rtHz
+    let floor = noise::resistor_floor(300.15, 1.0);
+    let hand = (8.0 * 1.380649e-23 * 300.15 * RIN * (1.0 + 0.8 + 0.125 + 0.04)).sqrt();
+    println!(
+        "floor at tt: {:.2} nV/rtHz, by hand {:.2}",
+        floor * 1e9,
+        hand * 1e9
+    );
+    assert!((floor / hand - 1.0).abs() < 1e-9);
+    assert!((floor * 1e9 - 36.1).abs() < 0.05);
+    assert!((noise::noise_gain() - (1.0 + RIN / RCM_OUT + RIN / RFB + RIN / RCM_IN)).abs() < 1e-12);
+
+    // Shares add up to the floor
+    let shares = noise::resistor_shares(300.15, 1.0);
+    let sum = noise::total(&shares.map(|s| s.1));
+    assert!((sum / floor - 1.0).abs() < 1e-12);
+
+    // 40 nV/rtHz is met; 40.01 is not
+    assert_eq!(noise::verdict(40e-9), Verdict::Met);
+    assert_eq!(noise::verdict(40.01e-9), Verdict::Unmet);
+    assert_eq!(
+        noise::verdict(noise::total(&[36.1e-9, 17.3e-9])),
+        Verdict::Unmet
+    );
+    assert_eq!(
+        noise::verdict(noise::total(&[36.1e-9, 17.1e-9])),
+        Verdict::Met
+    );
+}
+
+#[test]
+fn current_and_headroom_budgets_fail_just_past_their_limits() {
+    assert_eq!(current_verdict(600e-6), Verdict::Met);
+    assert_eq!(current_verdict(600.1e-6), Verdict::Unmet);
+    assert_eq!(
+        headroom_verdict(&[("tail", 0.0501), ("pair", 0.2)]),
+        Verdict::Met
+    );
+    assert_eq!(
+        headroom_verdict(&[("tail", 0.0499), ("pair", 0.2)]),
+        Verdict::Unmet
+    );
+    assert_eq!(
+        headroom_verdict(&[("pair", 0.2), ("tail", 0.0499)]),
+        Verdict::Unmet
+    );
+    assert_eq!(headroom_verdict(&[]), Verdict::Unmet);
+}
+
+fn pair(fingers: u32, c_in: f64, area: f64) -> PairCandidate {
+    PairCandidate {
+        device: Transistor {
+            role: "input pair",
+            flavour: Flavour::Nfet,
+            l: 1.0,
+            fingers,
+            id: 100e-6,
+            vsb: 0.4,
+        },
+        noise: 5e-9,
+        c_in,
+        area,
+    }
+}
+
+#[test]
+fn best_pair_has_least_input_capacitance_then_least_area() {
+    let a = pair(10, 30e-12, 4000.0);
+    let b = pair(20, 40e-12, 3000.0);
+    for list in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+        assert_eq!(best_pair(&list).unwrap().device.fingers, 10);
+    }
+    let c = pair(30, 30e-12, 2000.0);
+    for list in [vec![a.clone(), c.clone()], vec![c.clone(), a.clone()]] {
+        assert_eq!(best_pair(&list).unwrap().device.fingers, 30);
+    }
+    assert!(best_pair(&[]).is_none());
+}
+
+fn gate(n: u32, p: u32, ron_worst: f64) -> Switch {
+    Switch {
+        spec: SwitchSpec {
+            name: "CHIN",
+            role: "input chopper",
+            cm: 0.9,
+            swing: 0.5,
+            ron_max: 65.0,
+            target: 58.5,
+            sigma_max: Some(0.9),
+        },
+        n_fingers: n,
+        p_fingers: p,
+        ln: 0.15,
+        lp: 0.35,
+        ron_worst,
+        v_worst: 0.9,
+        sigma: 0.5,
+        candidates: 0,
+    }
+}
+
+#[test]
+fn switch_picks_worst_resistance_and_least_area_in_either_order() {
+    // Greatest on-resistance over the window, wherever it sits
+    let low_first = [(0.4, 2e-3, 1e-3), (0.9, 1e-3, 1e-3)];
+    let high_first = [(0.9, 1e-3, 1e-3), (0.4, 2e-3, 1e-3)];
+    for window in [&low_first[..], &high_first[..]] {
+        let (r, v) = ron_worst(1, 1, window);
+        assert!((r - 500.0).abs() < 1e-9 && v == 0.9, "{r} at {v}");
+    }
+
+    // Least gate area first, then least on-resistance
+    let small = gate(10, 10, 60.0);
+    let large = gate(20, 10, 40.0);
+    for list in [
+        vec![small.clone(), large.clone()],
+        vec![large.clone(), small.clone()],
+    ] {
+        assert_eq!(best_switch(&list).unwrap().n_fingers, 10);
+    }
+    let tied = gate(10, 10, 50.0);
+    for list in [
+        vec![small.clone(), tied.clone()],
+        vec![tied.clone(), small.clone()],
+    ] {
+        assert_eq!(best_switch(&list).unwrap().ron_worst, 50.0);
+    }
+}
+
+/// A half circuit with a one-pole OTA and no switches
+fn one_pole(gbw: f64) -> HalfCircuit {
+    let cc = 10e-12;
+    HalfCircuit {
+        rin: RIN,
+        rfb: RFB,
+        rcm_out: RCM_OUT,
+        rcm_in: RCM_IN,
+        c1: 20e-12,
+        r_chin: 1e-3,
+        r_chfb: 1e-3,
+        r_chvg: 1e-3,
+        r_cha: 1e-3,
+        r_chb: 1e-3,
+        c_in: 1e-18,
+        gm1: 2.0 * PI * gbw * cc,
+        r1: 1e7,
+        c_d1: 1e-18,
+        c_m1: 1e-18,
+        cc,
+        rz: 1e-3,
+        gm2: 1.0,
+        r2: 1e6,
+        c_out: 1e-18,
+        r_load: 1e9,
+    }
+}
+
+#[test]
+fn integrator_model_agrees_with_the_hand_figures() {
+    // An ideal integrator gives +8 and tau = RIN*C1
+    let ideal = one_pole(1e12);
+    let (tau, g0) = ideal.tau().unwrap();
+    println!(
+        "ideal OTA: dc gain {:+.4}, tau {:.2} ns",
+        ideal.dc_gain(),
+        tau * 1e9
+    );
+    assert!((ideal.dc_gain() - 8.0).abs() < 1e-3);
+    assert!((g0 - 8.0).abs() < 1e-3);
+    assert!((tau / (RIN * 20e-12) - 1.0).abs() < 1e-4);
+
+    // A 20 MHz one-pole OTA lengthens tau by about 1/(2 pi GBW Rpar C1)
+    let rpar = 1.0 / (1.0 / RIN + 1.0 / RCM_OUT + 1.0 / RFB + 1.0 / RCM_IN);
+    let hand = 1.0 / (2.0 * PI * 20e6 * rpar * 20e-12);
+    let c = one_pole(20e6);
+    let (tau, _) = c.tau().unwrap();
+    let overhead = tau / (RIN * 20e-12) - 1.0;
+    println!(
+        "20 MHz OTA: overhead {:.3} %, by hand {:.3} %",
+        overhead * 100.0,
+        hand * 100.0
+    );
+    assert!(
+        (overhead - hand).abs() < 0.003,
+        "model {overhead}, hand {hand}"
+    );
+
+    // With one pole the loop keeps about 90 degrees at a crossover of beta * GBW
+    let (fc, pm) = c.phase_margin().unwrap();
+    println!(
+        "20 MHz OTA: crossover {:.2} MHz, phase margin {:.1} deg",
+        fc / 1e6,
+        pm
+    );
+    assert!(pm > 85.0 && pm < 95.0, "{pm}");
+    assert!((fc / 20e6 - 1.0).abs() < 0.05, "{fc}");
+
+    // A second pole at the crossover takes 45 degrees away
+    let mut two = one_pole(20e6);
+    two.c_in = 1e-12;
+    two.r_cha = 1.0 / (2.0 * PI * fc * 1e-12);
+    let (_, pm2) = two.phase_margin().unwrap();
+
+    // By hand the crossover moves to x = 0.786 of the pole, where x^2 (1 + x^2) = 1
+    let x = ((5.0_f64.sqrt() - 1.0) / 2.0).sqrt();
+    let hand = 90.0 - x.atan().to_degrees();
+    println!("with a pole at the crossover: phase margin {pm2:.1} deg, by hand {hand:.1} deg");
+    assert!((pm2 - hand).abs() < 6.0, "{pm2}");
+}
+
+#[test]
+fn trim_code_is_the_level_nearest_to_nominal_in_either_order() {
+    use terac::sizing::TRIM_LEVELS;
+    use terac::sizing::ota::trim_code;
+
+    // A factor of 1.0 lands between 0.91 and 1.05; 1.05 is nearer
+    assert_eq!(trim_code(1.0), 2);
+    assert_eq!(trim_code(1.3), 0);
+    assert_eq!(trim_code(0.75), 3);
+
+    // Each level picks itself at the inverse of its level
+    for (k, level) in TRIM_LEVELS.iter().enumerate() {
+        assert_eq!(trim_code(1.0 / level), k);
+    }
+
+    // The same errors in either order pick the same level
+    let errors = [(0usize, 0.05), (1, 0.02)];
+    let reversed = [(1usize, 0.02), (0, 0.05)];
+    assert_eq!(least(&errors, |e| e.1).unwrap().0, 1);
+    assert_eq!(least(&reversed, |e| e.1).unwrap().0, 1);
+}
+
+#[test]
+fn noise_left_for_the_ota_and_switch_noise_by_hand() {
+    use terac::sizing::ota::noise_target;
+
+    // 39 nV target less a 36.09 floor and 5 nV of switches, over the noise gain
+    let floor = noise::resistor_floor(300.15, 1.0);
+    let left = noise_target(floor, 5e-9).unwrap();
+    let hand = (39e-9_f64.powi(2) - floor.powi(2) - 25e-18).sqrt() / noise::noise_gain();
+    println!("noise left for the OTA: {:.3} nV/rtHz", left * 1e9);
+    assert!((left / hand - 1.0).abs() < 1e-12);
+
+    // A floor and switches past the target leave nothing
+    assert!(noise_target(39.01e-9, 0.0).is_none());
+    assert!(noise_target(floor, 15e-9).is_none());
+
+    // 300 ohm at the OTA input counts 1.965^2 times; 65 ohm in series with RIN once
+    let cha = noise::switch_noise(300.15, 0.0, 0.0, 0.0, 300.0);
+    let chin = noise::switch_noise(300.15, 65.0, 0.0, 0.0, 0.0);
+    let four_kt = 4.0 * 1.380649e-23 * 300.15;
+    let gain = noise::noise_gain();
+    assert!((cha / (2.0 * four_kt * 300.0 * gain * gain).sqrt() - 1.0).abs() < 1e-12);
+    assert!((chin / (2.0 * four_kt * 65.0).sqrt() - 1.0).abs() < 1e-12);
+    println!(
+        "CHA at 300 ohm: {:.2} nV/rtHz; CHIN at 65 ohm: {:.2}",
+        cha * 1e9,
+        chin * 1e9
+    );
+}
+
+#[test]
+fn sample_sigma_needs_two_values() {
+    use terac::sizing::bench::{figure, figures, mean_sigma};
+
+    let (mean, sigma) = mean_sigma(&[1.0, 3.0]).unwrap();
+    assert_eq!((mean, sigma), (2.0, 2.0_f64.sqrt()));
+    assert!(mean_sigma(&[1.0]).is_none());
+    assert!(mean_sigma(&[]).is_none());
+
+    // A missing, repeated or unparsed figure is an error
+    assert!(figure("x = 1\n", "y").is_err());
+    assert!(figure("x = 1\nx = 2\n", "x").is_err());
+    assert!(figures("x = nan\n", "x").is_err());
+    assert!(figures("x = 1.5abc\n", "x").is_err());
+    assert_eq!(figure("  x = 1.5\n", "x").unwrap(), 1.5);
+}

@@ -9,7 +9,7 @@ Two commands set up and check a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
-| `make test` | runs the Rust tests, including the ngspice tests of the device values and of the arrays bench |
+| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the resistor noise floor and the sizing |
 
 `make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator in `tests/cases/strip_limits.toml` into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 48 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever the strip generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 
@@ -63,6 +63,31 @@ Each device is a series string of equal units. Its ends are the ports `NAME_p` a
 
 The sign-off extracts wiring resistance as well as capacitance (`parasitics = "rc"`), so the `ratio` row sees the wiring of each device. `doc/library.md` gives the figures of the last sign-off run.
 
+## Sizing
+
+`terac size` (or `make size`) sizes the two-stage Miller OTA of int1 and its chopper and trim switches, checks the budgets of the integrator at every corner of `signoff/int1.limits.toml`, and writes three kinds of file:
+
+| File | Contents |
+|---|---|
+| `doc/sizing.md` | the sizing report: budgets with their verdicts, devices, headroom, noise at every corner, current, loop and time constant, switches, and the second simulations |
+| `sizing/sizes.toml` | the device sizes that the OTA and switch generators read |
+| `sizing/ota.spice`, `sizing/switches.spice` | the sized OTA and the transmission gates as subcircuits, for the benches |
+
+All four are generated and say so; the test `sizing_report_is_current` fails when a committed copy differs from what `terac size` writes. `terac size` refuses a table with a missing column, a cell that is not a number, a short row or an empty sweep, names the table and the line, and writes nothing.
+
+The sizing reads device tables from `sizing/gmid/`, which `make gmid` writes with the ngspice decks beside them (gmid.sp, ron.sp, mismatch.sp and spread.sp, one run folder each under `build/gmid/`, one thread per run). They hold gm/ID, ID/W, gm·ro, fT, the gate capacitance, the saturation voltage and the input noise at 10 kHz of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every corner of the specification, the conductance of the low-threshold switch devices, their mismatch from 200 Monte Carlo runs, and the kit's resistor and capacitor spread. The run that wrote the committed tables took 3 min 9 s as `make -j6 gmid`. Run it when the kit changes, then run `terac size` and commit both.
+
+`terac size` runs its second simulations itself, each ngspice run on its own thread, and prints them in the report:
+
+| Bench | What it compares |
+|---|---|
+| `benches/ota_sizing.sp` | operating point and 10 kHz input noise of the sized OTA at tt, with ideal bias, common-mode feedback and a DC servo, against the sizing's gm, currents and noise (within 10 %) |
+| `benches/switch_ron.sp` | on-resistance of one gate of each switch over its common mode and swing at ss_cold, sf_hot and tt, against the sizing |
+| a Monte Carlo deck written by the sizing | the on-resistance sigma of CHIN and CHFB from 100 mismatch samples at tt, against the sizing |
+| `benches/noise_floor.sp` | the resistor floor of RIN, RFB, RCMout and RCMin with an ideal OTA at tt, against 8kT·RIN times the noise gain |
+
+The kit's res_xhigh_po body makes no thermal noise in ngspice, because the kit writes it as a voltage-dependent resistor. `benches/body_noise.inc` restores it: it redefines the five width subcircuits of the kit so that each adds, across its terminals, a resistor that carries the body's thermal noise and a noiseless source that cancels its conductance. ngspice keeps the first definition of a subcircuit, so a deck must include this file before the kit's `.lib` line, or it has no effect. The test `noise_floor` holds the floor at 36.1 nV/√Hz ±5 % at tt and fails a bench that reads below 30 nV/√Hz.
+
 ## Dependencies
 
 The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves), serde and toml for the descriptions, clap for the command line and thiserror for errors. lef21 3.0.0-pre.2 ends the `MACRO` line with a semicolon, which LEF does not allow and which lef21's own reader refuses, so the LEF writer removes that semicolon.
@@ -75,8 +100,10 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |
 | `src/primitives/` | the resistor strip array and the guard ring |
+| `src/sizing/` | the device table reader, the OTA and switch sizing, the noise budget, the loop model and the second simulations |
+| `sizing/` | the sizes and sized netlists that `terac size` writes, and in `sizing/gmid/` the device table decks and their tables |
 | `arrays/` | cell descriptions |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits copies and the pending list |
-| `doc/` | the design review table, the library figures and the int1 description |
-| `tests/` | Rust tests, `tests/cases/` (inputs the project writes) |
+| `doc/` | the design review table, the library figures, the sizing report and the int1 description |
+| `tests/` | Rust tests, `tests/cases/` (inputs the project writes, `tests/cases/sizing/` the table reader's samples) |

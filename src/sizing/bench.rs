@@ -147,6 +147,23 @@ pub fn agree(comparisons: &[Comparison]) -> bool {
     !comparisons.is_empty() && comparisons.iter().all(|c| c.error().abs() <= AGREEMENT)
 }
 
+/// The OTA bench on the sized netlist at one corner
+fn ota_bench(
+    root: &Path,
+    netlist: &Path,
+    run: &Path,
+    ota: &Ota,
+    corner: &Corner,
+) -> Result<String> {
+    let mut deck = header(corner, netlist)?;
+    deck += &format!(
+        ".param itail={:e} isink={:e} vcm_in={}\n",
+        ota.tail.id, ota.sink.id, VCM_IN
+    );
+    deck += &bench_body(root, "ota_sizing.sp")?;
+    ngspice(run, &deck)
+}
+
 /// Operating point and 10 kHz input noise of the sized OTA at tt, against the sizing
 pub fn ota_check(
     root: &Path,
@@ -156,14 +173,7 @@ pub fn ota_check(
     tables: &Tables,
     tt: &Corner,
 ) -> Result<Vec<Comparison>> {
-    let mut deck = header(tt, netlist)?;
-    deck += &format!(
-        ".param itail={:e} isink={:e} vcm_in={}\n",
-        ota.tail.id, ota.sink.id, VCM_IN
-    );
-    deck += &bench_body(root, "ota_sizing.sp")?;
-    let log = ngspice(run, &deck)?;
-
+    let log = ota_bench(root, netlist, run, ota, tt)?;
     let input = ota.input.point(tables, &tt.name)?;
     let load = ota.load.point(tables, &tt.name)?;
     let stage2 = ota.stage2.point(tables, &tt.name)?;
@@ -225,13 +235,7 @@ pub fn headroom_check(
     tables: &Tables,
     ss_cold: &Corner,
 ) -> Result<Vec<Comparison>> {
-    let mut deck = header(ss_cold, netlist)?;
-    deck += &format!(
-        ".param itail={:e} isink={:e} vcm_in={}\n",
-        ota.tail.id, ota.sink.id, VCM_IN
-    );
-    deck += &bench_body(root, "ota_sizing.sp")?;
-    let log = ngspice(run, &deck)?;
+    let log = ota_bench(root, netlist, run, ota, ss_cold)?;
     let input = ota.input.point(tables, &ss_cold.name)?;
     let stage2 = ota.stage2.point(tables, &ss_cold.name)?;
     Ok(vec![

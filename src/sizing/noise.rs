@@ -1,9 +1,9 @@
 //! Input-referred noise budget at 10 kHz
 
 use super::ota::AtCorner;
-use super::switches::Switch;
+use super::switches::{Switch, by_name};
 use super::{Corner, NOISE_LIMIT, RCM_IN, RCM_OUT, RFB, RIN, Tables, Verdict};
-use crate::error::{Error, Result};
+use crate::error::Result;
 
 pub const BOLTZMANN: f64 = 1.380649e-23;
 
@@ -61,12 +61,7 @@ pub struct NoiseAt {
 pub fn switch_noise_at(switches: &[Switch], tables: &Tables, corner: &Corner) -> Result<f64> {
     let table = tables.ron(&corner.name);
     let ron = |name: &str| -> Result<f64> {
-        let s = switches
-            .iter()
-            .find(|s| s.spec.name == name)
-            .ok_or_else(|| Error::Sizing {
-                why: format!("switch {name} is not sized"),
-            })?;
+        let s = by_name(switches, name)?;
         s.ron(table, s.spec.cm)
     };
     Ok(switch_noise(

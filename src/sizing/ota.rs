@@ -3,7 +3,7 @@
 use std::f64::consts::PI;
 
 use super::circuit::HalfCircuit;
-use super::switches::Switch;
+use super::switches::{Switch, by_name};
 use super::table::Point;
 use super::{
     C_LOAD, C1, Corner, Flavour, GBW_TARGET, HEADROOM_MIN, NOISE_TARGET_TT, R_LOAD, RCM_IN,
@@ -407,14 +407,9 @@ pub fn evaluate(
     let (r_rel, c_rel) = tables.factors(corner);
     let room = headroom(corner.vdd, &input, &tail, &load, &stage2, &sink);
     let ron = |name: &str, cm: f64| -> Result<f64> {
-        let s = switches
-            .iter()
-            .find(|s| s.spec.name == name)
-            .ok_or_else(|| Error::Sizing {
-                why: format!("switch {name} is not sized"),
-            })?;
-        s.ron(tables.ron(&corner.name), cm)
+        by_name(switches, name)?.ron(tables.ron(&corner.name), cm)
     };
+    let at_cm = |name: &str| -> Result<f64> { ron(name, by_name(switches, name)?.spec.cm) };
     let chb_cm = room.d1;
     let circuit = HalfCircuit {
         rin: RIN * r_rel,
@@ -422,10 +417,10 @@ pub fn evaluate(
         rcm_out: RCM_OUT * r_rel,
         rcm_in: RCM_IN * r_rel,
         c1: C1 * c_rel,
-        r_chin: ron("CHIN", spec_cm(switches, "CHIN"))?,
-        r_chfb: ron("CHFB", spec_cm(switches, "CHFB"))?,
-        r_chvg: ron("CHVG", spec_cm(switches, "CHVG"))?,
-        r_cha: ron("CHA", spec_cm(switches, "CHA"))?,
+        r_chin: at_cm("CHIN")?,
+        r_chfb: at_cm("CHFB")?,
+        r_chvg: at_cm("CHVG")?,
+        r_cha: at_cm("CHA")?,
         r_chb: ron("CHB", chb_cm)?,
         c_in,
         gm1,
@@ -486,12 +481,4 @@ pub fn trim_code(factor: f64) -> usize {
         .map(|(k, level)| (k, (factor * level - 1.0).abs()))
         .collect();
     least(&errors, |e| e.1).unwrap().0
-}
-
-fn spec_cm(switches: &[Switch], name: &str) -> f64 {
-    switches
-        .iter()
-        .find(|s| s.spec.name == name)
-        .map(|s| s.spec.cm)
-        .unwrap_or(f64::NAN)
 }

@@ -61,6 +61,16 @@ impl Switch {
     }
 }
 
+/// The sized switch of a name
+pub fn by_name<'a>(switches: &'a [Switch], name: &str) -> Result<&'a Switch> {
+    switches
+        .iter()
+        .find(|s| s.spec.name == name)
+        .ok_or_else(|| Error::Sizing {
+            why: format!("switch {name} is not sized"),
+        })
+}
+
 fn gate_area(n: u32, p: u32, ln: f64, lp: f64) -> f64 {
     FINGER_W * (n as f64 * ln + p as f64 * lp)
 }

@@ -73,15 +73,7 @@ pub fn ngspice_status(dir: &Path, deck: &str) -> (bool, String) {
     (out.status.success(), text)
 }
 
-/// Every value printed as `name = number`, in order
+/// Every value printed as `name = number`, in order; an unparsed value fails the test
 pub fn figures(log: &str, name: &str) -> Vec<f64> {
-    let prefix = format!("{name} = ");
-    log.lines()
-        .filter_map(|l| l.trim().strip_prefix(&prefix))
-        .map(|v| {
-            v.trim()
-                .parse::<f64>()
-                .unwrap_or_else(|_| panic!("unparsed figure line: {name} = {v}"))
-        })
-        .collect()
+    terac::sizing::bench::figures(log, name).unwrap_or_else(|e| panic!("{e}"))
 }

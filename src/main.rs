@@ -98,15 +98,7 @@ fn main() -> ExitCode {
                         );
                     }
                     for c in &checks.ota {
-                        println!(
-                            "{}: sizing {:.3} {}, ngspice {:.3} {} ({:+.1} %)",
-                            c.name,
-                            c.sizing,
-                            c.unit,
-                            c.ngspice,
-                            c.unit,
-                            c.error() * 100.0
-                        );
+                        println!("{c}");
                     }
                     println!("wrote {}", paths.doc.display());
                     ExitCode::SUCCESS

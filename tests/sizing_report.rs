@@ -59,15 +59,7 @@ fn sizing_report_is_current() {
 fn sized_ota_agrees_with_ngspice_at_tt() {
     let (_, checks, _) = sized();
     for c in &checks.ota {
-        println!(
-            "{}: sizing {:.3} {}, ngspice {:.3} {} ({:+.1} %)",
-            c.name,
-            c.sizing,
-            c.unit,
-            c.ngspice,
-            c.unit,
-            c.error() * 100.0
-        );
+        println!("{c}");
     }
     assert_eq!(
         checks.ota.len(),
@@ -118,7 +110,7 @@ fn switch_bench_agrees_with_the_sizing() {
 }
 
 /// Copy the tables, spoil one, and run terac size on them
-fn size_with(spoil: &str, edit: impl Fn(&str) -> String) -> (bool, String, PathBuf) {
+fn size_with(spoil: &str, victim: &str, edit: impl Fn(&str) -> String) -> (bool, String, PathBuf) {
     let dir = common::scratch(&format!("sizing_bad_{spoil}"));
     let tables = dir.join("tables");
     std::fs::create_dir_all(&tables).unwrap();
@@ -128,7 +120,7 @@ fn size_with(spoil: &str, edit: impl Fn(&str) -> String) -> (bool, String, PathB
             std::fs::copy(&path, tables.join(path.file_name().unwrap())).unwrap();
         }
     }
-    let victim = tables.join("nfet_01v8_tt.tsv");
+    let victim = tables.join(victim);
     let text = std::fs::read_to_string(&victim).unwrap();
     std::fs::write(&victim, edit(&text)).unwrap();
     let out = Command::new(env!("CARGO_BIN_EXE_terac"))
@@ -178,7 +170,7 @@ fn terac_size_refuses_bad_tables_and_writes_nothing() {
         ),
     ];
     for (name, edit, says) in cases {
-        let (ok, err, dir) = size_with(name, edit);
+        let (ok, err, dir) = size_with(name, "nfet_01v8_tt.tsv", edit);
         assert!(!ok, "{name}: terac size passed");
         assert!(
             err.contains("nfet_01v8_tt.tsv") && err.contains(says),
@@ -249,4 +241,19 @@ fn switch_sigma_agrees_with_monte_carlo_and_floor_with_the_hand_figure() {
         hand * 1e9
     );
     assert!((sim / hand - 1.0).abs() < 0.05);
+}
+
+#[test]
+fn terac_size_refuses_a_table_swept_at_another_temperature() {
+    for victim in ["ron_tt.tsv", "nfet_01v8_tt.tsv"] {
+        let (ok, err, dir) = size_with(&format!("temp_{victim}"), victim, |t: &str| {
+            t.replacen("temp 27 ", "temp 85 ", 1)
+        });
+        assert!(!ok, "{victim}: terac size passed");
+        assert!(
+            err.contains(victim) && err.contains("85 C"),
+            "{victim}: {err}"
+        );
+        assert!(!dir.join("sizing.md").exists());
+    }
 }

@@ -133,6 +133,21 @@ pub struct Comparison {
     pub ngspice: f64,
 }
 
+impl std::fmt::Display for Comparison {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            f,
+            "{}: sizing {:.3} {}, ngspice {:.3} {} ({:+.1} %)",
+            self.name,
+            self.sizing,
+            self.unit,
+            self.ngspice,
+            self.unit,
+            self.error() * 100.0
+        )
+    }
+}
+
 impl Comparison {
     pub fn error(&self) -> f64 {
         self.ngspice / self.sizing - 1.0

@@ -169,7 +169,7 @@ impl Tables {
             }
             let path = dir.join(format!("ron_{}.tsv", corner.name));
             let table = RonTable::read(&path, &corner.name)?;
-            check_corner(&table.path, table.vdd, corner.temp, corner)?;
+            check_corner(&table.path, table.vdd, table.temp, corner)?;
             ron.insert(corner.name.clone(), table);
         }
         Ok(Tables {

@@ -61,6 +61,11 @@ struct Raw {
     rows: Vec<(usize, Vec<String>)>,
 }
 
+/// A finite number, or none
+fn finite(text: &str) -> Option<f64> {
+    text.parse::<f64>().ok().filter(|v| v.is_finite())
+}
+
 fn table_error(path: &str, why: impl Into<String>) -> Error {
     Error::Table {
         path: path.to_string(),
@@ -151,15 +156,12 @@ impl Raw {
 
     fn key_number(&self, name: &str) -> Result<f64> {
         let text = self.key(name)?;
-        text.parse::<f64>()
-            .ok()
-            .filter(|v| v.is_finite())
-            .ok_or_else(|| {
-                table_error(
-                    &self.path,
-                    format!("header '{name}' is '{text}', not a number"),
-                )
-            })
+        finite(text).ok_or_else(|| {
+            table_error(
+                &self.path,
+                format!("header '{name}' is '{text}', not a number"),
+            )
+        })
     }
 
     fn text(&self, row: usize, name: &str) -> &str {
@@ -169,18 +171,15 @@ impl Raw {
 
     fn number(&self, row: usize, name: &str) -> Result<f64> {
         let text = self.text(row, name);
-        text.parse::<f64>()
-            .ok()
-            .filter(|v| v.is_finite())
-            .ok_or_else(|| {
-                table_error(
-                    &self.path,
-                    format!(
-                        "line {}, column {name}: '{text}' is not a number",
-                        self.rows[row].0
-                    ),
-                )
-            })
+        finite(text).ok_or_else(|| {
+            table_error(
+                &self.path,
+                format!(
+                    "line {}, column {name}: '{text}' is not a number",
+                    self.rows[row].0
+                ),
+            )
+        })
     }
 }
 
@@ -337,6 +336,7 @@ pub struct RonTable {
     pub path: String,
     pub corner: String,
     pub vdd: f64,
+    pub temp: f64,
     pub finger_w: f64,
     pub ln: f64,
     pub lp: f64,
@@ -381,6 +381,7 @@ impl RonTable {
         Ok(RonTable {
             corner: corner.to_string(),
             vdd: raw.key_number("vdd")?,
+            temp: raw.key_number("temp")?,
             finger_w: raw.key_number("w")?,
             ln: raw.key_number("ln")?,
             lp: raw.key_number("lp")?,

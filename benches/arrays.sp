@@ -1,6 +1,6 @@
-TERAC library arrays: device ratios at a fixed test current
+TERAC library arrays: device ratios at a fixed test current, and at one frequency for MiM devices
 
-* Every device is fed 2 uA at its _p end with its _n end and the substrate grounded.
+* Every resistor device is fed 2 uA at its _p end with its _n end and the substrate grounded.
 * The 500 kOhm devices of res_rcmin then carry 1 V, the others 0.32 V or less.
 .param itest = 2u
 
@@ -42,6 +42,22 @@ Xl2 l2_a_p 0 l2_b_p 0 0 vdd res_least_5p73
 Il2_a 0 l2_a_p {itest}
 Il2_b 0 l2_b_p {itest}
 
+* cap_pair_2 and cap_pair_16: a and b, ratio 1. Each device is measured in its own copy of
+* the cell: 1 V AC on its top plate, its bottom plate held at 0 V by a source that reads the
+* current, and the other device's plates and the dummies at ground.
+Xc2a c2a_t c2a_b 0 0 0 cap_pair_2
+Vc2a_t c2a_t 0 dc 0 ac 1
+Vc2a_b c2a_b 0 dc 0
+Xc2b 0 0 c2b_t c2b_b 0 cap_pair_2
+Vc2b_t c2b_t 0 dc 0 ac 1
+Vc2b_b c2b_b 0 dc 0
+Xc16a c16a_t c16a_b 0 0 0 cap_pair_16
+Vc16a_t c16a_t 0 dc 0 ac 1
+Vc16a_b c16a_b 0 dc 0
+Xc16b 0 0 c16b_t c16b_b 0 cap_pair_16
+Vc16b_t c16b_t 0 dc 0 ac 1
+Vc16b_b c16b_b 0 dc 0
+
 Vsupply vdd 0 {vdd}
 
 .control
@@ -65,5 +81,21 @@ let r = v(ab_a_p) / itest
 echo "res_ab_5k_a_ohm = $&r"
 let r = v(st_rin_p) / itest
 echo "res_int1_strings_rin_ohm = $&r"
+
+* MiM devices: the capacitance from the current out of the bottom plate at one frequency
+ac lin 1 125k 125k
+let w = 2 * pi * 125k
+let ca = mag(i(vc2a_b)) / w
+let cb = mag(i(vc2b_b)) / w
+let e = 100 * (cb / ca - 1)
+echo "ratio_err_pct = $&e"
+let cf = ca * 1e15
+echo "cap_pair_2_a_ff = $&cf"
+let ca = mag(i(vc16a_b)) / w
+let cb = mag(i(vc16b_b)) / w
+let e = 100 * (cb / ca - 1)
+echo "ratio_err_pct = $&e"
+let cf = ca * 1e15
+echo "cap_pair_16_a_ff = $&cf"
 .endc
 .end

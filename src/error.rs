@@ -22,6 +22,9 @@ pub enum Error {
     #[error("pattern of cell '{cell}': {why}")]
     Pattern { cell: String, why: String },
 
+    #[error("placement: {why}")]
+    Placement { why: String },
+
     #[error("cell '{cell}': {why}")]
     Cell { cell: String, why: String },
 

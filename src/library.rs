@@ -8,6 +8,7 @@ use serde::Deserialize;
 use crate::error::{Error, Result};
 use crate::layout::{gds, lef};
 use crate::primitives::Built;
+use crate::primitives::mim_array::{MimArray, MimDevice};
 use crate::primitives::res_strip::{StripArray, StripDevice};
 
 #[derive(Debug, Deserialize)]
@@ -15,6 +16,8 @@ use crate::primitives::res_strip::{StripArray, StripDevice};
 struct Description {
     #[serde(default)]
     strip_array: Vec<StripArrayEntry>,
+    #[serde(default)]
+    mim_array: Vec<MimArrayEntry>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -31,14 +34,54 @@ struct StripArrayEntry {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct MimArrayEntry {
+    name: String,
+    unit: UnitEntry,
+    cols: usize,
+    rows: usize,
+    devices: Vec<DeviceEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct UnitEntry {
+    w: f64,
+    l: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct DeviceEntry {
     name: String,
     key: char,
     units: usize,
 }
 
-/// Read a library description and build every cell in memory
-pub fn build_all(path: &Path) -> Result<Vec<Built>> {
+/// One described array, checked and ready to build
+#[derive(Debug, Clone)]
+pub enum Array {
+    Strip(StripArray),
+    Mim(MimArray),
+}
+
+impl Array {
+    pub fn name(&self) -> &str {
+        match self {
+            Array::Strip(a) => &a.name,
+            Array::Mim(a) => &a.name,
+        }
+    }
+
+    pub fn build(&self) -> Result<Built> {
+        match self {
+            Array::Strip(a) => a.build(),
+            Array::Mim(a) => a.build(),
+        }
+    }
+}
+
+/// Read a library description and check every array in it, in the order described
+pub fn arrays(path: &Path) -> Result<Vec<Array>> {
     let text = fs::read_to_string(path).map_err(|e| Error::Io {
         path: path.display().to_string(),
         source: e,
@@ -47,20 +90,8 @@ pub fn build_all(path: &Path) -> Result<Vec<Built>> {
         path: path.display().to_string(),
         why: e.to_string(),
     })?;
-    if desc.strip_array.is_empty() {
-        return Err(Error::Description {
-            path: path.display().to_string(),
-            why: "describes no cell".into(),
-        });
-    }
-    let mut cells = Vec::new();
+    let mut arrays: Vec<Array> = Vec::new();
     for e in &desc.strip_array {
-        if cells.iter().any(|c: &Built| c.layout.name == e.name) {
-            return Err(Error::Description {
-                path: path.display().to_string(),
-                why: format!("cell '{}' is described twice", e.name),
-            });
-        }
         let devices = e
             .devices
             .iter()
@@ -72,9 +103,41 @@ pub fn build_all(path: &Path) -> Result<Vec<Built>> {
             .collect();
         let mut array = StripArray::new(&e.name, e.width, e.unit_length, devices, &e.pattern)?;
         array.nwell_ring = e.nwell_ring;
-        cells.push(array.build()?);
+        arrays.push(Array::Strip(array));
     }
-    Ok(cells)
+    for e in &desc.mim_array {
+        let devices = e
+            .devices
+            .iter()
+            .map(|d| MimDevice {
+                name: d.name.clone(),
+                key: d.key,
+                units: d.units,
+            })
+            .collect();
+        let array = MimArray::new(&e.name, e.unit.w, e.unit.l, devices, e.cols, e.rows)?;
+        arrays.push(Array::Mim(array));
+    }
+    if arrays.is_empty() {
+        return Err(Error::Description {
+            path: path.display().to_string(),
+            why: "describes no cell".into(),
+        });
+    }
+    for (i, a) in arrays.iter().enumerate() {
+        if arrays[..i].iter().any(|o| o.name() == a.name()) {
+            return Err(Error::Description {
+                path: path.display().to_string(),
+                why: format!("cell '{}' is described twice", a.name()),
+            });
+        }
+    }
+    Ok(arrays)
+}
+
+/// Read a library description and build every cell in memory
+pub fn build_all(path: &Path) -> Result<Vec<Built>> {
+    arrays(path)?.iter().map(Array::build).collect()
 }
 
 /// Paths of the three views of a cell under an output folder

@@ -69,7 +69,9 @@ fn end_dummies_drawn(cell: &Cell) -> bool {
 
 #[test]
 fn every_strip_array_has_two_end_dummies_in_netlist_and_layout() {
-    for c in common::library() {
+    let cells = common::strip_cells();
+    assert!(cells.len() >= 9, "every strip array of the library");
+    for c in cells {
         // Netlist: first and last device shorted to the guard net, no other
         let devs = &c.netlist.devices;
         let shorted = |i: usize| devs[i].nodes.iter().all(|n| n == GUARD_NET);

@@ -105,14 +105,33 @@ fn every_library_cell_sits_inside_its_rings() {
     for c in common::library() {
         let inner = ring_inner(&c.layout, PSDM).expect("a p-tap ring");
         assert!(closed(&c.layout, TAP, &inner), "{}", c.layout.name);
-        for layer in [terac::tech::POLY, terac::tech::URPM, terac::tech::MET2] {
+        let inside = |r: &Rect, b: &Rect| b.contains(r.x0, r.y0) && b.contains(r.x1, r.y1);
+        for layer in [
+            terac::tech::POLY,
+            terac::tech::URPM,
+            terac::tech::CAPM,
+            terac::tech::MET3,
+            terac::tech::MET4,
+        ] {
             assert!(
-                c.layout
-                    .on(layer)
-                    .all(|r| inner.contains(r.x0, r.y0) && inner.contains(r.x1, r.y1)),
+                c.layout.on(layer).all(|r| inside(r, &inner)),
                 "{} {}",
                 c.layout.name,
                 layer.name
+            );
+        }
+        // Met2 stays inside the ring, but for a tie that lands on the ring's met1, which
+        // reaches no further than the ring's outer edge
+        let outer = inner.grow(RING_WIDTH);
+        for r in c.layout.on(terac::tech::MET2) {
+            let lands = c
+                .layout
+                .on(terac::tech::VIA)
+                .any(|v| r.overlaps(v) && !inside(v, &inner) && inside(v, &outer));
+            assert!(
+                inside(r, &inner) || (lands && inside(r, &outer)),
+                "{} met2 {r:?}",
+                c.layout.name
             );
         }
         let has_port = c.netlist.ports.iter().any(|p| p == "vnw");

@@ -5,7 +5,7 @@ mod common;
 use std::path::Path;
 
 use terac::primitives::Built;
-use terac::tech::{ResWidth, res_xhigh_po_typical_ohm};
+use terac::tech::{ResWidth, cap_mim_m3_1_typical_ff, res_xhigh_po_typical_ohm};
 
 /// A deck of the kit's tt models, the given cells and the body of a bench
 fn deck(dir: &Path, cells: &[Built], body: &str) -> String {
@@ -29,12 +29,30 @@ fn arrays_bench() -> String {
     text.lines().skip(1).map(|l| format!("{l}\n")).collect()
 }
 
-/// One ratio for every device of the library but each cell's reference device
+/// One ratio for every device of the library but each cell's reference device; a strip device
+/// has a `_p` port and a MiM device a `_top` port
 fn figure_count() -> usize {
     common::library()
         .iter()
-        .map(|c| c.netlist.ports.iter().filter(|p| p.ends_with("_p")).count() - 1)
+        .map(|c| {
+            c.netlist
+                .ports
+                .iter()
+                .filter(|p| p.ends_with("_p") || p.ends_with("_top"))
+                .count()
+                - 1
+        })
         .sum()
+}
+
+/// Widen every unit of one device of a MiM cell
+fn widen(mut cell: Built, device: &str, w: &str) -> Built {
+    for d in &mut cell.netlist.devices {
+        if d.nodes[0] == format!("{device}_top") {
+            d.params = vec![("w".into(), w.into()), ("l".into(), "10".into())];
+        }
+    }
+    cell
 }
 
 /// Lengthen every unit of one device of a cell
@@ -177,4 +195,68 @@ fn arrays_bench_prints_no_ratio_without_one_of_its_cells() {
         !ok || errs.is_empty(),
         "a bench with a missing cell must fail or print nothing"
     );
+}
+
+#[test]
+fn mim_values_equal_unit_count_times_the_hand_unit_value() {
+    let dir = common::scratch("mim_by_hand");
+    let log = common::ngspice(&dir, &deck(&dir, &common::library(), &arrays_bench()));
+
+    // A 10 um x 10 um unit: 2.0 fF/um2 over 10.15 um x 10.15 um
+    let unit = cap_mim_m3_1_typical_ff(10.0, 10.0);
+    assert!((unit - 206.045).abs() < 0.001, "hand unit value {unit}");
+    for (name, units) in [("cap_pair_2_a_ff", 2.0), ("cap_pair_16_a_ff", 16.0)] {
+        let sim = common::figures(&log, name);
+        assert_eq!(sim.len(), 1, "{name} printed once");
+        let hand = units * unit;
+        let err = sim[0] / hand - 1.0;
+        println!(
+            "{name}: ngspice {:.3} fF, hand {:.3} fF, {:+.4} %",
+            sim[0],
+            hand,
+            100.0 * err
+        );
+        assert!(
+            err.abs() < 0.001,
+            "{name} differs from the hand value by {:.3} %",
+            100.0 * err
+        );
+    }
+}
+
+#[test]
+fn arrays_bench_sees_a_wide_mim_device_with_the_right_sign_and_size() {
+    // Units 10.06 um wide are 0.59 % above 10 um ones, just past the 0.5 % row
+    let wider =
+        100.0 * (cap_mim_m3_1_typical_ff(10.06, 10.0) / cap_mim_m3_1_typical_ff(10.0, 10.0) - 1.0);
+    println!("a 10.06 um unit is {wider:.3} % above a 10 um unit");
+    assert!(wider > 0.5 && wider < 0.7);
+
+    for (device, expect) in [("b", wider), ("a", -wider / (1.0 + wider / 100.0))] {
+        let dir = common::scratch(&format!("arrays_bench_wide_{device}"));
+        let cells: Vec<Built> = common::library()
+            .into_iter()
+            .map(|c| {
+                if c.netlist.name == "cap_pair_16" {
+                    widen(c, device, "10.06")
+                } else {
+                    c
+                }
+            })
+            .collect();
+        let log = common::ngspice(&dir, &deck(&dir, &cells, &arrays_bench()));
+        let errs = common::figures(&log, "ratio_err_pct");
+        println!("{device} wide: ratio_err_pct {errs:?}");
+        assert_eq!(errs.len(), figure_count());
+
+        // cap_pair_2 is untouched; cap_pair_16 is the last figure
+        let n = errs.len();
+        assert!(errs[n - 2].abs() < 0.01, "cap_pair_2 {}", errs[n - 2]);
+        assert!(
+            (errs[n - 1] - expect).abs() < 0.01,
+            "cap_pair_16 {} against {expect}",
+            errs[n - 1]
+        );
+        assert!(errs[n - 1].abs() > 0.5, "past the row's limit");
+    }
 }

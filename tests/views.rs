@@ -5,7 +5,8 @@ mod common;
 use std::collections::BTreeSet;
 
 use terac::layout::{gds, lef};
-use terac::tech::{MET1_LABEL, metal_of};
+use terac::primitives::mim_array;
+use terac::tech::{CAPM, MET1_LABEL, MET3_LABEL, metal_of};
 
 #[test]
 fn gds_reads_back_the_same_shapes_and_labels() {
@@ -74,10 +75,17 @@ fn lef_pins_equal_the_labelled_ports() {
             "LEF pins against netlist ports of {}",
             c.layout.name
         );
-        assert!(
-            c.layout.labels.iter().all(|l| l.layer == MET1_LABEL),
-            "every label is on met1"
-        );
+        // Strip arrays label every port on met1; MiM arrays label top plates on met3
+        let mim = c
+            .netlist
+            .devices
+            .iter()
+            .all(|d| d.model == mim_array::MODEL);
+        for l in &c.layout.labels {
+            let top_plate = mim && l.text.ends_with("_top");
+            let want = if top_plate { MET3_LABEL } else { MET1_LABEL };
+            assert_eq!(l.layer, want, "label {} of {}", l.text, c.layout.name);
+        }
 
         // Every label sits on a pin shape of its own net
         for l in &c.layout.labels {
@@ -112,7 +120,7 @@ fn lef_refuses_a_port_that_is_not_drawn() {
 
 #[test]
 fn netlist_uses_the_kit_model_and_fixed_width() {
-    for c in common::library() {
+    for c in common::strip_cells() {
         let text = c.netlist.to_spice();
         println!("{text}");
         assert!(text.contains(&format!(
@@ -138,16 +146,41 @@ fn netlist_uses_the_kit_model_and_fixed_width() {
 }
 
 #[test]
+fn mim_netlist_uses_the_kit_model_with_the_top_plate_first() {
+    let cells = common::mim_cells();
+    assert!(cells.len() >= 2);
+    for c in cells {
+        for d in &c.netlist.devices {
+            assert_eq!(d.model, mim_array::MODEL);
+            assert_eq!(d.nodes.len(), 2);
+            assert!(
+                d.nodes[0].ends_with("_top") || d.nodes[0] == mim_array::GUARD_NET,
+                "{}: {:?}",
+                d.name,
+                d.nodes
+            );
+            assert_eq!(
+                d.params,
+                vec![
+                    ("w".to_string(), "10".to_string()),
+                    ("l".to_string(), "10".to_string())
+                ]
+            );
+        }
+    }
+}
+
+#[test]
 fn every_unit_in_the_netlist_is_drawn_once() {
     for c in common::library() {
-        let bodies = c.layout.on(terac::tech::POLY_RES).count();
+        let bodies = c.layout.on(terac::tech::POLY_RES).count() + c.layout.on(CAPM).count();
         assert_eq!(bodies, c.netlist.devices.len(), "{}", c.layout.name);
     }
 }
 
 #[test]
 fn each_device_is_one_series_string_from_its_p_to_its_n_port() {
-    for c in common::library() {
+    for c in common::strip_cells() {
         let devs = &c.netlist.devices;
         for port in c.netlist.ports.iter().filter(|p| p.ends_with("_p")) {
             let name = port.trim_end_matches("_p");

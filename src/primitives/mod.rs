@@ -1,6 +1,8 @@
 //! Primitive cells
 
 pub mod guard_ring;
+pub mod mim_array;
+pub mod placement;
 pub mod res_strip;
 
 use crate::layout::Cell;

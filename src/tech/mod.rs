@@ -48,11 +48,23 @@ pub const VIA: Layer = Layer::new("via", 68, 44);
 pub const MET2: Layer = Layer::new("met2", 69, 20);
 pub const MET2_LABEL: Layer = Layer::new("met2.label", 69, 5);
 pub const MET2_PIN: Layer = Layer::new("met2.pin", 69, 16);
+pub const VIA2: Layer = Layer::new("via2", 69, 44);
+pub const MET3: Layer = Layer::new("met3", 70, 20);
+pub const MET3_LABEL: Layer = Layer::new("met3.label", 70, 5);
+pub const MET3_PIN: Layer = Layer::new("met3.pin", 70, 16);
+pub const VIA3: Layer = Layer::new("via3", 70, 44);
+pub const MET4: Layer = Layer::new("met4", 71, 20);
+pub const MET4_LABEL: Layer = Layer::new("met4.label", 71, 5);
+pub const MET4_PIN: Layer = Layer::new("met4.pin", 71, 16);
+
+// MiM capacitor top plate of cap_mim_m3_1, over met3
+pub const CAPM: Layer = Layer::new("capm", 89, 44);
 
 /// Every layer that the generators draw
-pub const LAYERS: [Layer; 20] = [
+pub const LAYERS: [Layer; 29] = [
     NWELL, TAP, POLY, POLY_RES, LICON, NPC, PSDM, NSDM, URPM, LI1, LI1_LABEL, LI1_PIN, MCON, MET1,
-    MET1_LABEL, MET1_PIN, VIA, MET2, MET2_LABEL, MET2_PIN,
+    MET1_LABEL, MET1_PIN, VIA, MET2, MET2_LABEL, MET2_PIN, VIA2, MET3, MET3_LABEL, MET3_PIN, VIA3,
+    MET4, MET4_LABEL, MET4_PIN, CAPM,
 ];
 
 /// Routing layers that carry nets, with the LEF name, pin and label layers
@@ -64,7 +76,7 @@ pub struct Metal {
     pub lef_name: &'static str,
 }
 
-pub const METALS: [Metal; 3] = [
+pub const METALS: [Metal; 5] = [
     Metal {
         drawn: LI1,
         pin: LI1_PIN,
@@ -82,6 +94,18 @@ pub const METALS: [Metal; 3] = [
         pin: MET2_PIN,
         label: MET2_LABEL,
         lef_name: "met2",
+    },
+    Metal {
+        drawn: MET3,
+        pin: MET3_PIN,
+        label: MET3_LABEL,
+        lef_name: "met3",
+    },
+    Metal {
+        drawn: MET4,
+        pin: MET4_PIN,
+        label: MET4_LABEL,
+        lef_name: "met4",
     },
 ];
 
@@ -191,4 +215,13 @@ pub fn res_xhigh_po_typical_ohm(width: ResWidth, length_um: f64) -> f64 {
     let head = 188.2 / (weff - crowding + 1.41);
     let body = sheet * leff / (weff - crowding);
     body + 2.0 * head
+}
+
+/// Typical value in fF of one cap_mim_m3_1 of w x l um, from the kit's model expression
+///
+/// The expression is the one of sky130_fd_pr__cap_mim_m3_1 in the kit's continuous models at
+/// tt: 2.0 fF/um2 over the area with each side lengthened by 0.15 um, with no perimeter term.
+pub fn cap_mim_m3_1_typical_ff(w_um: f64, l_um: f64) -> f64 {
+    let (area_cap, dw) = (2.0, 0.15);
+    area_cap * (w_um + dw) * (l_um + dw)
 }

@@ -1,6 +1,8 @@
 //! Test helpers
 #![allow(dead_code)]
 
+pub mod nets;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -20,6 +22,32 @@ pub fn scratch(name: &str) -> PathBuf {
 
 pub fn library() -> Vec<Built> {
     terac::library::build_all(&root().join("arrays/library.toml")).expect("library builds")
+}
+
+/// The cells of the library that are resistor strip arrays
+pub fn strip_cells() -> Vec<Built> {
+    library()
+        .into_iter()
+        .filter(|c| {
+            c.netlist
+                .devices
+                .iter()
+                .all(|d| d.model.starts_with("sky130_fd_pr__res_xhigh_po_"))
+        })
+        .collect()
+}
+
+/// The cells of the library that are MiM unit arrays
+pub fn mim_cells() -> Vec<Built> {
+    library()
+        .into_iter()
+        .filter(|c| {
+            c.netlist
+                .devices
+                .iter()
+                .all(|d| d.model == terac::primitives::mim_array::MODEL)
+        })
+        .collect()
 }
 
 pub fn cell(name: &str) -> Built {

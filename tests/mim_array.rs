@@ -1,0 +1,397 @@
+//! MiM unit arrays: common-centroid placement, read back from the layout, and the dummy ring
+
+mod common;
+
+use common::nets::Nets;
+use terac::layout::{Cell, Rect};
+use terac::library::{Array, arrays};
+use terac::primitives::mim_array::{GAP, GUARD_NET, MimArray, MimDevice};
+use terac::primitives::placement::Placement;
+use terac::tech::{CAPM, MET3, VIA3};
+
+fn library_arrays() -> Vec<Array> {
+    arrays(&common::root().join("arrays/library.toml")).expect("library description")
+}
+
+fn mim_arrays() -> Vec<MimArray> {
+    library_arrays()
+        .into_iter()
+        .filter_map(|a| match a {
+            Array::Mim(m) => Some(m),
+            Array::Strip(_) => None,
+        })
+        .collect()
+}
+
+fn mim(name: &str) -> MimArray {
+    mim_arrays()
+        .into_iter()
+        .find(|m| m.name == name)
+        .unwrap_or_else(|| panic!("no MiM array {name}"))
+}
+
+/// The placement of any array: a strip array is one row
+fn placement_of(a: &Array) -> Placement {
+    match a {
+        Array::Strip(s) => Placement::new(
+            s.pattern.len(),
+            1,
+            s.pattern.iter().map(|&d| Some(d)).collect(),
+        )
+        .unwrap(),
+        Array::Mim(m) => m.placement.clone(),
+    }
+}
+
+fn keys(m: &MimArray) -> Vec<char> {
+    m.devices.iter().map(|d| d.key).collect()
+}
+
+/// Units of a built MiM layout, read from its shapes alone: the grid position of every capm, with
+/// the labelled nets of its top plate (the capm) and of its bottom plate (the met3 under it)
+fn units_from_layout(m: &MimArray, cell: &Cell) -> Vec<(usize, usize, String, String)> {
+    let mut nets = Nets::trace(cell);
+    let capms: Vec<Rect> = cell.on(CAPM).copied().collect();
+    let x0 = capms.iter().map(|r| r.x0).min().expect("capm shapes");
+    let y0 = capms.iter().map(|r| r.y0).min().expect("capm shapes");
+    let (px, py) = (m.w + GAP, m.l + GAP);
+    capms
+        .iter()
+        .map(|r| {
+            assert_eq!((r.width(), r.height()), (m.w, m.l), "unit size of {r:?}");
+            assert!(
+                (r.x0 - x0) % px == 0 && (r.y0 - y0) % py == 0,
+                "capm {r:?} off the grid"
+            );
+            let top = nets.shape_over(CAPM, r).expect("capm shape");
+            let bottom = nets
+                .shape_over(MET3, r)
+                .expect("a met3 plate under every capm");
+            (
+                ((r.x0 - x0) / px) as usize,
+                ((r.y0 - y0) / py) as usize,
+                nets.name(top),
+                nets.name(bottom),
+            )
+        })
+        .collect()
+}
+
+/// The placement inside the dummy ring, as the layout's wiring draws it, and whether every
+/// position of the ring holds a unit whose two plates are on the guard net
+fn read_back(m: &MimArray, cell: &Cell) -> (Placement, bool) {
+    let (cols, rows) = m.grid();
+    let units = units_from_layout(m, cell);
+    let mut cells = vec![None; m.placement.cols * m.placement.rows];
+    let mut ring = vec![false; cols * rows];
+    for (c, r, top, bottom) in &units {
+        let in_ring = *c == 0 || *r == 0 || *c == cols - 1 || *r == rows - 1;
+        if in_ring {
+            ring[r * cols + c] = top == GUARD_NET && bottom == GUARD_NET;
+            continue;
+        }
+        let d = (0..m.devices.len()).find(|&d| {
+            let (t, b) = m.terminals(d);
+            *top == t && *bottom == b
+        });
+        let d = d.unwrap_or_else(|| panic!("unit ({c}, {r}) is wired to {top} and {bottom}"));
+        cells[(r - 1) * m.placement.cols + (c - 1)] = Some(d);
+    }
+    let ring_complete = (0..rows)
+        .flat_map(|r| (0..cols).map(move |c| (c, r)))
+        .filter(|&(c, r)| c == 0 || r == 0 || c == cols - 1 || r == rows - 1)
+        .all(|(c, r)| ring[r * cols + c]);
+    (
+        Placement::new(m.placement.cols, m.placement.rows, cells).unwrap(),
+        ring_complete,
+    )
+}
+
+#[test]
+fn every_array_the_library_builds_is_common_centroid_about_both_axes() {
+    let all = library_arrays();
+    assert!(all.iter().any(|a| matches!(a, Array::Mim(_))));
+    for a in &all {
+        let p = placement_of(a);
+        for o in p.offsets() {
+            println!(
+                "{}: device {} off the centre by {} and {} steps",
+                a.name(),
+                o.device,
+                o.dx,
+                o.dy
+            );
+        }
+        p.check_common_centroid()
+            .unwrap_or_else(|e| panic!("{}: {e}", a.name()));
+    }
+}
+
+#[test]
+fn the_layout_wires_each_unit_to_the_device_its_placement_names() {
+    for m in mim_arrays() {
+        let built = m.build().unwrap();
+        let (found, ring_complete) = read_back(&m, &built.layout);
+        println!("{}:", m.name);
+        for row in found.to_rows(&keys(&m)) {
+            println!("  {row}");
+        }
+        assert_eq!(found, m.placement, "{}: layout against placement", m.name);
+        assert!(ring_complete, "{}: dummy ring", m.name);
+        found
+            .check_common_centroid()
+            .unwrap_or_else(|e| panic!("{} as drawn: {e}", m.name));
+    }
+}
+
+#[test]
+fn a_unit_moved_by_one_grid_step_fails_the_check() {
+    for m in mim_arrays() {
+        // The lower-left unit steps out into the dummy ring on its left
+        let p = m.placement.ringed();
+        let mut cells: Vec<Option<usize>> = (0..p.rows)
+            .flat_map(|r| (0..p.cols).map(move |c| (c, r)))
+            .map(|(c, r)| p.at(c, r))
+            .collect();
+        let from = p.cols + 1;
+        assert!(cells[from].is_some() && cells[from - 1].is_none());
+        cells[from - 1] = cells[from].take();
+        let moved = Placement::new(p.cols, p.rows, cells).unwrap();
+        let err = moved.check_common_centroid().unwrap_err().to_string();
+        println!("{}: {err}", m.name);
+        assert!(err.contains("not common-centroid"));
+    }
+}
+
+#[test]
+fn two_devices_exchanged_on_one_axis_only_fail_the_check() {
+    // cap_pair_2 is A B over B A; with its top row exchanged, A is the left column
+    let m = mim("cap_pair_2");
+    assert_eq!(m.placement.to_rows(&keys(&m)), ["BA", "AB"]);
+    let swapped = Placement::from_rows(&["AB", "AB"], &keys(&m)).unwrap();
+    let err = swapped.check_common_centroid().unwrap_err().to_string();
+    println!("cap_pair_2, top row exchanged: {err}");
+    assert!(err.contains("-0.5 steps in x and +0 in y"), "{err}");
+
+    // cap_pair_16 with A and B exchanged in its left column: off in y only
+    let m = mim("cap_pair_16");
+    let rows: Vec<String> = m
+        .placement
+        .to_rows(&keys(&m))
+        .iter()
+        .map(|r| {
+            let mut c: Vec<char> = r.chars().collect();
+            c[0] = if c[0] == 'A' { 'B' } else { 'A' };
+            c.into_iter().collect()
+        })
+        .collect();
+    let rows: Vec<&str> = rows.iter().map(String::as_str).collect();
+    let swapped = Placement::from_rows(&rows, &keys(&m)).unwrap();
+    let err = swapped.check_common_centroid().unwrap_err().to_string();
+    println!("cap_pair_16, left column exchanged: {err}");
+    assert!(err.contains("+0 steps in x"), "{err}");
+}
+
+#[test]
+fn the_dummy_ring_is_complete_in_layout_and_netlist() {
+    for m in mim_arrays() {
+        let built = m.build().unwrap();
+        let (cols, rows) = m.grid();
+        let ring = 2 * (cols + rows) - 4;
+
+        // Netlist: every ring position is a unit with both plates on the guard net, and no other
+        let sites = m.sites();
+        let devs = &built.netlist.devices;
+        assert_eq!(devs.len(), sites.len(), "{}: one device per site", m.name);
+        let mut dummies = 0;
+        for (s, d) in sites.iter().zip(devs) {
+            let in_ring = s.col == 0 || s.row == 0 || s.col == cols - 1 || s.row == rows - 1;
+            let shorted = d.nodes.iter().all(|n| n == GUARD_NET);
+            assert_eq!(in_ring, shorted, "{}: device {} at {s:?}", m.name, d.name);
+            assert!(d.model == "sky130_fd_pr__cap_mim_m3_1");
+            if shorted {
+                dummies += 1;
+            }
+        }
+        println!("{}: {dummies} dummies of {} units", m.name, devs.len());
+        assert_eq!(dummies, ring, "{}", m.name);
+
+        // Layout: every ring position holds a unit tied to the guard net
+        let (_, complete) = read_back(&m, &built.layout);
+        assert!(complete, "{}", m.name);
+    }
+}
+
+#[test]
+fn a_layout_missing_a_dummy_or_a_dummy_tie_fails_the_ring_test() {
+    let m = mim("cap_pair_2");
+    let built = m.build().unwrap();
+    let capms: Vec<Rect> = built.layout.on(CAPM).copied().collect();
+    let lowest = |f: &dyn Fn(&Rect) -> i64| capms.iter().map(f).min().unwrap();
+    let (x0, y0) = (lowest(&|r| r.x0), lowest(&|r| r.y0));
+    let (px, py) = (m.w + GAP, m.l + GAP);
+    let (_, rows) = m.grid();
+
+    // The second unit of the top row, a dummy, taken out
+    let gone = Rect::new(
+        x0 + px,
+        y0 + (rows as i64 - 1) * py,
+        x0 + px + m.w,
+        y0 + (rows as i64 - 1) * py + m.l,
+    );
+    let mut cell = built.layout.clone();
+    cell.shapes.retain(|s| !(s.layer == CAPM && s.rect == gone));
+    let (_, complete) = read_back(&m, &cell);
+    assert!(!complete, "a ring without one dummy");
+
+    // The same dummy without the via3 row that ties its met4 plate to its met3 plate
+    let mut cell = built.layout.clone();
+    cell.shapes.retain(|s| {
+        !(s.layer == VIA3 && s.rect.y0 >= gone.y1 && s.rect.x0 >= gone.x0 && s.rect.x1 <= gone.x1)
+    });
+    assert!(cell.shapes.len() < built.layout.shapes.len());
+    let (_, complete) = read_back(&m, &cell);
+    assert!(!complete, "a dummy whose top plate floats");
+}
+
+#[test]
+fn generated_placements_are_common_centroid_and_a_pair_is_a_checkerboard() {
+    let cases: [(usize, usize, &[usize]); 7] = [
+        (2, 2, &[2, 2]),
+        (8, 4, &[16, 16]),
+        (4, 8, &[16, 16]),
+        (3, 3, &[4, 5]),
+        (6, 6, &[12, 12, 8, 4]),
+        (10, 10, &[40, 40, 10, 10]),
+        (5, 3, &[6, 8, 1]),
+    ];
+    for (cols, rows, units) in cases {
+        let p = Placement::common_centroid(cols, rows, units).unwrap();
+        let keys: Vec<char> = "ABCD".chars().collect();
+        println!("{cols} x {rows} {units:?}:");
+        for row in p.to_rows(&keys) {
+            println!("  {row}");
+        }
+        assert_eq!(p.counts(), units);
+        p.check_common_centroid().unwrap();
+    }
+    for (cols, rows) in [(2, 2), (8, 4), (4, 8), (6, 2)] {
+        let n = cols * rows / 2;
+        let p = Placement::common_centroid(cols, rows, &[n, n]).unwrap();
+        for r in 0..rows {
+            for c in 0..cols {
+                assert_eq!(
+                    p.at(c, r),
+                    Some((c + r) % 2),
+                    "{cols} x {rows} at ({c}, {r})"
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn placement_refuses_counts_that_cannot_be_common_centroid() {
+    for (cols, rows, units, why) in [
+        (2, 2, vec![2, 1], "do not fill"),
+        (2, 2, vec![3, 1], "odd unit count"),
+        (3, 3, vec![3, 3, 3], "odd unit count"),
+        (4, 2, vec![8, 0], "needs at least one"),
+        (0, 2, vec![], "needs at least one"),
+    ] {
+        let err = Placement::common_centroid(cols, rows, &units)
+            .unwrap_err()
+            .to_string();
+        println!("{cols} x {rows} {units:?}: {err}");
+        assert!(err.contains(why), "{err}");
+    }
+    assert!(Placement::new(2, 2, vec![None; 3]).is_err());
+    assert!(Placement::new(0, 2, Vec::new()).is_err());
+    assert!(Placement::from_rows(&["AB", "A"], &['A', 'B']).is_err());
+    assert!(Placement::from_rows(&["AX"], &['A', 'B']).is_err());
+    assert!(
+        Placement::new(2, 1, vec![None, None])
+            .unwrap()
+            .check_common_centroid()
+            .is_err(),
+        "a placement of no device"
+    );
+}
+
+fn two(units: usize) -> Vec<MimDevice> {
+    vec![
+        MimDevice {
+            name: "a".into(),
+            key: 'A',
+            units,
+        },
+        MimDevice {
+            name: "b".into(),
+            key: 'B',
+            units,
+        },
+    ]
+}
+
+#[test]
+fn mim_array_refuses_each_bad_input() {
+    // The least capm width is accepted, one grid step less is refused
+    assert!(MimArray::new("ok", 1.0, 1.0, two(2), 2, 2).is_ok());
+    let cases: Vec<(&str, terac::error::Result<MimArray>)> = vec![
+        ("capm.1", MimArray::new("c", 0.995, 10.0, two(2), 2, 2)),
+        ("capm.1", MimArray::new("c", 10.0, 0.995, two(2), 2, 2)),
+        ("grid", MimArray::new("c", 10.002, 10.0, two(2), 2, 2)),
+        ("positive", MimArray::new("c", -10.0, 10.0, two(2), 2, 2)),
+        (
+            "needs at least one",
+            MimArray::new("c", 10.0, 10.0, two(0), 2, 2),
+        ),
+        ("do not fill", MimArray::new("c", 10.0, 10.0, two(2), 4, 2)),
+        ("odd unit count", {
+            let mut d = two(2);
+            d[0].units = 3;
+            d[1].units = 1;
+            MimArray::new("c", 10.0, 10.0, d, 2, 2)
+        }),
+        ("usable net prefix", {
+            let mut d = two(2);
+            d[1].name = GUARD_NET.into();
+            MimArray::new("c", 10.0, 10.0, d, 2, 2)
+        }),
+        ("repeats", {
+            let mut d = two(2);
+            d[1].key = 'A';
+            MimArray::new("c", 10.0, 10.0, d, 2, 2)
+        }),
+        (
+            "has no devices",
+            MimArray::new("c", 10.0, 10.0, Vec::new(), 2, 2),
+        ),
+        ("holds no device", {
+            let p = Placement::from_rows(&["AB", "B."], &['A', 'B']).unwrap();
+            let mut d = two(2);
+            d[0].units = 1;
+            MimArray::with_placement("c", 10.0, 10.0, d, p)
+        }),
+        ("places 1 units", {
+            let p = Placement::from_rows(&["AB", "BB"], &['A', 'B']).unwrap();
+            MimArray::with_placement("c", 10.0, 10.0, two(2), p)
+        }),
+        ("on one track", {
+            // Devices a and c are both even: both would take their top plates into one channel
+            let mut d = two(2);
+            d.push(MimDevice {
+                name: "c".into(),
+                key: 'C',
+                units: 2,
+            });
+            let p = Placement::from_rows(&["CB", "AB", "AC"], &['A', 'B', 'C']).unwrap();
+            MimArray::with_placement("c", 10.0, 10.0, d, p)
+        }),
+    ];
+    for (why, r) in cases {
+        let err = r.expect_err(why).to_string();
+        println!("{why}: {err}");
+        assert!(err.contains(why), "{err}");
+    }
+}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, and rows 16 and 17 while the OTA and its switches were sized. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, and row 18 while the MiM unit arrays were built. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -99,3 +99,8 @@ Where the covering test is not written yet, the row says so and names the step o
      - medium
      - The noise left for the OTA is taken after the switches, the OTA loop scales the CHA and CHB targets down and raises the second-stage current until the phase margin holds at every corner, and the AVDD estimate grows to 545 µA, within the 600 µA row. No limit changes.
      - Sizing of the int1 OTA and switches, sections Noise at 10 kHz and OTA (the loop steps).
+   * - 18
+     - Magic keeps capm on a plane of its own and charges a MiM unit's met4 plate against its met3 plate straight through the capm, at 84.03 aF/µm². A 10 µm unit then carries 9.8 fF of parasitic capacitance between its own plates, on top of the kit's 206.0 fF, and the library cells read 4.96 % (cap_pair_2) and 5.03 % (cap_pair_16) above the kit's expression on the extracted netlists at tt. In silicon the capm top plate shields that overlap. Sized on the extracted value, C1 would get about 93 units where the kit's model asks for 97, about 4 % short.
+     - medium
+     - No change to the unit: the met4 plate over the capm is how the top plate is contacted, and every unit carries the same term, so no ratio moves. The figure is written down (library figures, section MiM arrays) with a study of one unit in three variants, and the array compiler and the int1 benches must state which value they size and judge C1 on.
+     - ``tests/simulation.rs`` (``mim_values_equal_unit_count_times_the_hand_unit_value``: the arrays bench on the schematic equals the kit's expression) and ``signoff run signoff/library.toml`` (the extracted values). Not written yet for C1: step 5 (the compiler) and step 6 (the trim bench).

@@ -9,7 +9,7 @@ Two commands set up and check a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
-| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the resistor noise floor and the sizing |
+| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the resistor noise floor and the sizing, and the common-centroid test of every array in the library |
 
 `make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator in `tests/cases/strip_limits.toml` into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 48 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever the strip generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 
@@ -35,20 +35,34 @@ The library is described in `arrays/library.toml`. Each `[[strip_array]]` entry 
 name = "res_ab_5k"
 width = 1.41
 unit_length = 0.815
-pattern = "ABABABAB"
+pattern = "ABBAABBA"
 devices = [
   { name = "a", key = "A", units = 4 },
   { name = "b", key = "B", units = 4 },
 ]
 ```
 
-`terac build` refuses a width that is not one of the kit's widths, a device with no units, a length off the 5 nm grid or below the least body length of 0.51 µm, a pattern key that names no device and a pattern whose unit counts disagree with the devices. It builds every cell in memory first and writes no view when any cell fails. `terac build --cells FILE --out DIR` builds another description into another folder.
+Each `[[mim_array]]` entry gives a cell name, the capm size of one cap_mim_m3_1 unit in µm, the columns and rows of units inside the dummy ring, and the devices with their unit counts, which must fill that grid.
+
+```toml
+[[mim_array]]
+name = "cap_pair_16"
+unit = { w = 10.0, l = 10.0 }
+cols = 8
+rows = 4
+devices = [
+  { name = "a", key = "A", units = 16 },
+  { name = "b", key = "B", units = 16 },
+]
+```
+
+`terac build` refuses a width that is not one of the kit's widths, a device with no units, a length off the 5 nm grid or below the least body length of 0.51 µm, a pattern key that names no device and a pattern whose unit counts disagree with the devices. For a MiM array it refuses a unit side below the least capm width of 1 µm or off the grid, unit counts that do not fill the grid, and counts that cannot be placed in common centroid (more devices with an odd count than the grid has centre positions). It builds every cell in memory first and writes no view when any cell fails. `terac build --cells FILE --out DIR` builds another description into another folder.
 
 The least body length is set by Magic's DRC deck. Magic counts 0.08 µm of poly at each end of the body as part of the head and then applies P+poly.1a, which asks for at least 0.35 µm of body. A 0.5 µm body therefore fails at every width, while 0.51 µm passes in both Magic and KLayout. The kit's own Magic generator defaults to 0.5 µm, so that default is no guide.
 
 | Cell | Width (µm) | Devices (units) | Unit |
 |---|---|---|---|
-| res_ab_5k | 1.41 | a (4), b (4), interdigitated ABAB | 1.25 kΩ |
+| res_ab_5k | 1.41 | a (4), b (4), common centroid ABBAABBA | 1.25 kΩ |
 | res_int1_strings | 1.41 | rin (4), rcm (5), rfb (32) | 5 kΩ |
 | res_pair_0p35, _0p69, _2p85, _5p73 | 0.35 to 5.73 | a (2), b (2), common centroid ABBA | 2 µm long |
 | res_rcmin | 0.35 | a (10), b (10), common centroid ABBA | 50 kΩ, in an n-well ring as well |
@@ -60,6 +74,21 @@ Each device is a series string of equal units. Its ends are the ports `NAME_p` a
 - Every unit head carries the same stack of li1, an mcon array and a met1 pad, so every end of a unit adds the same wiring. Ports are labelled on the met1 pad of their head.
 - Units of one device are joined by met2 tracks outside the heads, packed per side. The tracks widen with the strip, so a long jumper adds little more resistance than a short one.
 - A closed p-tap ring of tap, li1 and met1 surrounds the array. The outer n-tap ring, where there is one, is drawn the same way in its own ring of n-well.
+
+The MiM cells:
+
+| Cell | Unit (µm) | Devices (units) | Grid inside the dummy ring | Dummies |
+|---|---|---|---|---|
+| cap_pair_2 | 10 × 10 | a (2), b (2) | 2 × 2 | 12 |
+| cap_pair_16 | 10 × 10 | a (16), b (16), a differential pair | 8 × 4 | 28 |
+
+Each MiM device is a set of equal units in parallel, with the ports `NAME_top` (the capm top plate) and `NAME_bot` (the met3 bottom plate); `sub` is the guard ring, the substrate and the dummy units. The netlist names the top plate first. The layout of a MiM array is as follows:
+
+- The placement comes from the placement module (`src/primitives/placement.rs`), a grid of device indices. It fills the lower half of the grid along a snake and turns it by 180 degrees for the upper half, so each device's units lie in pairs about the centre and each device's mean position is the centre in x and in y. Two devices of equal count form a checkerboard.
+- Every unit, dummies included, is a capm over its own met3 plate, 0.6 µm larger on each side, with a via3 array up to a met4 plate over the capm and a column of via2 cuts down to a met2 bar in one margin. A dummy also ties its met4 plate to its met3 plate with a row of via3 cuts.
+- Between columns runs a channel of four tracks: two met4 tracks for top plates and two met2 tracks for bottom plates. A unit of device a takes its top plate out to the right and its bottom plate out to the left; a unit of device b is the mirror image. In a checkerboard, b's units and wiring are then the mirror image of a's about the vertical centre line. The generator refuses a placement that would put two devices on one track.
+- Top-plate tracks run up to one met3 trunk per device above the array, and bottom-plate tracks down to one met1 trunk per device below it. Each trunk has its pin at the left end for a and at the right end for b.
+- The dummies are joined by met2 along the top row and met4 along the bottom row and both side columns, and each dummy of the side columns is tied to the p-tap guard ring with met2 and a via.
 
 The sign-off extracts wiring resistance as well as capacitance (`parasitics = "rc"`), so the `ratio` row sees the wiring of each device. `doc/library.md` gives the figures of the last sign-off run.
 
@@ -99,7 +128,7 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 | `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths and the design rules the generators respect |
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |
-| `src/primitives/` | the resistor strip array and the guard ring |
+| `src/primitives/` | the resistor strip array, the MiM unit array, the placement module and the guard ring |
 | `src/sizing/` | the device table reader, the OTA and switch sizing, the noise budget, the loop model and the second simulations |
 | `sizing/` | the sizes and sized netlists that `terac size` writes, and in `sizing/gmid/` the device table decks and their tables |
 | `arrays/` | cell descriptions |

@@ -1,14 +1,14 @@
 # Library figures
 
-The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit c3f51d3, on 2026-12-19. That run ended with SIGNOFF PASS. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`).
+The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit 4b10d63, on 2026-12-19. That run ended with SIGNOFF PASS in 6 s of wall time on eight cores. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`). The section on the least body length and the section on the limits of the strip generator report earlier runs, which they name.
 
 ## Device ratios
 
-Each figure is the measured ratio of a device to the cell's reference device, over the ratio asked for, less one, at a test current of 2 µA (1 V across each 500 kΩ device of res_rcmin). The `ratio` row allows ±0.5 % at every corner.
+Each figure is the measured ratio of a device to the cell's reference device, over the ratio asked for, less one. A resistor is measured at a test current of 2 µA (1 V across each 500 kΩ device of res_rcmin). A MiM device is measured in its own copy of the cell, with 1 V AC at 125 kHz on its top plate and the current read out of its bottom plate, while the other device's plates and the dummies are at ground. The `ratio` row allows ±0.5 % at every corner.
 
 | Cell | Device against reference | Ratio asked | tt (%) | ss_hot (%) | ff_cold (%) |
 |---|---|---|---|---|---|
-| res_ab_5k | b against a | 1 | +0.0095 | +0.0084 | +0.0111 |
+| res_ab_5k | b against a | 1 | −0.010 | −0.0088 | −0.012 |
 | res_int1_strings | rcm against rin | 1.25 | −0.049 | −0.043 | −0.058 |
 | res_int1_strings | rfb against rin | 8 | −0.085 | −0.076 | −0.098 |
 | res_pair_0p35 | b against a | 1 | +0.0008 | +0.0007 | +0.0009 |
@@ -18,16 +18,23 @@ Each figure is the measured ratio of a device to the cell's reference device, ov
 | res_rcmin | b against a | 1 | +0.00005 | +0.00004 | +0.00005 |
 | res_least_0p35 | b against a | 1 | +0.0031 | +0.0028 | +0.0037 |
 | res_least_5p73 | b against a | 1 | −0.094 | −0.084 | −0.110 |
+| cap_pair_2 | b against a | 1 | −4·10⁻¹¹ | −5·10⁻¹¹ | −3·10⁻¹¹ |
+| cap_pair_16 | b against a | 1 | −1·10⁻¹⁰ | −2·10⁻¹⁰ | −3·10⁻¹¹ |
 
+res_ab_5k was interdigitated ABABABAB until this run, which put each device's centre half a pitch off the array's centre; it is now ABBAABBA, and its figures went from +0.0095 %, +0.0084 % and +0.0111 % (run on commit c3f51d3) to those above.
+
+The two MiM devices of a cell read equal to the rounding of ngspice. Their units form a checkerboard, so device b is the mirror image of device a about the vertical centre line, and the generator draws b's units, stubs and channel tracks as the mirror image of a's. What differs between the two is only where each device's trunks lie: a's trunks are nearer the array. A trunk meets only wiring of the same plate of the other device (top-plate trunks cross top-plate tracks, bottom-plate trunks cross bottom-plate tracks), and the bench reads only the capacitance between one device's two plates, so that difference does not reach the figure.
 The rfb and rcm errors come mostly from the wiring. A string adds one jumper per unit, but the rin jumpers span the whole array while most rfb jumpers join neighbours. The kit's substrate voltage coefficient adds about −0.007 % to rfb against rin, because the upper units of the longer string sit at a higher voltage.
 
 The worst figure of the library is res_least_5p73 at ff_cold. Its units are the shortest and widest that the generator accepts, about 212 Ω each, so the wiring weighs most there. In the ABBA order the jumper of a spans three pitches (18.6 µm between its via landings) and that of b one pitch (6.2 µm). The extra 12.4 µm of 2.86 µm wide met2 is 4.3 squares, or about 0.54 Ω at 0.125 Ω/sq. The jumper of b lies on the outer track, so its two met1 reaches are 3.07 µm longer, about 0.13 Ω. The net 0.41 Ω against 424 Ω gives −0.097 % by hand, against −0.094 % simulated at tt.
 
 ## Device values and areas
 
+### Resistor arrays
+
 | Cell | Reference device | tt (Ω) | ss_hot (Ω) | ff_cold (Ω) | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|---|
-| res_ab_5k | a | 5071 | 5765 | 4321 | 272.7 | 16.8 |
+| res_ab_5k | a | 5072 | 5766 | 4321 | 272.7 | 16.4 |
 | res_int1_strings | rin | 20057 | 22998 | 17060 | 1404.2 | 90.8 |
 | res_pair_0p35 | | | | | 96.1 | 4.9 |
 | res_pair_0p69 | | | | | 119.6 | 5.7 |
@@ -38,6 +45,27 @@ The worst figure of the library is res_least_5p73 at ff_cold. Its units are the 
 | res_least_5p73 | | | | | 807.1 | 58.5 |
 
 The values include the wiring. On the schematic at tt, the test `string_values_equal_unit_count_times_the_hand_unit_value` in `tests/simulation.rs` read 19987.5 Ω for rin, against 19988.1 Ω from the kit's typical expression (four units of 4997.0 Ω, each 3.35 µm long at 1.41 µm). That test holds rin, rcm and rfb within 0.2 % of the expression, so about 70 Ω of the extracted rin is wiring.
+
+### MiM arrays
+
+| Cell | Reference device | Units per device | tt (fF) | ss_hot (fF) | ff_cold (fF) | Area (µm²) | Wiring capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| cap_pair_2 | a | 2 | 432.5 | 488.6 | 380.4 | 4189.7 | 112.4 |
+| cap_pair_16 | a | 16 | 3462.6 | 3910.8 | 3045.3 | 14585.2 | 713.3 |
+
+Both cells use 10 µm × 10 µm units on a pitch of 14.8 µm in x and y, with a full ring of dummy units (12 in cap_pair_2, 28 in cap_pair_16) and the p-tap guard ring around all.
+
+On the schematic at tt, the test `mim_values_equal_unit_count_times_the_hand_unit_value` in `tests/simulation.rs` read 412.090 fF for a of cap_pair_2 and 3296.720 fF for a of cap_pair_16, equal to 2 and 16 times the kit's typical expression (2.0 fF/µm² over 10.15 µm × 10.15 µm, 206.045 fF). The extracted values are 4.96 % and 5.03 % higher at tt: 20.4 fF of cap_pair_2's a and 165.8 fF of cap_pair_16's a, 10.2 fF and 10.4 fF per unit, is capacitance that Magic extracts between the top-plate and the bottom-plate wiring of the same device. The extracted netlist of cap_pair_2 at tt holds 20.44 fF of parasitic capacitance between a_top and a_bot, and the same between b_top and b_bot. Most of it is how Magic charges the plates. Magic was run on one 10 µm unit drawn the same way, alone, in three variants (Magic 8.3.629 with the kit's tech file, on GDS written for the study outside the repository):
+
+| Unit | Top-to-bottom parasitic (fF) | By hand from the kit's Magic coefficients (fF) |
+|---|---|---|
+| as in the library | 9.821 | 8.403 area (100 µm² of met4 over met3 at 84.03 aF/µm²) + 1.418 fringe (40 µm of met4 edge over the 0.6 µm met3 margin) |
+| met3 margin of 0.14 µm | 8.818 | 8.403 area + 0.415 fringe |
+| the same without capm and via3 | 9.821 | as the first |
+
+Magic keeps capm on a plane of its own, so it charges the met4 plate against the met3 plate straight through the capm. In silicon the capm top plate lies between the two and is the same net as the met4 plate, so that 8.4 fF per unit is not there; the kit's model of the device, 206.0 fF, already holds the capacitance of the plates. The sign-off therefore reads every MiM device of this layout about 4 % above what the kit's model and the real fringe give. The library cells differ from the lone unit by another 0.4 fF per unit, from their stubs and bars, which was not broken down further. Ratios do not move, because every unit carries the same term. The absolute value does: at 216 fF per unit, 20 pF is 92.5 units' worth on the extracted netlist, where the kit's model gives 97.1. The array compiler and the int1 benches have to say which of the two they size and judge C1 on.
+
+The extraction with wiring resistance and capacitance took 2.0 s for cap_pair_16, the largest MiM cell (60 units with 6000 via3 cuts on its plates), in a run of the pex check alone on that cell (`signoff run --only pex` with a configuration that lists only cap_pair_16, signoff 1.6c, on the tree of commit 4b10d63; 2.5 s of wall time for the whole command), and 3.7 s for all eleven cells in the run above.
 
 ## Least body length
 

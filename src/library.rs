@@ -7,9 +7,9 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::layout::{gds, lef};
-use crate::primitives::Built;
-use crate::primitives::mim_array::{MimArray, MimDevice};
-use crate::primitives::res_strip::{StripArray, StripDevice};
+use crate::primitives::mim_array::MimArray;
+use crate::primitives::res_strip::StripArray;
+use crate::primitives::{Built, UnitDevice};
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -57,6 +57,17 @@ struct DeviceEntry {
     units: usize,
 }
 
+fn unit_devices(entries: &[DeviceEntry]) -> Vec<UnitDevice> {
+    entries
+        .iter()
+        .map(|d| UnitDevice {
+            name: d.name.clone(),
+            key: d.key,
+            units: d.units,
+        })
+        .collect()
+}
+
 /// One described array, checked and ready to build
 #[derive(Debug, Clone)]
 pub enum Array {
@@ -92,29 +103,13 @@ pub fn arrays(path: &Path) -> Result<Vec<Array>> {
     })?;
     let mut arrays: Vec<Array> = Vec::new();
     for e in &desc.strip_array {
-        let devices = e
-            .devices
-            .iter()
-            .map(|d| StripDevice {
-                name: d.name.clone(),
-                key: d.key,
-                units: d.units,
-            })
-            .collect();
+        let devices = unit_devices(&e.devices);
         let mut array = StripArray::new(&e.name, e.width, e.unit_length, devices, &e.pattern)?;
         array.nwell_ring = e.nwell_ring;
         arrays.push(Array::Strip(array));
     }
     for e in &desc.mim_array {
-        let devices = e
-            .devices
-            .iter()
-            .map(|d| MimDevice {
-                name: d.name.clone(),
-                key: d.key,
-                units: d.units,
-            })
-            .collect();
+        let devices = unit_devices(&e.devices);
         let array = MimArray::new(&e.name, e.unit.w, e.unit.l, devices, e.cols, e.rows)?;
         arrays.push(Array::Mim(array));
     }

@@ -45,6 +45,14 @@ fn figure_count() -> usize {
         .sum()
 }
 
+/// The library with one cell changed
+fn library_with(name: &str, change: impl Fn(Built) -> Built) -> Vec<Built> {
+    common::library()
+        .into_iter()
+        .map(|c| if c.netlist.name == name { change(c) } else { c })
+        .collect()
+}
+
 /// Widen every unit of one device of a MiM cell
 fn widen(mut cell: Built, device: &str, w: &str) -> Built {
     for d in &mut cell.netlist.devices {
@@ -135,16 +143,7 @@ fn arrays_bench_sees_a_long_device_with_the_right_sign_and_size() {
 
     for (device, sign) in [("rfb", 1.0), ("rin", -1.0)] {
         let dir = common::scratch(&format!("arrays_bench_long_{device}"));
-        let cells: Vec<Built> = common::library()
-            .into_iter()
-            .map(|c| {
-                if c.netlist.name == "res_int1_strings" {
-                    lengthen(c, device, "3.37")
-                } else {
-                    c
-                }
-            })
-            .collect();
+        let cells = library_with("res_int1_strings", |c| lengthen(c, device, "3.37"));
         let log = common::ngspice(&dir, &deck(&dir, &cells, &arrays_bench()));
         let errs = common::figures(&log, "ratio_err_pct");
         println!("{device} long: ratio_err_pct {errs:?}");
@@ -234,16 +233,7 @@ fn arrays_bench_sees_a_wide_mim_device_with_the_right_sign_and_size() {
 
     for (device, expect) in [("b", wider), ("a", -wider / (1.0 + wider / 100.0))] {
         let dir = common::scratch(&format!("arrays_bench_wide_{device}"));
-        let cells: Vec<Built> = common::library()
-            .into_iter()
-            .map(|c| {
-                if c.netlist.name == "cap_pair_16" {
-                    widen(c, device, "10.06")
-                } else {
-                    c
-                }
-            })
-            .collect();
+        let cells = library_with("cap_pair_16", |c| widen(c, device, "10.06"));
         let log = common::ngspice(&dir, &deck(&dir, &cells, &arrays_bench()));
         let errs = common::figures(&log, "ratio_err_pct");
         println!("{device} wide: ratio_err_pct {errs:?}");

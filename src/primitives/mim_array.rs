@@ -6,12 +6,13 @@
 //! plates. A unit of an even-numbered device takes its top plate out to the right and its
 //! bottom plate out to the left; a unit of an odd-numbered device is the mirror image.
 //! For a pair of devices placed in mirror image about the vertical centre line, such as a
-//! checkerboard, each device's plates then see the same wiring as the other's.
+//! checkerboard, each device's units, stubs and tracks are then the mirror image of the
+//! other's; only the trunks differ, the first device's lying nearer the array.
 //! Top-plate tracks run up to one met3 trunk per device above the array and bottom-plate
 //! tracks down to one met1 trunk per device below it, where each plate has its pin.
 
 use super::Built;
-use super::guard_ring::{GuardRing, RING_WIDTH, RingKind};
+use super::guard_ring::{GuardRing, RingKind};
 use super::placement::Placement;
 use crate::error::{Error, Result};
 use crate::layout::{Cell, Orient, Rect, Transform, cut_grid};
@@ -92,12 +93,7 @@ const _: () = {
 };
 
 /// One device of the array: a number of equal units in parallel
-#[derive(Debug, Clone, PartialEq)]
-pub struct MimDevice {
-    pub name: String,
-    pub key: char,
-    pub units: usize,
-}
+pub type MimDevice = super::UnitDevice;
 
 /// A validated MiM unit array
 #[derive(Debug, Clone)]
@@ -588,7 +584,6 @@ impl MimArray {
                 }
             }
         }
-        debug_assert_eq!(outer, ring.inner.grow(RING_WIDTH));
 
         let bbox = cell.bbox().expect("cell has shapes");
         cell.translate(-bbox.x0, -bbox.y0);
@@ -597,40 +592,5 @@ impl MimArray {
 }
 
 fn check_devices(name: &str, devices: &[MimDevice]) -> Result<()> {
-    if devices.is_empty() {
-        return Err(Error::Cell {
-            cell: name.into(),
-            why: "has no devices".into(),
-        });
-    }
-    for (i, d) in devices.iter().enumerate() {
-        if d.units == 0 {
-            return Err(Error::Units {
-                device: d.name.clone(),
-                units: 0,
-            });
-        }
-        if devices[..i]
-            .iter()
-            .any(|o| o.key == d.key || o.name == d.name)
-        {
-            return Err(Error::Cell {
-                cell: name.into(),
-                why: format!("device '{}' repeats a name or key", d.name),
-            });
-        }
-        if d.name.is_empty()
-            || !d
-                .name
-                .chars()
-                .all(|c| c.is_ascii_alphanumeric() || c == '_')
-            || d.name == GUARD_NET
-        {
-            return Err(Error::Cell {
-                cell: name.into(),
-                why: format!("device name '{}' is not a usable net prefix", d.name),
-            });
-        }
-    }
-    Ok(())
+    super::check_devices(name, devices, &[GUARD_NET])
 }

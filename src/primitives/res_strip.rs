@@ -38,12 +38,7 @@ pub const NWELL_NET: &str = "vnw";
 const NWELL_RING_GAP: i64 = 1000;
 
 /// One device of the array: a series string of equal units
-#[derive(Debug, Clone, PartialEq)]
-pub struct StripDevice {
-    pub name: String,
-    pub key: char,
-    pub units: usize,
-}
+pub type StripDevice = super::UnitDevice;
 
 /// A validated strip array description
 #[derive(Debug, Clone)]
@@ -95,42 +90,7 @@ impl StripArray {
                 ),
             });
         }
-        if devices.is_empty() {
-            return Err(Error::Cell {
-                cell: name.into(),
-                why: "has no devices".into(),
-            });
-        }
-        for (i, d) in devices.iter().enumerate() {
-            if d.units == 0 {
-                return Err(Error::Units {
-                    device: d.name.clone(),
-                    units: 0,
-                });
-            }
-            if devices[..i]
-                .iter()
-                .any(|o| o.key == d.key || o.name == d.name)
-            {
-                return Err(Error::Pattern {
-                    cell: name.into(),
-                    why: format!("device '{}' repeats a name or key", d.name),
-                });
-            }
-            if d.name.is_empty()
-                || !d
-                    .name
-                    .chars()
-                    .all(|c| c.is_ascii_alphanumeric() || c == '_')
-                || d.name == GUARD_NET
-                || d.name == NWELL_NET
-            {
-                return Err(Error::Cell {
-                    cell: name.into(),
-                    why: format!("device name '{}' is not a usable net prefix", d.name),
-                });
-            }
-        }
+        super::check_devices(name, &devices, &[GUARD_NET, NWELL_NET])?;
         let mut order = Vec::new();
         for c in pattern.chars().filter(|c| !c.is_whitespace()) {
             let i = devices

@@ -24,30 +24,22 @@ pub fn library() -> Vec<Built> {
     terac::library::build_all(&root().join("arrays/library.toml")).expect("library builds")
 }
 
-/// The cells of the library that are resistor strip arrays
-pub fn strip_cells() -> Vec<Built> {
+/// The cells of the library whose every device uses a model that the test accepts
+fn cells_where(model: impl Fn(&str) -> bool) -> Vec<Built> {
     library()
         .into_iter()
-        .filter(|c| {
-            c.netlist
-                .devices
-                .iter()
-                .all(|d| d.model.starts_with("sky130_fd_pr__res_xhigh_po_"))
-        })
+        .filter(|c| c.netlist.devices.iter().all(|d| model(&d.model)))
         .collect()
+}
+
+/// The cells of the library that are resistor strip arrays
+pub fn strip_cells() -> Vec<Built> {
+    cells_where(|m| m.starts_with("sky130_fd_pr__res_xhigh_po_"))
 }
 
 /// The cells of the library that are MiM unit arrays
 pub fn mim_cells() -> Vec<Built> {
-    library()
-        .into_iter()
-        .filter(|c| {
-            c.netlist
-                .devices
-                .iter()
-                .all(|d| d.model == terac::primitives::mim_array::MODEL)
-        })
-        .collect()
+    cells_where(|m| m == terac::primitives::mim_array::MODEL)
 }
 
 pub fn cell(name: &str) -> Built {

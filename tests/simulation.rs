@@ -45,6 +45,23 @@ fn figure_count() -> usize {
         .sum()
 }
 
+/// The one figure of a name in a log against its hand value, within a relative tolerance
+fn near_hand(log: &str, name: &str, hand: f64, tolerance: f64) {
+    let sim = common::figures(log, name);
+    assert_eq!(sim.len(), 1, "{name} printed once");
+    let err = sim[0] / hand - 1.0;
+    println!(
+        "{name}: ngspice {:.3}, hand {hand:.3}, {:+.4} %",
+        sim[0],
+        100.0 * err
+    );
+    assert!(
+        err.abs() < tolerance,
+        "{name} differs from the hand value by {:.3} %",
+        100.0 * err
+    );
+}
+
 /// The library with one cell changed
 fn library_with(name: &str, change: impl Fn(Built) -> Built) -> Vec<Built> {
     common::library()
@@ -99,21 +116,7 @@ echo \"rfb_ohm = $&rfb\"
     let unit = res_xhigh_po_typical_ohm(ResWidth::W1p41, 3.35);
     assert!((unit - 4997.0).abs() < 1.0, "hand unit value {unit}");
     for (name, units) in [("rin_ohm", 4.0), ("rcm_ohm", 5.0), ("rfb_ohm", 32.0)] {
-        let sim = common::figures(&log, name);
-        assert_eq!(sim.len(), 1, "{name} printed once");
-        let hand = units * unit;
-        let err = sim[0] / hand - 1.0;
-        println!(
-            "{name}: ngspice {:.1} ohm, hand {:.1} ohm, {:+.3} %",
-            sim[0],
-            hand,
-            100.0 * err
-        );
-        assert!(
-            err.abs() < 0.002,
-            "{name} differs from the hand value by {:.3} %",
-            100.0 * err
-        );
+        near_hand(&log, name, units * unit, 0.002);
     }
 }
 
@@ -205,21 +208,7 @@ fn mim_values_equal_unit_count_times_the_hand_unit_value() {
     let unit = cap_mim_m3_1_typical_ff(10.0, 10.0);
     assert!((unit - 206.045).abs() < 0.001, "hand unit value {unit}");
     for (name, units) in [("cap_pair_2_a_ff", 2.0), ("cap_pair_16_a_ff", 16.0)] {
-        let sim = common::figures(&log, name);
-        assert_eq!(sim.len(), 1, "{name} printed once");
-        let hand = units * unit;
-        let err = sim[0] / hand - 1.0;
-        println!(
-            "{name}: ngspice {:.3} fF, hand {:.3} fF, {:+.4} %",
-            sim[0],
-            hand,
-            100.0 * err
-        );
-        assert!(
-            err.abs() < 0.001,
-            "{name} differs from the hand value by {:.3} %",
-            100.0 * err
-        );
+        near_hand(&log, name, units * unit, 0.001);
     }
 }
 

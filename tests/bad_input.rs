@@ -147,6 +147,19 @@ fn build_fails_cleanly_on_each_bad_description() {
         ("empty.toml", "describes no cell"),
         ("missing.toml", "No such file"),
         ("one_bad_of_two.toml", "has 0 units"),
+        ("unknown_field_top.toml", "unknown field `mim_arrays`"),
+        ("unknown_field_strip.toml", "unknown field `nwell_rng`"),
+        ("unknown_field_mim.toml", "unknown field `nwell_ring`"),
+        ("unknown_field_unit.toml", "unknown field `area`"),
+        ("unknown_field_device.toml", "unknown field `width`"),
+        (
+            "same_name_strips.toml",
+            "cell 'res_case' is described twice",
+        ),
+        (
+            "same_name_strip_mim.toml",
+            "cell 'cell_case' is described twice",
+        ),
     ];
     for (case, says) in cases {
         let out = common::scratch(&format!("bad_{case}"));

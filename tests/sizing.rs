@@ -50,6 +50,10 @@ fn good_table_is_read_and_interpolated() {
     let p = t.curve(1.0, 0.0).unwrap().at_gm_id(16.0).unwrap();
     assert!((p.vgs - 0.55).abs() < 1e-9, "{p:?}");
 
+    // The last number is read whole
+    let last = t.curve(2.0, 0.0).unwrap().points.last().unwrap();
+    assert_eq!(last.vdsat, 0.08);
+
     // Outside the sweep there is no point
     assert!(t.curve(1.0, 0.0).unwrap().at_id_w(1e-5).is_none());
     assert!(t.curve(1.0, 0.0).unwrap().at_id_w(1e-8).is_none());
@@ -69,6 +73,9 @@ fn bad_tables_fail_with_a_clear_error() {
     assert!(table_error("one_point.tsv").contains("empty sweep: l = 2"));
     assert!(table_error("wrong_corner.tsv").contains("corner is 'ss_cold'"));
     assert!(table_error("garbled.tsv").contains("missing column"));
+    assert!(table_error("cut_mid_number.tsv").contains("does not end in a newline"));
+    assert!(table_error("no_final_newline.tsv").contains("does not end in a newline"));
+    assert!(table_error("repeated_key.tsv").contains("line 2: header gives 'w' twice"));
     let missing = GmIdTable::read(&case("no_such_table.tsv"), "nfet_01v8", "tt");
     assert!(matches!(missing, Err(Error::Io { .. })));
 }
@@ -362,4 +369,162 @@ fn sample_sigma_needs_two_values() {
     assert!(figures("x = nan\n", "x").is_err());
     assert!(figures("x = 1.5abc\n", "x").is_err());
     assert_eq!(figure("  x = 1.5\n", "x").unwrap(), 1.5);
+}
+
+#[test]
+fn chfb_and_chvg_noise_terms_by_hand() {
+    let kelvin = 300.15;
+    let gain = noise::noise_gain();
+
+    // CHFB sits in series with RFB, so it reaches the input scaled by RIN/RFB
+    let chfb = noise::switch_noise(kelvin, 0.0, 65.0, 0.0, 0.0);
+    let hand = (8.0 * 1.380649e-23 * kelvin * 65.0).sqrt() * RIN / RFB;
+    println!(
+        "CHFB at 65 ohm: {:.4} nV/rtHz, by hand {:.4}",
+        chfb * 1e9,
+        hand * 1e9
+    );
+    assert!((chfb / hand - 1.0).abs() < 1e-12);
+
+    // CHVG sits at the OTA input, so it counts with the noise gain
+    let chvg = noise::switch_noise(kelvin, 0.0, 0.0, 100.0, 0.0);
+    let hand = (8.0 * 1.380649e-23 * kelvin * 100.0).sqrt() * gain;
+    println!(
+        "CHVG at 100 ohm: {:.4} nV/rtHz, by hand {:.4}",
+        chvg * 1e9,
+        hand * 1e9
+    );
+    assert!((chvg / hand - 1.0).abs() < 1e-12);
+
+    // The four terms add as powers
+    let all = noise::switch_noise(kelvin, 65.0, 65.0, 100.0, 300.0);
+    let parts = [
+        noise::switch_noise(kelvin, 65.0, 0.0, 0.0, 0.0),
+        noise::switch_noise(kelvin, 0.0, 65.0, 0.0, 0.0),
+        noise::switch_noise(kelvin, 0.0, 0.0, 100.0, 0.0),
+        noise::switch_noise(kelvin, 0.0, 0.0, 0.0, 300.0),
+    ];
+    assert!((all / noise::total(&parts) - 1.0).abs() < 1e-12);
+}
+
+#[test]
+fn gbw_and_phase_margin_verdicts_at_their_limits() {
+    use terac::sizing::ota::{gbw_verdict, phase_margin_verdict};
+    use terac::sizing::{GBW_TARGET, PHASE_MARGIN_MIN};
+
+    // GBW within 1 % of 20 MHz, on either side
+    assert_eq!(GBW_TARGET, 20e6);
+    for (gbw, verdict) in [
+        (20e6, Verdict::Met),
+        (20.198e6, Verdict::Met),
+        (19.802e6, Verdict::Met),
+        (20.202e6, Verdict::Unmet),
+        (19.798e6, Verdict::Unmet),
+        (f64::NAN, Verdict::Unmet),
+    ] {
+        println!("GBW {:.3} MHz: {}", gbw / 1e6, gbw_verdict(gbw).word());
+        assert_eq!(gbw_verdict(gbw), verdict, "GBW {gbw}");
+    }
+
+    // Least phase margin of 60 degrees, in either order, and none is unmet
+    assert_eq!(PHASE_MARGIN_MIN, 60.0);
+    assert_eq!(
+        phase_margin_verdict(&[Some(60.0), Some(75.0)]),
+        Verdict::Met
+    );
+    assert_eq!(
+        phase_margin_verdict(&[Some(75.0), Some(60.0)]),
+        Verdict::Met
+    );
+    assert_eq!(
+        phase_margin_verdict(&[Some(59.99), Some(75.0)]),
+        Verdict::Unmet
+    );
+    assert_eq!(
+        phase_margin_verdict(&[Some(75.0), Some(59.99)]),
+        Verdict::Unmet
+    );
+    assert_eq!(phase_margin_verdict(&[Some(75.0), None]), Verdict::Unmet);
+    assert_eq!(phase_margin_verdict(&[]), Verdict::Unmet);
+}
+
+#[test]
+fn time_constant_window_verdict_at_its_edges() {
+    use terac::sizing::budget::{trim_window, window_verdict};
+
+    // By hand: (1 - 0.12) / 1.19 and (1 + 0.12) / 0.77
+    let (low, high) = trim_window();
+    println!("trim window {low:.4} to {high:.4}");
+    assert!((low - 0.88 / 1.19).abs() < 1e-12);
+    assert!((high - 1.12 / 0.77).abs() < 1e-12);
+
+    let at = |a: f64, b: f64| vec![("ss_hot".to_string(), a), ("ff_cold".to_string(), b)];
+
+    // At both edges, in either order
+    assert_eq!(window_verdict(&at(low, high), 2), Verdict::Met);
+    assert_eq!(window_verdict(&at(high, low), 2), Verdict::Met);
+
+    // Just past either edge, in either order
+    for (a, b) in [(low * 0.999, 1.0), (1.0, high * 1.001)] {
+        assert_eq!(window_verdict(&at(a, b), 2), Verdict::Unmet, "{a}, {b}");
+        assert_eq!(window_verdict(&at(b, a), 2), Verdict::Unmet, "{b}, {a}");
+    }
+
+    // A corner without a time constant, or no corner at all
+    assert_eq!(window_verdict(&at(1.0, 1.0), 3), Verdict::Unmet);
+    assert_eq!(window_verdict(&[], 0), Verdict::Unmet);
+}
+
+#[test]
+fn switch_verdict_at_its_limits() {
+    use terac::sizing::switches::switches_verdict;
+
+    // On-resistance at its limit of 65 ohm and just past it
+    let mut s = gate(10, 10, 65.0);
+    assert_eq!(s.verdict(), Verdict::Met);
+    s.ron_worst = 65.01;
+    assert_eq!(s.verdict(), Verdict::Unmet);
+
+    // Sigma at its limit of 0.9 ohm and just past it
+    let mut s = gate(10, 10, 60.0);
+    s.sigma = 0.9;
+    assert_eq!(s.verdict(), Verdict::Met);
+    s.sigma = 0.91;
+    assert_eq!(s.verdict(), Verdict::Unmet);
+    s.sigma = f64::NAN;
+    assert_eq!(s.verdict(), Verdict::Unmet);
+
+    // A switch with no sigma limit is judged on its on-resistance alone
+    s.spec.sigma_max = None;
+    assert_eq!(s.verdict(), Verdict::Met);
+
+    // One unmet switch fails the set, in either order
+    let good = gate(10, 10, 60.0);
+    let bad = gate(10, 10, 66.0);
+    assert_eq!(
+        switches_verdict(&[good.clone(), bad.clone()]),
+        Verdict::Unmet
+    );
+    assert_eq!(
+        switches_verdict(&[bad.clone(), good.clone()]),
+        Verdict::Unmet
+    );
+    assert_eq!(
+        switches_verdict(&[good.clone(), good.clone()]),
+        Verdict::Met
+    );
+    assert_eq!(switches_verdict(&[]), Verdict::Unmet);
+}
+
+#[test]
+fn sigma_agreement_verdict_at_its_limit() {
+    use terac::sizing::report::{SIGMA_AGREEMENT, sigma_verdict};
+
+    // Within 30 % of the Monte Carlo figure, on either side
+    assert_eq!(SIGMA_AGREEMENT, 0.3);
+    assert_eq!(sigma_verdict(1.0, 1.29), Verdict::Met);
+    assert_eq!(sigma_verdict(1.0, 0.71), Verdict::Met);
+    assert_eq!(sigma_verdict(1.0, 1.31), Verdict::Unmet);
+    assert_eq!(sigma_verdict(1.0, 0.69), Verdict::Unmet);
+    assert_eq!(sigma_verdict(1.0, f64::NAN), Verdict::Unmet);
 }

@@ -36,7 +36,9 @@ fn same(committed: &Path, written: &Path) {
     let b = std::fs::read_to_string(written).unwrap();
     assert!(
         a == b,
-        "{} differs from what terac size writes ({}); run terac size and commit",
+        "{} differs from what terac size writes ({}). Run terac size and commit the new copy only \
+         when a change of the tables, the corners or the design values explains every change in \
+         it: a fault in the sizing code would otherwise become the new expected output",
         committed.display(),
         written.display()
     );
@@ -110,7 +112,7 @@ fn switch_bench_agrees_with_the_sizing() {
 }
 
 /// Copy the tables, spoil one, and run terac size on them
-fn size_with(spoil: &str, victim: &str, edit: impl Fn(&str) -> String) -> (bool, String, PathBuf) {
+fn size_with(spoil: &str, victim: &str, edit: Edit) -> (bool, String, PathBuf) {
     let dir = common::scratch(&format!("sizing_bad_{spoil}"));
     let tables = dir.join("tables");
     std::fs::create_dir_all(&tables).unwrap();
@@ -141,47 +143,252 @@ fn size_with(spoil: &str, victim: &str, edit: impl Fn(&str) -> String) -> (bool,
     (out.status.success(), err, dir)
 }
 
-#[test]
-fn terac_size_refuses_bad_tables_and_writes_nothing() {
-    let cases: Vec<(&str, Box<dyn Fn(&str) -> String>, &str)> = vec![
-        (
-            "missing_column",
-            Box::new(|t: &str| t.replacen("\tgmro\t", "\tgain\t", 1)),
-            "missing column 'gmro'",
-        ),
-        (
-            "non_numeric",
-            Box::new(|t: &str| {
-                let mut lines: Vec<String> = t.lines().map(str::to_string).collect();
-                lines[10] = lines[10].replacen('\t', "\tx", 2);
-                lines.join("\n")
-            }),
-            "is not a number",
-        ),
-        (
-            "empty_sweep",
-            Box::new(|t: &str| t.lines().take(3).collect::<Vec<_>>().join("\n")),
-            "empty sweep",
-        ),
-        (
-            "truncated",
-            Box::new(|t: &str| t[..t.rfind('\t').unwrap()].to_string()),
-            "cells where the header has",
-        ),
-    ];
-    for (name, edit, says) in cases {
-        let (ok, err, dir) = size_with(name, "nfet_01v8_tt.tsv", edit);
+/// A spoiling edit of one table
+type Edit = Box<dyn Fn(&str) -> String>;
+
+/// Replace text that the table must hold
+fn swap(old: &'static str, new: &'static str) -> Edit {
+    Box::new(move |t: &str| {
+        assert!(t.contains(old), "the table has no '{old}'");
+        t.replacen(old, new, 1)
+    })
+}
+
+/// Rewrite the lines of a table, keeping its final newline
+fn lines(edit: impl Fn(&mut Vec<String>) + 'static) -> Edit {
+    Box::new(move |t: &str| {
+        let mut lines: Vec<String> = t.lines().map(str::to_string).collect();
+        edit(&mut lines);
+        lines.join("\n") + "\n"
+    })
+}
+
+/// Negate the cell of one column on one line
+fn negate(line: usize, column: usize) -> Edit {
+    lines(move |l| {
+        let mut cells: Vec<String> = l[line].split('\t').map(str::to_string).collect();
+        cells[column] = format!("-{}", cells[column]);
+        l[line] = cells.join("\t");
+    })
+}
+
+/// Set the cell of one column on one line
+fn set(line: usize, column: usize, value: &'static str) -> Edit {
+    lines(move |l| {
+        let mut cells: Vec<String> = l[line].split('\t').map(str::to_string).collect();
+        cells[column] = value.to_string();
+        l[line] = cells.join("\t");
+    })
+}
+
+/// Refuse each spoiled table with its own message, and write nothing
+fn refused(cases: Vec<(&str, &str, Edit, &str)>) {
+    for (name, victim, edit, says) in cases {
+        let (ok, err, dir) = size_with(name, victim, edit);
         assert!(!ok, "{name}: terac size passed");
-        assert!(
-            err.contains("nfet_01v8_tt.tsv") && err.contains(says),
-            "{name}: {err}"
-        );
+        assert!(err.contains(victim) && err.contains(says), "{name}: {err}");
         assert!(
             !dir.join("sizing.md").exists(),
             "{name}: a report was written"
         );
         assert!(!dir.join("sizing").exists(), "{name}: sizes were written");
     }
+}
+
+#[test]
+fn terac_size_refuses_bad_tables_and_writes_nothing() {
+    let gmid = "nfet_01v8_tt.tsv";
+    refused(vec![
+        (
+            "missing_column",
+            gmid,
+            swap("\tgmro\t", "\tgain\t"),
+            "missing column 'gmro'",
+        ),
+        (
+            "non_numeric",
+            gmid,
+            lines(|l| l[10] = l[10].replacen('\t', "\tx", 2)),
+            "is not a number",
+        ),
+        ("empty_sweep", gmid, lines(|l| l.truncate(3)), "empty sweep"),
+        (
+            "short_row",
+            gmid,
+            Box::new(|t: &str| t[..t.rfind('\t').unwrap()].to_string() + "\n"),
+            "cells where the header has",
+        ),
+        (
+            "truncated",
+            gmid,
+            Box::new(|t: &str| t[..t.len() - 3].to_string()),
+            "does not end in a newline",
+        ),
+        (
+            "gate_capacitance_negative",
+            gmid,
+            negate(8, 8),
+            "line 9: id_w, vn10k_w and cgg_w must be positive",
+        ),
+        (
+            "gate_voltage_falls",
+            gmid,
+            lines(|l| l.swap(8, 9)),
+            "line 10: vgs does not rise",
+        ),
+    ]);
+}
+
+#[test]
+fn terac_size_refuses_bad_switch_mismatch_and_spread_tables() {
+    let (ron, mismatch, spread) = ("ron_tt.tsv", "ron_mismatch.tsv", "rc_spread.tsv");
+    refused(vec![
+        (
+            "conductance_negative",
+            ron,
+            negate(9, 1),
+            "line 10: negative conductance",
+        ),
+        (
+            "channel_voltage_falls",
+            ron,
+            lines(|l| l.swap(9, 10)),
+            "line 11: vch does not rise",
+        ),
+        (
+            "switch_one_point",
+            ron,
+            lines(|l| l.truncate(4)),
+            "empty sweep: one point",
+        ),
+        (
+            "one_sample",
+            mismatch,
+            swap(" samples 200 ", " samples 1 "),
+            "fewer than two samples",
+        ),
+        (
+            "sigma_negative",
+            mismatch,
+            negate(5, 3),
+            "line 6: mean and sigma must be positive",
+        ),
+        (
+            "mean_zero",
+            mismatch,
+            set(5, 2, "0"),
+            "line 6: mean and sigma must be positive",
+        ),
+        (
+            "resistor_negative",
+            spread,
+            negate(5, 4),
+            "line 6: relative values must be positive",
+        ),
+        (
+            "capacitor_zero",
+            spread,
+            set(3, 5, "0"),
+            "line 4: relative values must be positive",
+        ),
+        (
+            "no_low",
+            spread,
+            lines(|l| {
+                l.remove(3);
+            }),
+            "has no 'low' row",
+        ),
+        (
+            "no_typical",
+            spread,
+            lines(|l| {
+                l.remove(4);
+            }),
+            "has no 'typical' row",
+        ),
+        (
+            "no_high",
+            spread,
+            lines(|l| {
+                l.remove(5);
+            }),
+            "has no 'high' row",
+        ),
+    ]);
+}
+
+#[test]
+fn terac_size_refuses_a_header_that_disagrees_with_the_sizing() {
+    let (gmid, ron, mismatch) = ("nfet_01v8_tt.tsv", "ron_tt.tsv", "ron_mismatch.tsv");
+    refused(vec![
+        (
+            "gmid_finger",
+            gmid,
+            swap(" w 5 ", " w 4 "),
+            "4 um fingers, but the sizing draws 5 um fingers",
+        ),
+        (
+            "ron_finger",
+            ron,
+            swap(" w 5 ", " w 4 "),
+            "4 um fingers, but the sizing draws 5 um fingers",
+        ),
+        (
+            "mismatch_finger",
+            mismatch,
+            swap(" w 5 ", " w 4 "),
+            "4 um fingers, but the sizing draws 5 um fingers",
+        ),
+        (
+            "gmid_process",
+            gmid,
+            swap(" process tt ", " process ff "),
+            "process 'ff', but corner tt takes process 'tt'",
+        ),
+        (
+            "ron_process",
+            ron,
+            swap(" process tt ", " process ss "),
+            "process 'ss', but corner tt takes process 'tt'",
+        ),
+        (
+            "mismatch_process",
+            mismatch,
+            swap(" process tt_mm ", " process tt "),
+            "process 'tt', but corner tt takes process 'tt_mm'",
+        ),
+        (
+            "mismatch_corner",
+            mismatch,
+            swap("# corner tt ", "# corner ss_cold "),
+            "corner is 'ss_cold', expected 'tt'",
+        ),
+        (
+            "mismatch_ln",
+            mismatch,
+            swap(" ln 0.15 ", " ln 0.18 "),
+            "ln = 0.18, lp = 0.35, but",
+        ),
+        (
+            "mismatch_lp",
+            mismatch,
+            swap(" lp 0.35 ", " lp 0.5 "),
+            "ln = 0.15, lp = 0.5, but",
+        ),
+        (
+            "ron_ln",
+            "ron_ss_hot.tsv",
+            swap(" ln 0.15 ", " ln 0.18 "),
+            "ln = 0.18, lp = 0.35, but",
+        ),
+        (
+            "ron_lp",
+            "ron_ss_hot.tsv",
+            swap(" lp 0.35\n", " lp 0.5\n"),
+            "ln = 0.15, lp = 0.5, but",
+        ),
+    ]);
 }
 
 #[test]
@@ -244,16 +451,21 @@ fn switch_sigma_agrees_with_monte_carlo_and_floor_with_the_hand_figure() {
 }
 
 #[test]
-fn terac_size_refuses_a_table_swept_at_another_temperature() {
-    for victim in ["ron_tt.tsv", "nfet_01v8_tt.tsv"] {
-        let (ok, err, dir) = size_with(&format!("temp_{victim}"), victim, |t: &str| {
-            t.replacen("temp 27 ", "temp 85 ", 1)
-        });
-        assert!(!ok, "{victim}: terac size passed");
-        assert!(
-            err.contains(victim) && err.contains("85 C"),
-            "{victim}: {err}"
-        );
-        assert!(!dir.join("sizing.md").exists());
+fn terac_size_refuses_a_table_swept_at_another_temperature_or_supply() {
+    for victim in ["ron_tt.tsv", "nfet_01v8_tt.tsv", "ron_mismatch.tsv"] {
+        refused(vec![
+            (
+                &format!("temp_{victim}"),
+                victim,
+                swap(" temp 27 ", " temp 85 "),
+                "85 C, but corner tt is 1.8 V and 27 C",
+            ),
+            (
+                &format!("vdd_{victim}"),
+                victim,
+                swap(" vdd 1.8 ", " vdd 1.62 "),
+                "1.62 V and 27 C, but corner tt is 1.8 V and 27 C",
+            ),
+        ]);
     }
 }

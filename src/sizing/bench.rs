@@ -4,9 +4,11 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use super::ota::Ota;
+use super::design::{Corner, VCM_IN};
+use super::noise;
+use super::ota::{self, Ota};
 use super::switches::Switch;
-use super::{Corner, Tables, VCM_IN, ota};
+use super::table::Tables;
 use crate::error::{Error, Result};
 
 fn bench_error(why: impl Into<String>) -> Error {
@@ -441,5 +443,5 @@ pub fn floor_check(root: &Path, run: &Path, tt: &Corner) -> Result<(f64, f64)> {
     deck += &bench_body(root, "noise_floor.sp")?;
     let log = ngspice(&run.join("bench"), &deck)?;
     let simulated = figure(&log, "vn_10k")? * 1e-9;
-    Ok((simulated, super::noise::resistor_floor(tt.kelvin(), 1.0)))
+    Ok((simulated, noise::resistor_floor(tt.kelvin(), 1.0)))
 }

@@ -1,8 +1,8 @@
 //! Input-referred noise budget at 10 kHz
 
-use super::ota::AtCorner;
+use super::design::{Corner, NOISE_LIMIT, RCM_IN, RCM_OUT, RFB, RIN, Verdict};
 use super::switches::{Switch, by_name};
-use super::{Corner, NOISE_LIMIT, RCM_IN, RCM_OUT, RFB, RIN, Tables, Verdict};
+use super::table::Tables;
 use crate::error::Result;
 
 pub const BOLTZMANN: f64 = 1.380649e-23;
@@ -73,21 +73,23 @@ pub fn switch_noise_at(switches: &[Switch], tables: &Tables, corner: &Corner) ->
     ))
 }
 
+/// The noise budget at one corner, given the resistor setting and the OTA's own input noise
 pub fn at_corner(
-    here: &AtCorner,
+    r_rel: f64,
+    ota_input: f64,
     switches: &[Switch],
     tables: &Tables,
     corner: &Corner,
 ) -> Result<NoiseAt> {
-    let floor = resistor_floor(corner.kelvin(), here.r_rel);
+    let floor = resistor_floor(corner.kelvin(), r_rel);
     let sw = switch_noise_at(switches, tables, corner)?;
-    let ota_referred = noise_gain() * here.first_stage_noise;
+    let ota_referred = noise_gain() * ota_input;
     let sum = total(&[floor, sw, ota_referred]);
     Ok(NoiseAt {
         corner: corner.name.clone(),
         floor,
         switches: sw,
-        ota_input: here.first_stage_noise,
+        ota_input,
         ota_referred,
         total: sum,
         verdict: verdict(sum),

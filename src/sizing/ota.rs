@@ -3,16 +3,15 @@
 use std::f64::consts::PI;
 
 use super::circuit::HalfCircuit;
-use super::switches::{Switch, by_name};
-use super::table::Point;
-use super::{
-    C_LOAD, C1, Corner, Flavour, GBW_TARGET, HEADROOM_MIN, NOISE_TARGET_TT, R_LOAD, RCM_IN,
-    RCM_OUT, RFB, RIN, TRIM_LEVELS, Tables, VCM_IN, Verdict, least, noise,
+use super::design::{
+    C_LOAD, C1, Corner, FINGER_W, Flavour, GBW_TARGET, GBW_TOLERANCE, HEADROOM_MIN,
+    NOISE_TARGET_TT, PHASE_MARGIN_MIN, R_LOAD, RCM_IN, RCM_OUT, RFB, RIN, TRIM_LEVELS, VCM_IN,
+    Verdict, least,
 };
+use super::noise;
+use super::switches::{Switch, by_name};
+use super::table::{Point, Tables};
 use crate::error::{Error, Result};
-
-/// Width of every finger, the width at which the tables were swept
-pub const FINGER_W: f64 = 5.0;
 
 // Currents
 pub const I_FIRST: f64 = 200e-6;
@@ -170,6 +169,21 @@ impl Headroom {
 /// Every margin must reach the least headroom
 pub fn headroom_verdict(margins: &[(&'static str, f64)]) -> Verdict {
     Verdict::of(!margins.is_empty() && margins.iter().all(|m| m.1 >= HEADROOM_MIN))
+}
+
+/// The OTA's GBW at tt must lie within its tolerance of the target
+pub fn gbw_verdict(gbw: f64) -> Verdict {
+    Verdict::of((gbw / GBW_TARGET - 1.0).abs() < GBW_TOLERANCE)
+}
+
+/// Every corner must have a phase margin, and the least must reach the minimum
+pub fn phase_margin_verdict(margins: &[Option<f64>]) -> Verdict {
+    Verdict::of(
+        !margins.is_empty()
+            && margins
+                .iter()
+                .all(|m| m.is_some_and(|p| p >= PHASE_MARGIN_MIN)),
+    )
 }
 
 fn headroom(

@@ -1,8 +1,7 @@
 //! Chopper and trim switch sizing
 
-use super::ota::FINGER_W;
-use super::table::{MismatchTable, RonTable};
-use super::{Corner, Flavour, Tables, VCM_IN, VCM_INPUT, greatest, least};
+use super::design::{Corner, FINGER_W, Flavour, VCM_IN, VCM_INPUT, Verdict, greatest, least};
+use super::table::{MismatchTable, RonTable, Tables};
 use crate::error::{Error, Result};
 
 /// Most fingers of either device of one gate
@@ -55,10 +54,23 @@ impl Switch {
         gate_area(self.n_fingers, self.p_fingers, self.ln, self.lp)
     }
 
+    /// The worst on-resistance within its limit, and the sigma within its own where it has one
+    pub fn verdict(&self) -> Verdict {
+        Verdict::of(
+            self.ron_worst <= self.spec.ron_max
+                && self.spec.sigma_max.is_none_or(|m| self.sigma <= m),
+        )
+    }
+
     /// On-resistance at a channel voltage at a corner
     pub fn ron(&self, table: &RonTable, vch: f64) -> Result<f64> {
         ron(self.n_fingers, self.p_fingers, table, vch)
     }
+}
+
+/// Every switch meets its limits; an empty list is not met
+pub fn switches_verdict(switches: &[Switch]) -> Verdict {
+    Verdict::of(!switches.is_empty() && switches.iter().all(|s| s.verdict() == Verdict::Met))
 }
 
 /// The sized switch of a name

@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
+use super::design::{Corner, FINGER_W, Flavour};
 use crate::error::{Error, Result};
 
 /// Columns of a gm/ID table, in the order the deck writes them
@@ -47,6 +48,7 @@ pub struct GmIdTable {
     pub path: String,
     pub device: String,
     pub corner: String,
+    pub process: String,
     pub vdd: f64,
     pub temp: f64,
     pub finger_w: f64,
@@ -80,6 +82,14 @@ impl Raw {
             path: shown.clone(),
             source: e,
         })?;
+
+        // Refuse a table whose last line may have been cut short
+        if !text.is_empty() && !text.ends_with('\n') {
+            return Err(table_error(
+                &shown,
+                "does not end in a newline, so its last line may be cut short",
+            ));
+        }
         let mut header = BTreeMap::new();
         let mut last_comment: Option<(usize, String)> = None;
         let mut columns: Option<Vec<String>> = None;
@@ -133,7 +143,15 @@ impl Raw {
                 ));
             }
             for pair in words.chunks(2) {
-                header.insert(pair[0].to_string(), pair[1].to_string());
+                if header
+                    .insert(pair[0].to_string(), pair[1].to_string())
+                    .is_some()
+                {
+                    return Err(table_error(
+                        &shown,
+                        format!("line {number}: header gives '{}' twice", pair[0]),
+                    ));
+                }
             }
         }
         if rows.is_empty() {
@@ -258,6 +276,7 @@ impl GmIdTable {
         Ok(GmIdTable {
             device: device.to_string(),
             corner: corner.to_string(),
+            process: raw.key("process")?.to_string(),
             vdd: raw.key_number("vdd")?,
             temp: raw.key_number("temp")?,
             finger_w: raw.key_number("w")?,
@@ -335,6 +354,7 @@ impl Curve {
 pub struct RonTable {
     pub path: String,
     pub corner: String,
+    pub process: String,
     pub vdd: f64,
     pub temp: f64,
     pub finger_w: f64,
@@ -380,6 +400,7 @@ impl RonTable {
         }
         Ok(RonTable {
             corner: corner.to_string(),
+            process: raw.key("process")?.to_string(),
             vdd: raw.key_number("vdd")?,
             temp: raw.key_number("temp")?,
             finger_w: raw.key_number("w")?,
@@ -417,6 +438,13 @@ impl RonTable {
 #[derive(Debug, Clone)]
 pub struct MismatchTable {
     pub path: String,
+    pub corner: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub finger_w: f64,
+    pub ln: f64,
+    pub lp: f64,
     pub samples: usize,
     /// (device, channel voltage, mean conductance, relative sigma)
     pub rows: Vec<(String, f64, f64, f64)>,
@@ -447,6 +475,13 @@ impl MismatchTable {
             ));
         }
         Ok(MismatchTable {
+            corner: raw.key("corner")?.to_string(),
+            process: raw.key("process")?.to_string(),
+            vdd: raw.key_number("vdd")?,
+            temp: raw.key_number("temp")?,
+            finger_w: raw.key_number("w")?,
+            ln: raw.key_number("ln")?,
+            lp: raw.key_number("lp")?,
             path: raw.path,
             samples: samples as usize,
             rows,
@@ -520,4 +555,145 @@ impl SpreadTable {
         let r = self.rows.iter().find(|r| r.0 == corner).unwrap();
         (r.1, r.2)
     }
+}
+
+/// Every table that the sizing reads
+#[derive(Debug, Clone)]
+pub struct Tables {
+    pub gmid: BTreeMap<(Flavour, String), GmIdTable>,
+    pub ron: BTreeMap<String, RonTable>,
+    pub mismatch: MismatchTable,
+    pub spread: SpreadTable,
+}
+
+impl Tables {
+    /// Read the tables of every flavour at every corner from one folder, and check that
+    /// each was swept at its corner with the sizing's finger and switch lengths
+    pub fn read(dir: &Path, corners: &[Corner]) -> Result<Tables> {
+        let tt = corners.iter().find(|c| c.name == "tt").ok_or_else(|| {
+            table_error(&dir.display().to_string(), "the sizing has no corner tt")
+        })?;
+        let mut gmid = BTreeMap::new();
+        let mut ron = BTreeMap::new();
+        for corner in corners {
+            for flavour in Flavour::ALL {
+                let path = dir.join(format!("{}_{}.tsv", flavour.name(), corner.name));
+                let table = GmIdTable::read(&path, flavour.name(), &corner.name)?;
+                check_sweep(
+                    &table.path,
+                    (&table.process, table.vdd, table.temp, table.finger_w),
+                    corner,
+                    &corner.process,
+                )?;
+                gmid.insert((flavour, corner.name.clone()), table);
+            }
+            let path = dir.join(format!("ron_{}.tsv", corner.name));
+            let table = RonTable::read(&path, &corner.name)?;
+            check_sweep(
+                &table.path,
+                (&table.process, table.vdd, table.temp, table.finger_w),
+                corner,
+                &corner.process,
+            )?;
+            ron.insert(corner.name.clone(), table);
+        }
+
+        // Hold every switch table to the lengths of the one at tt
+        let ron_tt: &RonTable = &ron[&tt.name];
+        for table in ron.values() {
+            same_lengths(&table.path, (table.ln, table.lp), ron_tt)?;
+        }
+
+        // Take the mismatch table at tt, from the kit's mismatch section
+        let mismatch = MismatchTable::read(&dir.join("ron_mismatch.tsv"))?;
+        if mismatch.corner != tt.name {
+            return Err(table_error(
+                &mismatch.path,
+                format!("corner is '{}', expected '{}'", mismatch.corner, tt.name),
+            ));
+        }
+        check_sweep(
+            &mismatch.path,
+            (
+                &mismatch.process,
+                mismatch.vdd,
+                mismatch.temp,
+                mismatch.finger_w,
+            ),
+            tt,
+            &format!("{}_mm", tt.process),
+        )?;
+        same_lengths(&mismatch.path, (mismatch.ln, mismatch.lp), ron_tt)?;
+        Ok(Tables {
+            gmid,
+            ron,
+            mismatch,
+            spread: SpreadTable::read(&dir.join("rc_spread.tsv"))?,
+        })
+    }
+
+    pub fn gmid(&self, flavour: Flavour, corner: &str) -> &GmIdTable {
+        &self.gmid[&(flavour, corner.to_string())]
+    }
+
+    pub fn ron(&self, corner: &str) -> &RonTable {
+        &self.ron[corner]
+    }
+
+    /// Relative R and C of a corner
+    pub fn factors(&self, corner: &Corner) -> (f64, f64) {
+        let (r, _) = self.spread.factors(corner.res.name());
+        let (_, c) = self.spread.factors(corner.cap.name());
+        (r, c)
+    }
+}
+
+/// A table's process, supply, temperature and finger width against its corner and the sizing
+fn check_sweep(
+    path: &str,
+    (process, vdd, temp, finger_w): (&str, f64, f64, f64),
+    corner: &Corner,
+    corner_process: &str,
+) -> Result<()> {
+    if process != corner_process {
+        return Err(table_error(
+            path,
+            format!(
+                "was swept with process '{process}', but corner {} takes process '{corner_process}'",
+                corner.name
+            ),
+        ));
+    }
+    if (vdd - corner.vdd).abs() > 1e-6 || (temp - corner.temp).abs() > 1e-6 {
+        return Err(table_error(
+            path,
+            format!(
+                "was swept at {vdd} V and {temp} C, but corner {} is {} V and {} C",
+                corner.name, corner.vdd, corner.temp
+            ),
+        ));
+    }
+    if (finger_w - FINGER_W).abs() > 1e-9 {
+        return Err(table_error(
+            path,
+            format!(
+                "was swept with {finger_w} um fingers, but the sizing draws {FINGER_W} um fingers"
+            ),
+        ));
+    }
+    Ok(())
+}
+
+/// A switch table must be at the switch lengths of a reference table
+fn same_lengths(path: &str, (ln, lp): (f64, f64), reference: &RonTable) -> Result<()> {
+    if (ln - reference.ln).abs() > 1e-9 || (lp - reference.lp).abs() > 1e-9 {
+        return Err(table_error(
+            path,
+            format!(
+                "was swept at ln = {ln}, lp = {lp}, but {} is at ln = {}, lp = {}",
+                reference.path, reference.ln, reference.lp
+            ),
+        ));
+    }
+    Ok(())
 }

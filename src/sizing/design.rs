@@ -1,0 +1,181 @@
+//! Design values, corners and verdicts of int1
+
+use std::fs;
+use std::path::Path;
+
+use serde::Deserialize;
+
+use crate::error::{Error, Result};
+
+// Component values of int1, per side
+pub const RIN: f64 = 20e3;
+pub const RFB: f64 = 160e3;
+pub const RCM_OUT: f64 = 25e3;
+pub const RCM_IN: f64 = 500e3;
+pub const C1: f64 = 20e-12;
+
+// Bench load of each output
+pub const C_LOAD: f64 = 1e-12;
+pub const R_LOAD: f64 = 40e3;
+
+// Common modes
+pub const VCM_IN: f64 = 1.1;
+pub const VCM_INPUT: f64 = 0.9;
+
+// Limits of the specification
+pub const NOISE_LIMIT: f64 = 40e-9;
+pub const IAVDD_LIMIT: f64 = 600e-6;
+
+// Budgets of the design
+pub const GBW_TARGET: f64 = 20e6;
+pub const GBW_TOLERANCE: f64 = 0.01;
+pub const PHASE_MARGIN_MIN: f64 = 60.0;
+pub const PHASE_MARGIN_TARGET: f64 = 62.0;
+pub const HEADROOM_MIN: f64 = 0.05;
+pub const NOISE_TARGET_TT: f64 = 39e-9;
+pub const TRIM_LEVELS: [f64; 4] = [0.77, 0.91, 1.05, 1.19];
+pub const TRIM_TOLERANCE: f64 = 0.12;
+
+/// Width of every finger, the width at which the tables were swept
+pub const FINGER_W: f64 = 5.0;
+
+/// The four device flavours that the tables cover
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Flavour {
+    Nfet,
+    Pfet,
+    NfetLvt,
+    PfetLvt,
+}
+
+impl Flavour {
+    pub const ALL: [Flavour; 4] = [
+        Flavour::Nfet,
+        Flavour::Pfet,
+        Flavour::NfetLvt,
+        Flavour::PfetLvt,
+    ];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Flavour::Nfet => "nfet_01v8",
+            Flavour::Pfet => "pfet_01v8",
+            Flavour::NfetLvt => "nfet_01v8_lvt",
+            Flavour::PfetLvt => "pfet_01v8_lvt",
+        }
+    }
+
+    pub fn model(self) -> String {
+        format!("sky130_fd_pr__{}", self.name())
+    }
+}
+
+/// Resistor or capacitor setting of a corner
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Spread {
+    Low,
+    #[serde(alias = "typical")]
+    Typical,
+    High,
+}
+
+impl Spread {
+    pub fn name(self) -> &'static str {
+        match self {
+            Spread::Low => "low",
+            Spread::Typical => "typical",
+            Spread::High => "high",
+        }
+    }
+}
+
+/// One corner of the specification
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    #[serde(default = "typical")]
+    pub res: Spread,
+    #[serde(default = "typical")]
+    pub cap: Spread,
+}
+
+fn typical() -> Spread {
+    Spread::Typical
+}
+
+impl Corner {
+    pub fn kelvin(&self) -> f64 {
+        self.temp + 273.15
+    }
+}
+
+#[derive(Deserialize)]
+struct Limits {
+    corner: Vec<Corner>,
+}
+
+/// Read the corners of a limits file
+pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
+    let shown = path.display().to_string();
+    let text = fs::read_to_string(path).map_err(|e| Error::Io {
+        path: shown.clone(),
+        source: e,
+    })?;
+    let limits: Limits = toml::from_str(&text).map_err(|e| Error::Description {
+        path: shown.clone(),
+        why: e.to_string(),
+    })?;
+    if !limits.corner.iter().any(|c| c.name == "tt")
+        || !limits.corner.iter().any(|c| c.name == "ss_cold")
+    {
+        return Err(Error::Description {
+            path: shown,
+            why: "the sizing needs the corners tt and ss_cold".into(),
+        });
+    }
+    Ok(limits.corner)
+}
+
+/// Budget verdict of one figure
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Verdict {
+    Met,
+    Unmet,
+}
+
+impl Verdict {
+    pub fn of(met: bool) -> Verdict {
+        if met { Verdict::Met } else { Verdict::Unmet }
+    }
+
+    pub fn word(self) -> &'static str {
+        match self {
+            Verdict::Met => "met",
+            Verdict::Unmet => "not met",
+        }
+    }
+}
+
+/// The item with the greatest key; the first one wins a tie
+pub fn greatest<T, F: Fn(&T) -> f64>(items: &[T], key: F) -> Option<&T> {
+    items
+        .iter()
+        .fold(None, |best: Option<&T>, item| match best {
+            Some(b) if key(b) >= key(item) => Some(b),
+            _ => Some(item),
+        })
+}
+
+/// The item with the least key; the first one wins a tie
+pub fn least<T, F: Fn(&T) -> f64>(items: &[T], key: F) -> Option<&T> {
+    items
+        .iter()
+        .fold(None, |best: Option<&T>, item| match best {
+            Some(b) if key(b) <= key(item) => Some(b),
+            _ => Some(item),
+        })
+}

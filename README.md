@@ -56,7 +56,7 @@ devices = [
 ]
 ```
 
-`terac build` refuses a width that is not one of the kit's widths, a device with no units, a length off the 5 nm grid or below the least body length of 0.51 µm, a pattern key that names no device and a pattern whose unit counts disagree with the devices. For a MiM array it refuses a unit side below the least capm width of 1 µm or off the grid, unit counts that do not fill the grid, and counts that cannot be placed in common centroid (more devices with an odd count than the grid has centre positions). It builds every cell in memory first and writes no view when any cell fails. `terac build --cells FILE --out DIR` builds another description into another folder.
+`terac build` refuses a width that is not one of the kit's widths, a device with no units, a length off the 5 nm grid or below the least body length of 0.51 µm, a pattern key that names no device and a pattern whose unit counts disagree with the devices. For a MiM array it refuses a unit side below the least capm width of 1 µm or off the grid, unit counts that do not fill the grid, and counts that cannot be placed in common centroid (more devices with an odd count than the grid has centre positions). It also refuses a key that the description format does not know, at any level, and two cells of one name. It builds every cell in memory first and writes no view when any cell fails. `terac build --cells FILE --out DIR` builds another description into another folder.
 
 The least body length is set by Magic's DRC deck. Magic counts 0.08 µm of poly at each end of the body as part of the head and then applies P+poly.1a, which asks for at least 0.35 µm of body. A 0.5 µm body therefore fails at every width, while 0.51 µm passes in both Magic and KLayout. The kit's own Magic generator defaults to 0.5 µm, so that default is no guide.
 
@@ -102,9 +102,19 @@ The sign-off extracts wiring resistance as well as capacitance (`parasitics = "r
 | `sizing/sizes.toml` | the device sizes that the OTA and switch generators read |
 | `sizing/ota.spice`, `sizing/switches.spice` | the sized OTA and the transmission gates as subcircuits, for the benches |
 
-All four are generated and say so; the test `sizing_report_is_current` fails when a committed copy differs from what `terac size` writes. `terac size` refuses a table with a missing column, a cell that is not a number, a short row or an empty sweep, names the table and the line, and writes nothing.
+All four are generated and say so. The test `sizing_report_is_current` fails when a committed copy differs from what `terac size` writes. Commit a new copy only when a change of the tables, the corners or the design values explains every change in it, because a fault in the sizing code would otherwise become the new expected output.
 
-The sizing reads device tables from `sizing/gmid/`, which `make gmid` writes with the ngspice decks beside them (gmid.sp, ron.sp, mismatch.sp and spread.sp, one run folder each under `build/gmid/`, one thread per run). They hold gm/ID, ID/W, gm·ro, fT, the gate capacitance, the saturation voltage and the input noise at 10 kHz of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every corner of the specification, the conductance of the low-threshold switch devices, their mismatch from 200 Monte Carlo runs, and the kit's resistor and capacitor spread. The run that wrote the committed tables took 3 min 9 s as `make -j6 gmid`. Run it when the kit changes, then run `terac size` and commit both.
+The sizing reads device tables from `sizing/gmid/`, which `make gmid` writes with the ngspice decks beside them (gmid.sp, ron.sp, mismatch.sp and spread.sp, one run folder each under `build/gmid/`, one thread per run). They hold gm/ID, ID/W, gm·ro, fT, the gate capacitance, the saturation voltage and the input noise at 10 kHz of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every corner of the specification, the conductance of the low-threshold switch devices, their mismatch from 200 Monte Carlo runs, and the kit's resistor and capacitor spread. The run that wrote the committed tables took 4 min 10 s as `make -j6 gmid` on an eight-core machine that was busy with other work; it wrote every table byte for byte as before but for the new header keys of `rc_spread.tsv`. Run it when the kit changes, then run `terac size` and commit both.
+
+`terac size` refuses a faulty table before it sizes anything. It names the table and the line of the first fault it finds and writes nothing.
+
+| Table | Refused when |
+|---|---|
+| every table | it does not end in a newline (its last line may be cut short), gives a header key twice, lacks a column, or has a cell that is not a number, a short row or an empty sweep |
+| gm/ID (`nfet_01v8_tt.tsv` and the others) | its device, corner, process, supply or temperature is not that of its file name and corner, its fingers are not 5 µm wide, a gate voltage does not rise, or a current density, noise or gate capacitance is not positive |
+| switch conduction (`ron_tt.tsv` and the others) | its corner, process, supply or temperature is not that of its corner, its fingers are not 5 µm wide, its lengths `ln` and `lp` differ from those of the table at tt, a channel voltage does not rise, a conductance is negative, or it has a single point |
+| conductance mismatch (`ron_mismatch.tsv`) | it was not swept at tt with the kit's mismatch section (`tt_mm`) at the supply and temperature of tt, its fingers or lengths differ from those of the switch table at tt, it has fewer than two samples, or a mean or sigma is not positive |
+| R and C spread (`rc_spread.tsv`) | a relative value is not positive, or its low, typical or high row is missing |
 
 `terac size` runs its second simulations itself, each ngspice run on its own thread, and prints them in the report:
 

@@ -37,7 +37,7 @@ pub fn current_verdict(total: f64) -> Verdict {
 #[derive(Debug, Clone)]
 pub struct Sizing {
     pub corners: Vec<Corner>,
-    pub ota: ota::Ota,
+    pub ota: Ota,
     pub switches: Vec<switches::Switch>,
     pub at: Vec<ota::AtCorner>,
     pub noise: Vec<noise::NoiseAt>,

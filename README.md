@@ -139,7 +139,7 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |
 | `src/primitives/` | the resistor strip array, the MiM unit array, the placement module and the guard ring |
-| `src/sizing/` | the device table reader, the OTA and switch sizing, the noise budget, the loop model and the second simulations |
+| `src/sizing/` | in layers, each module using only those before it: the design values and corners (`design`), the device table reader (`table`), the loop model (`circuit`), the switch sizing, the noise budget, the OTA sizing, the whole-block budgets (`budget`), the second simulations (`bench`) and the report |
 | `sizing/` | the sizes and sized netlists that `terac size` writes, and in `sizing/gmid/` the device table decks and their tables |
 | `arrays/` | cell descriptions |
 | `benches/` | ngspice testbenches |

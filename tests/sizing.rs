@@ -33,7 +33,10 @@ fn good_table_is_read_and_interpolated() {
     let t = GmIdTable::read(&case("good.tsv"), "nfet_01v8", "tt").unwrap();
     assert_eq!(t.curves.len(), 2);
     assert_eq!(t.lengths(0.0), vec![1.0, 2.0]);
-    assert_eq!((t.vdd, t.temp, t.finger_w), (1.8, 27.0, 5.0));
+    assert_eq!(
+        (t.sweep.vdd, t.sweep.temp, t.sweep.finger_w),
+        (1.8, 27.0, 5.0)
+    );
 
     // Halfway in log(ID/W) between 1e-7 and 1e-6 is 3.162e-7
     let p = t

@@ -42,16 +42,22 @@ pub struct Curve {
     pub points: Vec<Point>,
 }
 
-/// A gm/ID table of one device at one corner
-#[derive(Debug, Clone)]
-pub struct GmIdTable {
-    pub path: String,
-    pub device: String,
+/// The conditions of a sweep, from a table's header
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sweep {
     pub corner: String,
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
     pub finger_w: f64,
+}
+
+/// A gm/ID table of one device at one corner
+#[derive(Debug, Clone)]
+pub struct GmIdTable {
+    pub path: String,
+    pub device: String,
+    pub sweep: Sweep,
     pub curves: Vec<Curve>,
 }
 
@@ -182,6 +188,16 @@ impl Raw {
         })
     }
 
+    fn sweep(&self) -> Result<Sweep> {
+        Ok(Sweep {
+            corner: self.key("corner")?.to_string(),
+            process: self.key("process")?.to_string(),
+            vdd: self.key_number("vdd")?,
+            temp: self.key_number("temp")?,
+            finger_w: self.key_number("w")?,
+        })
+    }
+
     fn text(&self, row: usize, name: &str) -> &str {
         let column = self.columns.iter().position(|c| c == name).unwrap();
         &self.rows[row].1[column]
@@ -275,11 +291,7 @@ impl GmIdTable {
         }
         Ok(GmIdTable {
             device: device.to_string(),
-            corner: corner.to_string(),
-            process: raw.key("process")?.to_string(),
-            vdd: raw.key_number("vdd")?,
-            temp: raw.key_number("temp")?,
-            finger_w: raw.key_number("w")?,
+            sweep: raw.sweep()?,
             path: raw.path,
             curves,
         })
@@ -353,11 +365,7 @@ impl Curve {
 #[derive(Debug, Clone)]
 pub struct RonTable {
     pub path: String,
-    pub corner: String,
-    pub process: String,
-    pub vdd: f64,
-    pub temp: f64,
-    pub finger_w: f64,
+    pub sweep: Sweep,
     pub ln: f64,
     pub lp: f64,
     /// (channel voltage, nfet S/µm, pfet S/µm) in rising channel voltage
@@ -399,11 +407,7 @@ impl RonTable {
             return Err(table_error(&raw.path, "empty sweep: one point"));
         }
         Ok(RonTable {
-            corner: corner.to_string(),
-            process: raw.key("process")?.to_string(),
-            vdd: raw.key_number("vdd")?,
-            temp: raw.key_number("temp")?,
-            finger_w: raw.key_number("w")?,
+            sweep: raw.sweep()?,
             ln: raw.key_number("ln")?,
             lp: raw.key_number("lp")?,
             path: raw.path,
@@ -438,11 +442,7 @@ impl RonTable {
 #[derive(Debug, Clone)]
 pub struct MismatchTable {
     pub path: String,
-    pub corner: String,
-    pub process: String,
-    pub vdd: f64,
-    pub temp: f64,
-    pub finger_w: f64,
+    pub sweep: Sweep,
     pub ln: f64,
     pub lp: f64,
     pub samples: usize,
@@ -475,11 +475,7 @@ impl MismatchTable {
             ));
         }
         Ok(MismatchTable {
-            corner: raw.key("corner")?.to_string(),
-            process: raw.key("process")?.to_string(),
-            vdd: raw.key_number("vdd")?,
-            temp: raw.key_number("temp")?,
-            finger_w: raw.key_number("w")?,
+            sweep: raw.sweep()?,
             ln: raw.key_number("ln")?,
             lp: raw.key_number("lp")?,
             path: raw.path,
@@ -579,22 +575,12 @@ impl Tables {
             for flavour in Flavour::ALL {
                 let path = dir.join(format!("{}_{}.tsv", flavour.name(), corner.name));
                 let table = GmIdTable::read(&path, flavour.name(), &corner.name)?;
-                check_sweep(
-                    &table.path,
-                    (&table.process, table.vdd, table.temp, table.finger_w),
-                    corner,
-                    &corner.process,
-                )?;
+                check_sweep(&table.path, &table.sweep, corner, &corner.process)?;
                 gmid.insert((flavour, corner.name.clone()), table);
             }
             let path = dir.join(format!("ron_{}.tsv", corner.name));
             let table = RonTable::read(&path, &corner.name)?;
-            check_sweep(
-                &table.path,
-                (&table.process, table.vdd, table.temp, table.finger_w),
-                corner,
-                &corner.process,
-            )?;
+            check_sweep(&table.path, &table.sweep, corner, &corner.process)?;
             ron.insert(corner.name.clone(), table);
         }
 
@@ -606,23 +592,17 @@ impl Tables {
 
         // Take the mismatch table at tt, from the kit's mismatch section
         let mismatch = MismatchTable::read(&dir.join("ron_mismatch.tsv"))?;
-        if mismatch.corner != tt.name {
+        if mismatch.sweep.corner != tt.name {
             return Err(table_error(
                 &mismatch.path,
-                format!("corner is '{}', expected '{}'", mismatch.corner, tt.name),
+                format!(
+                    "corner is '{}', expected '{}'",
+                    mismatch.sweep.corner, tt.name
+                ),
             ));
         }
-        check_sweep(
-            &mismatch.path,
-            (
-                &mismatch.process,
-                mismatch.vdd,
-                mismatch.temp,
-                mismatch.finger_w,
-            ),
-            tt,
-            &format!("{}_mm", tt.process),
-        )?;
+        let process = format!("{}_mm", tt.process);
+        check_sweep(&mismatch.path, &mismatch.sweep, tt, &process)?;
         same_lengths(&mismatch.path, (mismatch.ln, mismatch.lp), ron_tt)?;
         Ok(Tables {
             gmid,
@@ -649,17 +629,19 @@ impl Tables {
 }
 
 /// A table's process, supply, temperature and finger width against its corner and the sizing
-fn check_sweep(
-    path: &str,
-    (process, vdd, temp, finger_w): (&str, f64, f64, f64),
-    corner: &Corner,
-    corner_process: &str,
-) -> Result<()> {
-    if process != corner_process {
+fn check_sweep(path: &str, sweep: &Sweep, corner: &Corner, process: &str) -> Result<()> {
+    let Sweep {
+        process: swept,
+        vdd,
+        temp,
+        finger_w,
+        ..
+    } = sweep;
+    if swept != process {
         return Err(table_error(
             path,
             format!(
-                "was swept with process '{process}', but corner {} takes process '{corner_process}'",
+                "was swept with process '{swept}', but corner {} takes process '{process}'",
                 corner.name
             ),
         ));

@@ -411,7 +411,8 @@ fn terac_size_refuses_a_missing_table() {
 
 #[test]
 fn switch_sigma_agrees_with_monte_carlo_and_floor_with_the_hand_figure() {
-    use terac::sizing::report::SIGMA_AGREEMENT;
+    use terac::sizing::Verdict;
+    use terac::sizing::report::sigma_verdict;
 
     let (sizing, checks, _) = sized();
     let held = sizing
@@ -435,7 +436,7 @@ fn switch_sigma_agrees_with_monte_carlo_and_floor_with_the_hand_figure() {
             diff * 100.0
         );
         assert!(
-            diff.abs() <= SIGMA_AGREEMENT,
+            sigma_verdict(c.sizing, c.ngspice) == Verdict::Met,
             "{} sigma off by {:+.0} %",
             c.switch,
             diff * 100.0

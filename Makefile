@@ -4,7 +4,7 @@ CARGO ?= cargo
 TERAC := target/release/terac
 CONFIGS := signoff/library.toml
 
-.PHONY: all build signoff sweep test clean gmid size
+.PHONY: all build signoff sweep test clean gmid size mos_bins
 
 all: signoff
 
@@ -47,6 +47,10 @@ gmid: $(GMID_RUNS)
 
 $(GMID_RUNS):
 	@sizing/gmid/run.sh run $@
+
+# Model bins of the kit's MOS devices, which the transistor generator checks sizes against
+mos_bins:
+	src/tech/mos_bins.sh > src/tech/mos_bins.tsv
 
 clean:
 	rm -rf build target

@@ -1,4 +1,8 @@
-TERAC library arrays: device ratios at a fixed test current, and at one frequency for MiM devices
+TERAC library arrays: device ratios at a fixed test current or bias, and at one frequency for MiM devices
+
+* KLU solves the extracted wiring of the large MOS cells some forty times faster than the
+* default solver, with the same figures
+.options klu
 
 * Every resistor device is fed 2 uA at its _p end with its _n end and the substrate grounded.
 * The 500 kOhm devices of res_rcmin then carry 1 V, the others 0.32 V or less.
@@ -58,6 +62,106 @@ Xc16b 0 0 c16b_t c16b_b 0 cap_pair_16
 Vc16b_t c16b_t 0 dc 0 ac 1
 Vc16b_b c16b_b 0 dc 0
 
+* MOS cells. Each pair and quad is biased in saturation at fixed voltages, and the drain current
+* of b is taken against that of a. A single transistor has no ratio; its current is printed as
+* drawn and with drain and source exchanged. The input pair sits at the operating point of the sizing at tt: 100 uA at
+* VGS = 0.602 V with the source 0.4 V above the substrate.
+Vn_g n_g 0 0.8
+Vn_d n_d 0 1.0
+Vp_s p_s 0 1.6
+Vp_g p_g 0 0.8
+Vp_d p_d 0 0.6
+
+* mos_nfet_3 and mos_pfet_lvt_4: as drawn, then with drain and source exchanged
+Xt1f t1f_d n_g 0 0 mos_nfet_3
+Vt1f n_d t1f_d 0
+Xt1r 0 n_g t1r_s 0 mos_nfet_3
+Vt1r n_d t1r_s 0
+Xt2f t2f_d p_g p_s p_s mos_pfet_lvt_4
+Vt2f t2f_d p_d 0
+Xt2r p_s p_g t2r_s p_s mos_pfet_lvt_4
+Vt2r t2r_s p_d 0
+
+* pair_nfet_4, quad_nfet_12: nfet pairs with a common source at ground
+Xq1 q1_ad n_g q1_bd n_g 0 0 pair_nfet_4
+Vq1_a n_d q1_ad 0
+Vq1_b n_d q1_bd 0
+Xq2 q2_ad n_g q2_bd n_g 0 0 quad_nfet_12
+Vq2_a n_d q2_ad 0
+Vq2_b n_d q2_bd 0
+
+* pair_pfet_2: a pfet pair with a source each, both at 1.6 V
+Xq3 q3_ad p_g q3_bd p_g p_s p_s p_s pair_pfet_2
+Vq3_a q3_ad p_d 0
+Vq3_b q3_bd p_d 0
+
+* ota_load_pair: at the load's gate-source voltage of the sizing at tt, 1.25 V
+Vl_g l_g 0 0.35
+Xq4 q4_ad l_g q4_bd l_g p_s p_s ota_load_pair
+Vq4_a q4_ad p_d 0
+Vq4_b q4_bd p_d 0
+
+* ota_input_pair: source 0.4 V, gate 1.002 V, drains 1.2 V
+Vi_s i_s 0 0.4
+Vi_g i_g 0 1.002
+Vi_d i_d 0 1.2
+Xq5 q5_ad i_g q5_bd i_g i_s 0 ota_input_pair
+Vq5_a i_d q5_ad 0
+Vq5_b i_d q5_bd 0
+
+* Chopper quads at the common mode of their switch in the sizing, 10 mV across each gate:
+* one copy in phase 1 (ax and by on), one in phase 2 (ay and bx on)
+Vph ph 0 {vdd}
+.param cm_small = 0.9 cm_chin = 0.9 cm_chfb = 0.9 cm_chvg = 1.1 cm_cha = 1.1 cm_chb = 0.525
+Vc_small_hi c_small_hi 0 {cm_small + 0.005}
+Vc_small_lo c_small_lo 0 {cm_small - 0.005}
+Xsmall1 c_small_hi c_small_hi small1_x small1_y ph 0 0 ph 0 ph chop_small
+Vsmall1_x small1_x c_small_lo 0
+Vsmall1_y small1_y c_small_lo 0
+Xsmall2 c_small_hi c_small_hi small2_x small2_y 0 ph ph 0 0 ph chop_small
+Vsmall2_x small2_x c_small_lo 0
+Vsmall2_y small2_y c_small_lo 0
+Vc_chin_hi c_chin_hi 0 {cm_chin + 0.005}
+Vc_chin_lo c_chin_lo 0 {cm_chin - 0.005}
+Xchin1 c_chin_hi c_chin_hi chin1_x chin1_y ph 0 0 ph 0 ph chin
+Vchin1_x chin1_x c_chin_lo 0
+Vchin1_y chin1_y c_chin_lo 0
+Xchin2 c_chin_hi c_chin_hi chin2_x chin2_y 0 ph ph 0 0 ph chin
+Vchin2_x chin2_x c_chin_lo 0
+Vchin2_y chin2_y c_chin_lo 0
+Vc_chfb_hi c_chfb_hi 0 {cm_chfb + 0.005}
+Vc_chfb_lo c_chfb_lo 0 {cm_chfb - 0.005}
+Xchfb1 c_chfb_hi c_chfb_hi chfb1_x chfb1_y ph 0 0 ph 0 ph chfb
+Vchfb1_x chfb1_x c_chfb_lo 0
+Vchfb1_y chfb1_y c_chfb_lo 0
+Xchfb2 c_chfb_hi c_chfb_hi chfb2_x chfb2_y 0 ph ph 0 0 ph chfb
+Vchfb2_x chfb2_x c_chfb_lo 0
+Vchfb2_y chfb2_y c_chfb_lo 0
+Vc_chvg_hi c_chvg_hi 0 {cm_chvg + 0.005}
+Vc_chvg_lo c_chvg_lo 0 {cm_chvg - 0.005}
+Xchvg1 c_chvg_hi c_chvg_hi chvg1_x chvg1_y ph 0 0 ph 0 ph chvg
+Vchvg1_x chvg1_x c_chvg_lo 0
+Vchvg1_y chvg1_y c_chvg_lo 0
+Xchvg2 c_chvg_hi c_chvg_hi chvg2_x chvg2_y 0 ph ph 0 0 ph chvg
+Vchvg2_x chvg2_x c_chvg_lo 0
+Vchvg2_y chvg2_y c_chvg_lo 0
+Vc_cha_hi c_cha_hi 0 {cm_cha + 0.005}
+Vc_cha_lo c_cha_lo 0 {cm_cha - 0.005}
+Xcha1 c_cha_hi c_cha_hi cha1_x cha1_y ph 0 0 ph 0 ph cha
+Vcha1_x cha1_x c_cha_lo 0
+Vcha1_y cha1_y c_cha_lo 0
+Xcha2 c_cha_hi c_cha_hi cha2_x cha2_y 0 ph ph 0 0 ph cha
+Vcha2_x cha2_x c_cha_lo 0
+Vcha2_y cha2_y c_cha_lo 0
+Vc_chb_hi c_chb_hi 0 {cm_chb + 0.005}
+Vc_chb_lo c_chb_lo 0 {cm_chb - 0.005}
+Xchb1 c_chb_hi c_chb_hi chb1_x chb1_y ph 0 0 ph 0 ph chb
+Vchb1_x chb1_x c_chb_lo 0
+Vchb1_y chb1_y c_chb_lo 0
+Xchb2 c_chb_hi c_chb_hi chb2_x chb2_y 0 ph ph 0 0 ph chb
+Vchb2_x chb2_x c_chb_lo 0
+Vchb2_y chb2_y c_chb_lo 0
+
 Vsupply vdd 0 {vdd}
 
 .control
@@ -74,6 +178,40 @@ echo "ratio_err_pct = $&e"
 foreach cell w1 w2 w3 w4 cm l1 l2
   let e = 100 * (v({$cell}_b_p) / v({$cell}_a_p) - 1)
   echo "ratio_err_pct = $&e"
+end
+
+* Single transistors: no ratio; the drain current as drawn, and the change with drain and
+* source exchanged, which the wiring of a transistor with sources at both ends sets
+let id = 1e6 * i(vt1f)
+echo "mos_nfet_3_id_ua = $&id"
+let e = 100 * (i(vt1r) / i(vt1f) - 1)
+echo "mos_nfet_3_swap_pct = $&e"
+let id = 1e6 * i(vt2f)
+echo "mos_pfet_lvt_4_id_ua = $&id"
+let e = 100 * (i(vt2r) / i(vt2f) - 1)
+echo "mos_pfet_lvt_4_swap_pct = $&e"
+
+* Pairs and quads: b against a
+foreach v q1 q2 q3 q4 q5
+  let e = 100 * (i(v{$v}_b) / i(v{$v}_a) - 1)
+  echo "ratio_err_pct = $&e"
+end
+let id = 1e6 * i(vq5_a)
+echo "ota_input_pair_id_ua = $&id"
+
+* Chopper quads: the on-resistance of ay, by and bx against ax
+foreach q small chin chfb chvg cha chb
+  let ax = 0.01 / i(v{$q}1_x)
+  let by = 0.01 / i(v{$q}1_y)
+  let ay = 0.01 / i(v{$q}2_y)
+  let bx = 0.01 / i(v{$q}2_x)
+  let e = 100 * (ay / ax - 1)
+  echo "ratio_err_pct = $&e"
+  let e = 100 * (by / ax - 1)
+  echo "ratio_err_pct = $&e"
+  let e = 100 * (bx / ax - 1)
+  echo "ratio_err_pct = $&e"
+  echo "{$q}_ron_ohm = $&ax"
 end
 
 * Reference values

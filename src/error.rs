@@ -9,6 +9,9 @@ pub enum Error {
     )]
     Width { value: f64 },
 
+    #[error("MOS flavour '{value}' is not a flavour of the kit (allowed: {allowed})")]
+    Flavour { value: String, allowed: String },
+
     #[error("{what} = {value} um {why}")]
     Size {
         what: String,

@@ -1,5 +1,6 @@
 //! Library descriptions and the build
 
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -7,9 +8,12 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::layout::{gds, lef};
+use crate::primitives::chopper::ChopperQuad;
 use crate::primitives::mim_array::MimArray;
+use crate::primitives::mos::{CrossQuad, MatchedPair, MosSize, Transistor};
 use crate::primitives::res_strip::StripArray;
 use crate::primitives::{Built, UnitDevice};
+use crate::tech::mos::Flavour;
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -18,6 +22,70 @@ struct Description {
     strip_array: Vec<StripArrayEntry>,
     #[serde(default)]
     mim_array: Vec<MimArrayEntry>,
+    /// Sizes file of the sizing, relative to the description
+    sizes: Option<String>,
+    #[serde(default)]
+    transistor: Vec<MosEntry>,
+    #[serde(default)]
+    matched_pair: Vec<MosEntry>,
+    #[serde(default)]
+    cross_quad: Vec<MosEntry>,
+    #[serde(default)]
+    chopper_quad: Vec<ChopperEntry>,
+}
+
+/// A transistor, pair or quad: explicit sizes, or a device of the sizes file
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MosEntry {
+    name: String,
+    sizing: Option<String>,
+    flavour: Option<String>,
+    w: Option<f64>,
+    l: Option<f64>,
+    fingers: Option<usize>,
+    #[serde(default)]
+    common_source: bool,
+}
+
+/// A chopper quad: explicit sizes, or a switch of the sizes file
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ChopperEntry {
+    name: String,
+    sizing: Option<String>,
+    w: Option<f64>,
+    ln: Option<f64>,
+    lp: Option<f64>,
+    n_fingers: Option<usize>,
+    p_fingers: Option<usize>,
+}
+
+/// The parts of the sizes file that the library reads
+#[derive(Debug, Deserialize)]
+struct Sizes {
+    ota: BTreeMap<String, toml::Value>,
+    switch: Vec<SwitchSizes>,
+}
+
+#[derive(Debug, Deserialize)]
+struct OtaDevice {
+    model: String,
+    l: f64,
+    finger_w: f64,
+    fingers: usize,
+}
+
+#[derive(Debug, Deserialize)]
+struct SwitchSizes {
+    name: String,
+    nfet: String,
+    pfet: String,
+    finger_w: f64,
+    ln: f64,
+    lp: f64,
+    n_fingers: usize,
+    p_fingers: usize,
 }
 
 #[derive(Debug, Deserialize)]
@@ -73,6 +141,10 @@ fn unit_devices(entries: &[DeviceEntry]) -> Vec<UnitDevice> {
 pub enum Array {
     Strip(StripArray),
     Mim(MimArray),
+    Transistor(Transistor),
+    Pair(MatchedPair),
+    Quad(CrossQuad),
+    Chopper(ChopperQuad),
 }
 
 impl Array {
@@ -80,6 +152,10 @@ impl Array {
         match self {
             Array::Strip(a) => &a.name,
             Array::Mim(a) => &a.name,
+            Array::Transistor(a) => &a.name,
+            Array::Pair(a) => &a.name,
+            Array::Quad(a) => &a.name,
+            Array::Chopper(a) => &a.name,
         }
     }
 
@@ -87,6 +163,10 @@ impl Array {
         match self {
             Array::Strip(a) => a.build(),
             Array::Mim(a) => a.build(),
+            Array::Transistor(a) => a.build(),
+            Array::Pair(a) => a.build(),
+            Array::Quad(a) => a.build(),
+            Array::Chopper(a) => a.build(),
         }
     }
 }
@@ -113,6 +193,40 @@ pub fn arrays(path: &Path) -> Result<Vec<Array>> {
         let array = MimArray::new(&e.name, e.unit.w, e.unit.l, devices, e.cols, e.rows)?;
         arrays.push(Array::Mim(array));
     }
+    let sizes = match &desc.sizes {
+        Some(file) => Some(read_sizes(
+            &path.parent().unwrap_or(Path::new(".")).join(file),
+        )?),
+        None => None,
+    };
+    let sizes = sizes.as_ref();
+    for e in &desc.transistor {
+        let (size, fingers) = mos_size(path, e, sizes)?;
+        arrays.push(Array::Transistor(Transistor::new(&e.name, size, fingers)?));
+    }
+    for e in &desc.matched_pair {
+        let (size, fingers) = mos_size(path, e, sizes)?;
+        arrays.push(Array::Pair(MatchedPair::new(
+            &e.name,
+            size,
+            fingers,
+            e.common_source,
+        )?));
+    }
+    for e in &desc.cross_quad {
+        if e.common_source {
+            return Err(described(
+                path,
+                &e.name,
+                "a quad always has a common source; drop common_source",
+            ));
+        }
+        let (size, fingers) = mos_size(path, e, sizes)?;
+        arrays.push(Array::Quad(CrossQuad::new(&e.name, size, fingers)?));
+    }
+    for e in &desc.chopper_quad {
+        arrays.push(Array::Chopper(chopper(path, e, sizes)?));
+    }
     if arrays.is_empty() {
         return Err(Error::Description {
             path: path.display().to_string(),
@@ -128,6 +242,133 @@ pub fn arrays(path: &Path) -> Result<Vec<Array>> {
         }
     }
     Ok(arrays)
+}
+
+fn described(path: &Path, cell: &str, why: &str) -> Error {
+    Error::Description {
+        path: path.display().to_string(),
+        why: format!("cell '{cell}': {why}"),
+    }
+}
+
+fn read_sizes(path: &Path) -> Result<Sizes> {
+    let text = fs::read_to_string(path).map_err(|e| Error::Io {
+        path: path.display().to_string(),
+        source: e,
+    })?;
+    toml::from_str(&text).map_err(|e| Error::Description {
+        path: path.display().to_string(),
+        why: e.to_string(),
+    })
+}
+
+/// The size and finger count of a transistor, pair or quad, from its entry or the sizes file
+fn mos_size(path: &Path, e: &MosEntry, sizes: Option<&Sizes>) -> Result<(MosSize, usize)> {
+    let explicit = [
+        e.flavour.is_some(),
+        e.w.is_some(),
+        e.l.is_some(),
+        e.fingers.is_some(),
+    ];
+    match (&e.sizing, explicit) {
+        (Some(key), [false, false, false, false]) => {
+            let sizes = sizes.ok_or_else(|| {
+                described(
+                    path,
+                    &e.name,
+                    "takes its size from the sizing, but the description names no sizes file",
+                )
+            })?;
+            let device = key.strip_prefix("ota.").and_then(|k| sizes.ota.get(k)).ok_or_else(|| {
+                let known: Vec<String> = sizes
+                    .ota
+                    .iter()
+                    .filter(|(_, v)| v.is_table())
+                    .map(|(k, _)| format!("ota.{k}"))
+                    .collect();
+                described(
+                    path,
+                    &e.name,
+                    &format!("sizing = \"{key}\" names no OTA device of the sizes file (allowed: {})", known.join(", ")),
+                )
+            })?;
+            let device: OtaDevice = device.clone().try_into().map_err(|err: toml::de::Error| {
+                described(path, &e.name, &format!("{key} in the sizes file: {err}"))
+            })?;
+            let size = MosSize::new(Flavour::parse(&device.model)?, device.finger_w, device.l)?;
+            Ok((size, device.fingers))
+        }
+        (None, [true, true, true, true]) => {
+            let flavour = Flavour::parse(e.flavour.as_deref().unwrap_or_default())?;
+            let size = MosSize::new(flavour, e.w.unwrap_or_default(), e.l.unwrap_or_default())?;
+            Ok((size, e.fingers.unwrap_or_default()))
+        }
+        _ => Err(described(
+            path,
+            &e.name,
+            "give either sizing, or all of flavour, w, l and fingers",
+        )),
+    }
+}
+
+/// A chopper quad from its entry or a switch of the sizes file
+fn chopper(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<ChopperQuad> {
+    let explicit = [
+        e.w.is_some(),
+        e.ln.is_some(),
+        e.lp.is_some(),
+        e.n_fingers.is_some(),
+        e.p_fingers.is_some(),
+    ];
+    let (n, p, nf, pf) = match (&e.sizing, explicit) {
+        (Some(key), [false, false, false, false, false]) => {
+            let sizes = sizes.ok_or_else(|| {
+                described(
+                    path,
+                    &e.name,
+                    "takes its size from the sizing, but the description names no sizes file",
+                )
+            })?;
+            let s = sizes
+                .switch
+                .iter()
+                .find(|s| &s.name == key)
+                .ok_or_else(|| {
+                    let known: Vec<&str> = sizes.switch.iter().map(|s| s.name.as_str()).collect();
+                    described(
+                        path,
+                        &e.name,
+                        &format!(
+                            "sizing = \"{key}\" names no switch of the sizes file (allowed: {})",
+                            known.join(", ")
+                        ),
+                    )
+                })?;
+            (
+                MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
+                MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
+                s.n_fingers,
+                s.p_fingers,
+            )
+        }
+        (None, [true, true, true, true, true]) => {
+            let w = e.w.unwrap_or_default();
+            (
+                MosSize::new(Flavour::NfetLvt, w, e.ln.unwrap_or_default())?,
+                MosSize::new(Flavour::PfetLvt, w, e.lp.unwrap_or_default())?,
+                e.n_fingers.unwrap_or_default(),
+                e.p_fingers.unwrap_or_default(),
+            )
+        }
+        _ => {
+            return Err(described(
+                path,
+                &e.name,
+                "give either sizing, or all of w, ln, lp, n_fingers and p_fingers",
+            ));
+        }
+    };
+    ChopperQuad::new(&e.name, n, p, nf, pf)
 }
 
 /// Read a library description and build every cell in memory

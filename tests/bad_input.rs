@@ -184,3 +184,111 @@ fn build_writes_three_views_of_a_good_description() {
         assert!(p.is_file(), "{}", p.display());
     }
 }
+
+#[test]
+fn build_fails_cleanly_on_each_bad_mos_description() {
+    let cases: [(&str, &[&str]); 15] = [
+        (
+            "mos_flavour_nokit.toml",
+            &[
+                "flavour 'nokit'",
+                "allowed: nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt",
+            ],
+        ),
+        (
+            "mos_narrow.toml",
+            &["w = 0.415 um", "least width of 0.42 um"],
+        ),
+        (
+            "mos_short.toml",
+            &["l = 0.145 um", "least length of 0.15 um for nfet_01v8"],
+        ),
+        (
+            "mos_short_pfet_lvt.toml",
+            &["l = 0.3 um", "least length of 0.35 um for pfet_01v8_lvt"],
+        ),
+        (
+            "mos_short_pfet_lvt_step.toml",
+            &["l = 0.345 um", "least length of 0.35 um for pfet_01v8_lvt"],
+        ),
+        (
+            "mos_long.toml",
+            &[
+                "l = 20.2 um",
+                "no model bin",
+                "lengths 0.15 to below 20.2 um",
+            ],
+        ),
+        ("mos_zero_fingers.toml", &["fingers = 0", "at least one"]),
+        ("mos_off_grid.toml", &["w = 1.002 um", "off the 5 nm grid"]),
+        (
+            "mos_pair_odd.toml",
+            &["fingers = 3", "even number of fingers, at least 2"],
+        ),
+        (
+            "mos_quad_one_row.toml",
+            &["fingers = 2", "at least two rows"],
+        ),
+        (
+            "mos_chopper_zero.toml",
+            &["n_fingers = 0", "at least one finger"],
+        ),
+        (
+            "mos_sizing_nokit.toml",
+            &[
+                "sizing = \"ota.nokit\"",
+                "names no OTA device of the sizes file",
+            ],
+        ),
+        (
+            "mos_sizing_and_fingers.toml",
+            &["give either sizing, or all of flavour, w, l and fingers"],
+        ),
+        (
+            "mos_unknown_key.toml",
+            &["unknown field `nf`", "expected one of `name`, `sizing`"],
+        ),
+        ("mos_missing.toml", &["No such file"]),
+    ];
+
+    // Run every case before judging, so that one report names every failure
+    let mut failures = Vec::new();
+    for (case, says) in cases {
+        let out = common::scratch(&format!("bad_{case}"));
+        let (ok, stderr, written) = build(case, &out);
+        println!("{case}: {}", stderr.trim());
+        if ok {
+            failures.push(format!("{case} must fail"));
+        }
+        for part in says {
+            if !stderr.contains(part) {
+                failures.push(format!("{case} must say '{part}', said: {}", stderr.trim()));
+            }
+        }
+        if written != 0 {
+            failures.push(format!(
+                "{case} wrote {written} files; it must write no view"
+            ));
+        }
+    }
+    assert!(failures.is_empty(), "{failures:#?}");
+}
+
+#[test]
+fn build_writes_three_views_of_each_mos_description_at_a_size_limit() {
+    for case in [
+        "mos_least_width.toml",
+        "mos_least_length.toml",
+        "mos_least_length_pfet_lvt.toml",
+        "mos_longest.toml",
+    ] {
+        let out = common::scratch(&format!("good_{case}"));
+        let (ok, stderr, written) = build(case, &out);
+        println!("{case}: ok = {ok}, {written} files {}", stderr.trim());
+        assert!(ok, "{case}: {stderr}");
+        assert_eq!(written, 3, "{case}");
+        for p in terac::library::view_paths(&out, "mos_case") {
+            assert!(p.is_file(), "{}", p.display());
+        }
+    }
+}

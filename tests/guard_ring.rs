@@ -100,9 +100,72 @@ fn ring_inner(cell: &Cell, implant: Layer) -> Option<Rect> {
         .map(|outer| outer.grow(-RING_WIDTH))
 }
 
+/// Groups of touching tap shapes: a ring with the tap stripes that run into it
+fn tap_groups(cell: &Cell) -> Vec<Rect> {
+    let mut groups: Vec<Rect> = Vec::new();
+    for t in cell.on(TAP) {
+        let mut merged = *t;
+        let mut rest = Vec::new();
+        for g in groups {
+            if g.x0 <= merged.x1 && merged.x0 <= g.x1 && g.y0 <= merged.y1 && merged.y0 <= g.y1 {
+                merged = merged.union(&g);
+            } else {
+                rest.push(g);
+            }
+        }
+        rest.push(merged);
+        groups = rest;
+    }
+    groups
+}
+
+#[test]
+fn every_mos_diffusion_sits_inside_a_closed_ring_of_its_kind() {
+    let mut seen = 0;
+    for c in common::library() {
+        let diffs: Vec<Rect> = c.layout.on(terac::tech::DIFF).copied().collect();
+        if diffs.is_empty() {
+            continue;
+        }
+        seen += 1;
+        let rings: Vec<Rect> = tap_groups(&c.layout)
+            .into_iter()
+            .map(|g| g.grow(-RING_WIDTH))
+            .filter(|inner| closed(&c.layout, TAP, inner) && closed(&c.layout, MET1, inner))
+            .collect();
+        for d in &diffs {
+            let p_device = c.layout.on(PSDM).any(|i| i.overlaps(d));
+            let ring = rings
+                .iter()
+                .find(|r| r.contains(d.x0, d.y0) && r.contains(d.x1, d.y1));
+            let ring = ring
+                .unwrap_or_else(|| panic!("{}: diffusion {d:?} in no closed ring", c.layout.name));
+            let bottom = Rect::new(
+                ring.x0 - RING_WIDTH,
+                ring.y0 - RING_WIDTH,
+                ring.x1 + RING_WIDTH,
+                ring.y0,
+            );
+            let ring_tap = c.layout.on(TAP).find(|t| **t == bottom).copied();
+            let tap_p = ring_tap.is_some_and(|t| c.layout.on(PSDM).any(|i| i.overlaps(&t)));
+            assert_ne!(
+                p_device, tap_p,
+                "{}: a p device needs an n-tap ring and an n device a p-tap ring",
+                c.layout.name
+            );
+        }
+        println!(
+            "{}: {} diffusions, each in a closed ring of its kind",
+            c.layout.name,
+            diffs.len()
+        );
+    }
+    assert!(seen >= 4, "the library has MOS cells");
+}
+
 #[test]
 fn every_library_cell_sits_inside_its_rings() {
-    for c in common::library() {
+    for c in common::strip_cells().into_iter().chain(common::mim_cells()) {
         let inner = ring_inner(&c.layout, PSDM).expect("a p-tap ring");
         assert!(closed(&c.layout, TAP, &inner), "{}", c.layout.name);
         let inside = |r: &Rect, b: &Rect| b.contains(r.x0, r.y0) && b.contains(r.x1, r.y1);

@@ -18,7 +18,7 @@ fn mim_arrays() -> Vec<MimArray> {
         .into_iter()
         .filter_map(|a| match a {
             Array::Mim(m) => Some(m),
-            Array::Strip(_) => None,
+            _ => None,
         })
         .collect()
 }
@@ -30,17 +30,30 @@ fn mim(name: &str) -> MimArray {
         .unwrap_or_else(|| panic!("no MiM array {name}"))
 }
 
-/// The placement of any array: a strip array is one row
-fn placement_of(a: &Array) -> Placement {
-    match a {
-        Array::Strip(s) => Placement::new(
-            s.pattern.len(),
-            1,
-            s.pattern.iter().map(|&d| Some(d)).collect(),
-        )
-        .unwrap(),
-        Array::Mim(m) => m.placement.clone(),
-    }
+/// The placement of an array of matched devices: a strip array is one row, and a MOS cell is
+/// its fingers row by row with the dummies left empty. A chopper quad has none, because its four
+/// gates are separate devices drawn as mirror images, which the arrays bench compares.
+fn placement_of(a: &Array) -> Option<Placement> {
+    let rows = match a {
+        Array::Strip(s) => {
+            return Some(
+                Placement::new(
+                    s.pattern.len(),
+                    1,
+                    s.pattern.iter().map(|&d| Some(d)).collect(),
+                )
+                .unwrap(),
+            );
+        }
+        Array::Mim(m) => return Some(m.placement.clone()),
+        Array::Transistor(t) => t.rows().unwrap(),
+        Array::Pair(p) => p.rows().unwrap(),
+        Array::Quad(q) => q.rows().unwrap(),
+        Array::Chopper(_) => return None,
+    };
+    let cols = rows.rows[0].fingers.len();
+    let cells = rows.rows.iter().flat_map(|r| r.order()).collect();
+    Some(Placement::new(cols, rows.rows.len(), cells).unwrap())
 }
 
 fn keys(m: &MimArray) -> Vec<char> {
@@ -112,7 +125,13 @@ fn every_array_the_library_builds_is_common_centroid_about_both_axes() {
     let all = library_arrays();
     assert!(all.iter().any(|a| matches!(a, Array::Mim(_))));
     for a in &all {
-        let p = placement_of(a);
+        let Some(p) = placement_of(a) else {
+            println!(
+                "{}: four gates drawn as mirror images, no common centroid to check",
+                a.name()
+            );
+            continue;
+        };
         for o in p.offsets() {
             println!(
                 "{}: device {} off the centre by {} and {} steps",

@@ -29,18 +29,33 @@ fn arrays_bench() -> String {
     text.lines().skip(1).map(|l| format!("{l}\n")).collect()
 }
 
-/// One ratio for every device of the library but each cell's reference device; a strip device
-/// has a `_p` port and a MiM device a `_top` port
+/// The ratio figures of the library: one for every device but each cell's reference device
+/// (a strip device has a `_p` port and a MiM device a `_top` port), one for a pair or quad
+/// (`a_d b_d`), three for a chopper quad (`p1 p2`) and none for a single transistor (`d g s`)
 fn figure_count() -> usize {
     common::library()
         .iter()
         .map(|c| {
-            c.netlist
-                .ports
+            let ports = &c.netlist.ports;
+            let has = |name: &str| ports.iter().any(|p| p == name);
+            let ends = ports
                 .iter()
                 .filter(|p| p.ends_with("_p") || p.ends_with("_top"))
-                .count()
-                - 1
+                .count();
+            if has("p1") && has("p2") {
+                3
+            } else if has("a_d") && has("b_d") {
+                1
+            } else if has("d") && has("g") && has("s") {
+                0
+            } else if ends >= 2 {
+                ends - 1
+            } else {
+                panic!(
+                    "cell {} has ports {ports:?}, of no kind the arrays bench measures",
+                    c.netlist.name
+                )
+            }
         })
         .sum()
 }

@@ -81,7 +81,20 @@ fn lef_pins_equal_the_labelled_ports() {
             .devices
             .iter()
             .all(|d| d.model == mim_array::MODEL);
+        // MOS cells label their rings on met1 and their terminals on met2 to met4
+        let mos = c.layout.on(terac::tech::DIFF).count() > 0;
         for l in &c.layout.labels {
+            if mos {
+                let ring = l.text == "sub" || l.text == "vnw";
+                assert_eq!(
+                    l.layer == MET1_LABEL,
+                    ring,
+                    "label {} of {}",
+                    l.text,
+                    c.layout.name
+                );
+                continue;
+            }
             let top_plate = mim && l.text.ends_with("_top");
             let want = if top_plate { MET3_LABEL } else { MET1_LABEL };
             assert_eq!(l.layer, want, "label {} of {}", l.text, c.layout.name);
@@ -172,7 +185,7 @@ fn mim_netlist_uses_the_kit_model_with_the_top_plate_first() {
 
 #[test]
 fn every_unit_in_the_netlist_is_drawn_once() {
-    for c in common::library() {
+    for c in common::strip_cells().into_iter().chain(common::mim_cells()) {
         let bodies = c.layout.on(terac::tech::POLY_RES).count() + c.layout.on(CAPM).count();
         assert_eq!(bodies, c.netlist.devices.len(), "{}", c.layout.name);
     }

@@ -1,7 +1,9 @@
 //! Primitive cells
 
+pub mod chopper;
 pub mod guard_ring;
 pub mod mim_array;
+pub mod mos;
 pub mod placement;
 pub mod res_strip;
 

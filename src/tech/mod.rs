@@ -2,6 +2,7 @@
 
 use crate::error::{Error, Result};
 
+pub mod mos;
 pub mod rules;
 
 /// Manufacturing grid in nm
@@ -27,6 +28,7 @@ impl Layer {
 
 // Front end
 pub const NWELL: Layer = Layer::new("nwell", 64, 20);
+pub const DIFF: Layer = Layer::new("diff", 65, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
 pub const POLY: Layer = Layer::new("poly", 66, 20);
 pub const POLY_RES: Layer = Layer::new("poly.res", 66, 13);
@@ -35,6 +37,7 @@ pub const NPC: Layer = Layer::new("npc", 95, 20);
 pub const PSDM: Layer = Layer::new("psdm", 94, 20);
 pub const NSDM: Layer = Layer::new("nsdm", 93, 44);
 pub const URPM: Layer = Layer::new("urpm", 79, 20);
+pub const LVTN: Layer = Layer::new("lvtn", 125, 44);
 
 // Interconnect
 pub const LI1: Layer = Layer::new("li1", 67, 20);
@@ -61,10 +64,10 @@ pub const MET4_PIN: Layer = Layer::new("met4.pin", 71, 16);
 pub const CAPM: Layer = Layer::new("capm", 89, 44);
 
 /// Every layer that the generators draw
-pub const LAYERS: [Layer; 29] = [
-    NWELL, TAP, POLY, POLY_RES, LICON, NPC, PSDM, NSDM, URPM, LI1, LI1_LABEL, LI1_PIN, MCON, MET1,
-    MET1_LABEL, MET1_PIN, VIA, MET2, MET2_LABEL, MET2_PIN, VIA2, MET3, MET3_LABEL, MET3_PIN, VIA3,
-    MET4, MET4_LABEL, MET4_PIN, CAPM,
+pub const LAYERS: [Layer; 31] = [
+    NWELL, DIFF, TAP, LVTN, POLY, POLY_RES, LICON, NPC, PSDM, NSDM, URPM, LI1, LI1_LABEL, LI1_PIN,
+    MCON, MET1, MET1_LABEL, MET1_PIN, VIA, MET2, MET2_LABEL, MET2_PIN, VIA2, MET3, MET3_LABEL,
+    MET3_PIN, VIA3, MET4, MET4_LABEL, MET4_PIN, CAPM,
 ];
 
 /// Routing layers that carry nets, with the LEF name, pin and label layers

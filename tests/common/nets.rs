@@ -1,10 +1,12 @@
 //! Nets of a flat layout, traced through metal and cuts, for tests that read placement from shapes
 #![allow(dead_code)]
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
 
 use terac::layout::{Cell, Rect};
-use terac::tech::{CAPM, LI1, Layer, MCON, MET1, MET2, MET3, MET4, VIA, VIA2, VIA3, metal_of};
+use terac::tech::{
+    CAPM, LI1, LICON, Layer, MCON, MET1, MET2, MET3, MET4, POLY, VIA, VIA2, VIA3, metal_of,
+};
 
 /// Closed rectangles that overlap or share an edge
 pub fn touches(a: &Rect, b: &Rect) -> bool {
@@ -127,6 +129,176 @@ impl Nets {
         (0..self.shapes.len()).find(|&i| {
             let (l, s) = self.shapes[i];
             l == layer && s.x0 <= r.x0 && s.y0 <= r.y0 && s.x1 >= r.x1 && s.y1 >= r.y1
+        })
+    }
+
+    /// The label of a shape's net: its one name, "?" for an unlabelled net, or the names joined
+    /// by '+' where labels of several names meet
+    pub fn name(&mut self, shape: usize) -> String {
+        let root = find(&mut self.parent, shape);
+        match self.names.get(&root) {
+            None => "?".into(),
+            Some(list) => list.join("+"),
+        }
+    }
+}
+
+/// Shape indices by grid square, so that a query looks only at shapes near it
+pub struct Buckets {
+    size: i64,
+    squares: HashMap<(i64, i64), Vec<usize>>,
+}
+
+impl Buckets {
+    pub fn new(size: i64) -> Buckets {
+        Buckets {
+            size,
+            squares: HashMap::new(),
+        }
+    }
+
+    /// Squares that a closed rectangle covers
+    fn squares_of(&self, r: &Rect) -> impl Iterator<Item = (i64, i64)> + use<> {
+        let s = self.size;
+        let (x0, x1) = (r.x0.div_euclid(s), r.x1.div_euclid(s));
+        let (y0, y1) = (r.y0.div_euclid(s), r.y1.div_euclid(s));
+        (x0..=x1).flat_map(move |x| (y0..=y1).map(move |y| (x, y)))
+    }
+
+    pub fn insert(&mut self, index: usize, r: &Rect) {
+        for key in self.squares_of(r).collect::<Vec<_>>() {
+            self.squares.entry(key).or_default().push(index);
+        }
+    }
+
+    /// Indices of shapes in the squares that a rectangle covers, each once and in order; the
+    /// caller tests each against the rectangle
+    pub fn near(&self, r: &Rect) -> Vec<usize> {
+        let mut out: Vec<usize> = self
+            .squares_of(r)
+            .filter_map(|key| self.squares.get(&key))
+            .flatten()
+            .copied()
+            .collect();
+        out.sort_unstable();
+        out.dedup();
+        out
+    }
+
+    /// Every list of indices that share a square
+    pub fn lists(&self) -> impl Iterator<Item = &Vec<usize>> {
+        self.squares.values()
+    }
+}
+
+/// Side of a bucket square in nm
+const BUCKET: i64 = 4000;
+
+/// Conductors from poly up: as `Nets`, and poly joined to li1 through a licon over poly, so that
+/// a gate finger takes the name of the net its gate is wired to. Shapes are bucketed by position,
+/// so that cells of thousands of fingers trace in time near their shape count.
+pub struct PolyNets {
+    pub shapes: Vec<(Layer, Rect)>,
+    parent: Vec<usize>,
+    names: HashMap<usize, Vec<String>>,
+    buckets: BTreeMap<Layer, Buckets>,
+}
+
+impl PolyNets {
+    pub fn trace(cell: &Cell) -> PolyNets {
+        let conductors = [POLY, LI1, MET1, MET2, MET3, MET4, CAPM];
+        let shapes: Vec<(Layer, Rect)> = cell
+            .shapes
+            .iter()
+            .filter(|s| conductors.contains(&s.layer))
+            .map(|s| (s.layer, s.rect))
+            .collect();
+        let mut buckets: BTreeMap<Layer, Buckets> = conductors
+            .iter()
+            .map(|&l| (l, Buckets::new(BUCKET)))
+            .collect();
+        for (i, (layer, r)) in shapes.iter().enumerate() {
+            buckets.get_mut(layer).expect("a conductor").insert(i, r);
+        }
+        let mut parent: Vec<usize> = (0..shapes.len()).collect();
+
+        // Join shapes of one layer that touch
+        for b in buckets.values() {
+            for list in b.lists() {
+                for (k, &i) in list.iter().enumerate() {
+                    for &j in &list[k + 1..] {
+                        if touches(&shapes[i].1, &shapes[j].1) {
+                            join(&mut parent, i, j);
+                        }
+                    }
+                }
+            }
+        }
+
+        // Join the two layers of every cut
+        let hits = |layer: Layer, r: &Rect| -> Vec<usize> {
+            buckets[&layer]
+                .near(r)
+                .into_iter()
+                .filter(|&i| shapes[i].1.overlaps(r))
+                .collect()
+        };
+        for s in &cell.shapes {
+            let pair = if s.layer == LICON {
+                Some((POLY, LI1))
+            } else if s.layer == MCON {
+                Some((LI1, MET1))
+            } else if s.layer == VIA {
+                Some((MET1, MET2))
+            } else if s.layer == VIA2 {
+                Some((MET2, MET3))
+            } else if s.layer == VIA3 {
+                let over_capm = !hits(CAPM, &s.rect).is_empty();
+                Some((if over_capm { CAPM } else { MET3 }, MET4))
+            } else {
+                None
+            };
+            let Some((a, b)) = pair else { continue };
+            let (below, above) = (hits(a, &s.rect), hits(b, &s.rect));
+            for &i in &below {
+                for &j in &above {
+                    join(&mut parent, i, j);
+                }
+            }
+        }
+
+        // Name nets from labels on metal
+        let mut names: HashMap<usize, Vec<String>> = HashMap::new();
+        for l in &cell.labels {
+            let Some(metal) = metal_of(l.layer) else {
+                continue;
+            };
+            let spot = Rect::new(l.x, l.y, l.x, l.y);
+            let first = buckets[&metal.drawn]
+                .near(&spot)
+                .into_iter()
+                .find(|&i| shapes[i].1.contains(l.x, l.y));
+            if let Some(i) = first {
+                let root = find(&mut parent, i);
+                let list = names.entry(root).or_default();
+                if !list.contains(&l.text) {
+                    list.push(l.text.clone());
+                }
+            }
+        }
+        PolyNets {
+            shapes,
+            parent,
+            names,
+            buckets,
+        }
+    }
+
+    /// Index of the first shape on a layer that contains the given rectangle
+    pub fn shape_over(&self, layer: Layer, r: &Rect) -> Option<usize> {
+        self.buckets.get(&layer)?.near(r).into_iter().find(|&i| {
+            let s = self.shapes[i].1;
+            s.x0 <= r.x0 && s.y0 <= r.y0 && s.x1 >= r.x1 && s.y1 >= r.y1
         })
     }
 

@@ -1,0 +1,7 @@
+# Bad input: a length of 0.3 um, below the least length of pfet_01v8_lvt
+[[transistor]]
+name = "mos_case"
+flavour = "pfet_01v8_lvt"
+w = 1.0
+l = 0.3
+fingers = 2

@@ -1,0 +1,1022 @@
+//! MOS cells against their netlists
+
+mod common;
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::time::Instant;
+
+use common::nets::{Buckets, Nets, PolyNets, touches};
+use terac::layout::{Cell, Rect};
+use terac::library::{Array, arrays};
+use terac::primitives::Built;
+use terac::primitives::mos::{
+    CrossQuad, MatchedPair, MosSize, NWELL_NET, RowSet, SUB_NET, Transistor,
+};
+use terac::primitives::placement::Placement;
+use terac::tech::mos::Flavour;
+use terac::tech::{DIFF, LI1, LVTN, Layer, MET2, NSDM, POLY, PSDM};
+
+/// Side of a bucket square in nm
+const BUCKET: i64 = 4000;
+
+/// What a finger is: model, finger width and length in nm, and the net of its gate; a dummy's
+/// gate is the ring net
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+struct Kind {
+    model: String,
+    w: i64,
+    l: i64,
+    dummy: bool,
+    gate: String,
+}
+
+impl Kind {
+    fn describe(&self) -> String {
+        let what = if self.dummy { "dummy" } else { "device" };
+        format!(
+            "{what} {} w {} l {} nm, gate {}",
+            self.model, self.w, self.l, self.gate
+        )
+    }
+}
+
+/// Fingers of every kind
+type Counts = BTreeMap<Kind, usize>;
+
+/// A gate finger read from the shapes alone
+#[derive(Debug, Clone)]
+struct Gate {
+    /// Poly over diffusion
+    rect: Rect,
+    /// The poly shape that draws it
+    poly: Rect,
+    /// Index of its diffusion among the cell's diffusion shapes
+    diff: usize,
+    /// Position along the row
+    along: i64,
+    kind: Kind,
+}
+
+/// How far shapes of one layer cover a rectangle
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Cover {
+    Nothing,
+    Part,
+    Whole,
+}
+
+/// The shapes of one marker layer, bucketed
+struct Marker {
+    shapes: Vec<Rect>,
+    buckets: Buckets,
+}
+
+impl Marker {
+    fn of(cell: &Cell, layer: Layer) -> Marker {
+        let shapes: Vec<Rect> = cell.on(layer).copied().collect();
+        let mut buckets = Buckets::new(BUCKET);
+        for (i, r) in shapes.iter().enumerate() {
+            buckets.insert(i, r);
+        }
+        Marker { shapes, buckets }
+    }
+
+    fn cover(&self, r: &Rect) -> Cover {
+        let near: Vec<Rect> = self
+            .buckets
+            .near(r)
+            .into_iter()
+            .map(|i| self.shapes[i])
+            .filter(|s| s.overlaps(r))
+            .collect();
+        if near
+            .iter()
+            .any(|s| s.x0 <= r.x0 && s.y0 <= r.y0 && s.x1 >= r.x1 && s.y1 >= r.y1)
+        {
+            Cover::Whole
+        } else if near.is_empty() {
+            Cover::Nothing
+        } else {
+            Cover::Part
+        }
+    }
+}
+
+/// Every gate of a layout: poly over diffusion, measured along and across the finger, its
+/// flavour from the implant and the threshold marker, and its gate net traced through poly
+fn read_gates(cell: &Cell) -> Result<Vec<Gate>, String> {
+    let diffs: Vec<Rect> = cell.on(DIFF).copied().collect();
+    let mut diff_buckets = Buckets::new(BUCKET);
+    for (i, d) in diffs.iter().enumerate() {
+        diff_buckets.insert(i, d);
+    }
+    let nsdm = Marker::of(cell, NSDM);
+    let psdm = Marker::of(cell, PSDM);
+    let lvtn = Marker::of(cell, LVTN);
+    let mut nets = PolyNets::trace(cell);
+    let mut gates = Vec::new();
+    for poly in cell.on(POLY) {
+        for d in diff_buckets.near(poly) {
+            let diff = diffs[d];
+            if !poly.overlaps(&diff) {
+                continue;
+            }
+            let g = Rect::new(
+                poly.x0.max(diff.x0),
+                poly.y0.max(diff.y0),
+                poly.x1.min(diff.x1),
+                poly.y1.min(diff.y1),
+            );
+
+            // Measure: poly past the diffusion at both ends, diffusion past the poly at both sides
+            let vertical = poly.y0 < g.y0 && poly.y1 > g.y1 && diff.x0 < g.x0 && diff.x1 > g.x1;
+            let horizontal = poly.x0 < g.x0 && poly.x1 > g.x1 && diff.y0 < g.y0 && diff.y1 > g.y1;
+            let (w, l, along) = match (vertical, horizontal) {
+                (true, false) => (g.height(), g.width(), g.x0),
+                (false, true) => (g.width(), g.height(), g.y0),
+                _ => return Err(format!("poly {poly:?} does not cross diffusion {diff:?}")),
+            };
+
+            // Flavour from the implant and the threshold marker
+            let p = match (nsdm.cover(&g), psdm.cover(&g)) {
+                (Cover::Whole, Cover::Nothing) => false,
+                (Cover::Nothing, Cover::Whole) => true,
+                (n, p) => return Err(format!("gate {g:?} has nsdm {n:?} and psdm {p:?}")),
+            };
+            let lvt = match lvtn.cover(&g) {
+                Cover::Whole => true,
+                Cover::Nothing => false,
+                Cover::Part => return Err(format!("gate {g:?} is partly under lvtn")),
+            };
+            let flavour = match (p, lvt) {
+                (false, false) => Flavour::Nfet,
+                (true, false) => Flavour::Pfet,
+                (false, true) => Flavour::NfetLvt,
+                (true, true) => Flavour::PfetLvt,
+            };
+
+            // Gate net: the ring net for a dummy, a port for a device
+            let shape = nets.shape_over(POLY, &g).expect("the gate's own poly");
+            let net = nets.name(shape);
+            let dummy = net == SUB_NET || net == NWELL_NET;
+            if !dummy && (net == "?" || net.contains('+')) {
+                return Err(format!("gate {g:?} is wired to net {net}"));
+            }
+            gates.push(Gate {
+                rect: g,
+                poly: *poly,
+                diff: d,
+                along,
+                kind: Kind {
+                    model: flavour.model().into(),
+                    w,
+                    l,
+                    dummy,
+                    gate: net,
+                },
+            });
+        }
+    }
+
+    // Refuse gates that touch, which no finger row draws
+    let mut buckets = Buckets::new(BUCKET);
+    for (i, g) in gates.iter().enumerate() {
+        buckets.insert(i, &g.rect);
+    }
+    for (i, g) in gates.iter().enumerate() {
+        if let Some(j) = buckets
+            .near(&g.rect)
+            .into_iter()
+            .find(|&j| j > i && touches(&g.rect, &gates[j].rect))
+        {
+            return Err(format!("gates {:?} and {:?} touch", g.rect, gates[j].rect));
+        }
+    }
+    Ok(gates)
+}
+
+/// Gates of every diffusion in order along it, the diffusions from the bottom up
+fn rows_of(gates: &[Gate], cell: &Cell) -> Vec<Vec<Gate>> {
+    let diffs: Vec<Rect> = cell.on(DIFF).copied().collect();
+    let mut by_diff: BTreeMap<usize, Vec<Gate>> = BTreeMap::new();
+    for g in gates {
+        by_diff.entry(g.diff).or_default().push(g.clone());
+    }
+    let mut rows: Vec<(Rect, Vec<Gate>)> = by_diff
+        .into_iter()
+        .map(|(d, mut row)| {
+            row.sort_by_key(|g| g.along);
+            (diffs[d], row)
+        })
+        .collect();
+    rows.sort_by_key(|(d, _)| (d.y0, d.x0));
+    rows.into_iter().map(|(_, row)| row).collect()
+}
+
+/// Fingers of a layout by kind; every row must end in a dummy at both ends
+fn layout_counts(cell: &Cell) -> Result<Counts, String> {
+    let gates = read_gates(cell)?;
+    if gates.is_empty() {
+        return Err("the layout has no gate".into());
+    }
+    for row in rows_of(&gates, cell) {
+        let (first, last) = (&row[0], &row[row.len() - 1]);
+        if !first.kind.dummy || !last.kind.dummy {
+            return Err(format!(
+                "the row of gates from {:?} to {:?} does not end in a dummy at both ends",
+                first.rect, last.rect
+            ));
+        }
+    }
+    let mut counts = Counts::new();
+    for g in gates {
+        *counts.entry(g.kind).or_default() += 1;
+    }
+    Ok(counts)
+}
+
+/// A length in µm as written on a device line, in nm
+fn nm(what: &str, text: &str) -> Result<i64, String> {
+    let um: f64 = text
+        .parse()
+        .map_err(|_| format!("{what}={text} is no number"))?;
+    let nm = um * 1000.0;
+    if !nm.is_finite() || nm <= 0.0 || (nm - nm.round()).abs() > 1e-6 {
+        return Err(format!("{what}={text} is no positive whole number of nm"));
+    }
+    Ok(nm.round() as i64)
+}
+
+/// Fingers of a written netlist by kind, summing m; a line named as a dummy counts apart
+fn netlist_counts(spice: &str) -> Result<Counts, String> {
+    let mut counts = Counts::new();
+    let (mut opened, mut closed) = (false, false);
+    for (n, line) in spice.lines().enumerate() {
+        let line = line.trim();
+        let at = || format!("line {}: {line}", n + 1);
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        if line.starts_with(".subckt ") && !opened {
+            opened = true;
+            continue;
+        }
+        if line.starts_with(".ends") && opened && !closed {
+            closed = true;
+            continue;
+        }
+        let Some(rest) = line.strip_prefix('X').filter(|_| opened && !closed) else {
+            return Err(format!("unparsed {}", at()));
+        };
+
+        // Name, four nodes, model, parameters
+        let fields: Vec<&str> = rest.split_whitespace().collect();
+        if fields.len() < 6 {
+            return Err(format!("short device {}", at()));
+        }
+        let (name, gate, model) = (fields[0], fields[2], fields[5]);
+        let flavour = Flavour::parse(model).map_err(|e| format!("{e}; {}", at()))?;
+        if flavour.model() != model {
+            return Err(format!(
+                "model {model} is not the kit's full name; {}",
+                at()
+            ));
+        }
+        let mut params: BTreeMap<&str, &str> = BTreeMap::new();
+        for f in &fields[6..] {
+            let Some((k, v)) = f.split_once('=') else {
+                return Err(format!("parameter {f} unparsed; {}", at()));
+            };
+            if !["w", "l", "mult", "m"].contains(&k) || params.insert(k, v).is_some() {
+                return Err(format!("parameter {k} unknown or repeated; {}", at()));
+            }
+        }
+        let get = |k: &str| {
+            params
+                .get(k)
+                .copied()
+                .ok_or_else(|| format!("no {k}; {}", at()))
+        };
+        let w = nm("w", get("w")?)?;
+        let l = nm("l", get("l")?)?;
+        let m: usize = get("m")?
+            .parse()
+            .map_err(|_| format!("m unparsed; {}", at()))?;
+        let mult: usize = get("mult")?
+            .parse()
+            .map_err(|_| format!("mult unparsed; {}", at()))?;
+        if m == 0 || mult != m {
+            return Err(format!(
+                "m={m} and mult={mult} must be equal and positive; {}",
+                at()
+            ));
+        }
+        let kind = Kind {
+            model: model.into(),
+            w,
+            l,
+            dummy: name.contains("dummy"),
+            gate: gate.into(),
+        };
+        *counts.entry(kind).or_default() += m;
+    }
+    if !closed {
+        return Err("no .subckt closed by .ends".into());
+    }
+    if counts.is_empty() {
+        return Err("the netlist has no device".into());
+    }
+    Ok(counts)
+}
+
+/// Compare the fingers of a written netlist with the gates of a layout, kind by kind; an error
+/// names every kind whose counts differ. Both must hold devices and dummies.
+fn compare(spice: &str, cell: &Cell) -> Result<Counts, String> {
+    let netlist = netlist_counts(spice)?;
+    let layout = layout_counts(cell)?;
+    let kinds: BTreeSet<&Kind> = netlist.keys().chain(layout.keys()).collect();
+    let differ: Vec<String> = kinds
+        .into_iter()
+        .filter_map(|k| {
+            let a = netlist.get(k).copied().unwrap_or(0);
+            let b = layout.get(k).copied().unwrap_or(0);
+            (a != b).then(|| format!("{}: netlist {a}, layout {b}", k.describe()))
+        })
+        .collect();
+    if !differ.is_empty() {
+        return Err(differ.join("; "));
+    }
+    for dummy in [false, true] {
+        if !netlist.keys().any(|k| k.dummy == dummy) {
+            let what = if dummy { "dummy" } else { "device" };
+            return Err(format!("no {what} in netlist and layout"));
+        }
+    }
+    Ok(netlist)
+}
+
+fn library() -> Vec<Array> {
+    arrays(&common::root().join("arrays/library.toml")).expect("library description")
+}
+
+fn mos_arrays() -> Vec<Array> {
+    library()
+        .into_iter()
+        .filter(|a| {
+            matches!(
+                a,
+                Array::Transistor(_) | Array::Pair(_) | Array::Quad(_) | Array::Chopper(_)
+            )
+        })
+        .collect()
+}
+
+fn pairs() -> Vec<MatchedPair> {
+    library()
+        .into_iter()
+        .filter_map(|a| match a {
+            Array::Pair(p) => Some(p),
+            _ => None,
+        })
+        .collect()
+}
+
+fn quads() -> Vec<CrossQuad> {
+    library()
+        .into_iter()
+        .filter_map(|a| match a {
+            Array::Quad(q) => Some(q),
+            _ => None,
+        })
+        .collect()
+}
+
+fn built(name: &str) -> Built {
+    let a = library()
+        .into_iter()
+        .find(|a| a.name() == name)
+        .unwrap_or_else(|| panic!("no cell {name}"));
+    a.build().unwrap_or_else(|e| panic!("{name}: {e}"))
+}
+
+#[test]
+fn every_mos_cell_has_the_fingers_of_its_netlist() {
+    let cells = mos_arrays();
+    let kinds = [
+        cells.iter().any(|a| matches!(a, Array::Transistor(_))),
+        cells.iter().any(|a| matches!(a, Array::Pair(_))),
+        cells.iter().any(|a| matches!(a, Array::Quad(_))),
+        cells.iter().any(|a| matches!(a, Array::Chopper(_))),
+    ];
+    assert_eq!(
+        kinds, [true; 4],
+        "transistor, pair, quad and chopper in the library"
+    );
+    for a in &cells {
+        let start = Instant::now();
+        let cell = a.build().unwrap_or_else(|e| panic!("{}: {e}", a.name()));
+        let counts = compare(&cell.netlist.to_spice(), &cell.layout)
+            .unwrap_or_else(|e| panic!("{}: {e}", a.name()));
+        println!(
+            "{}: netlist and layout agree ({:.2?})",
+            a.name(),
+            start.elapsed()
+        );
+        for (k, n) in &counts {
+            println!("  {n:5} x {}", k.describe());
+        }
+    }
+}
+
+/// Key of a finger in a pair or quad: A, B, '.' for a dummy, '?' for another net
+fn key(kind: &Kind) -> char {
+    match (kind.dummy, kind.gate.as_str()) {
+        (true, _) => '.',
+        (false, "a_g") => 'A',
+        (false, "b_g") => 'B',
+        _ => '?',
+    }
+}
+
+/// Keys of every row of a layout from the bottom, each left to right
+fn layout_orders(cell: &Cell) -> Vec<String> {
+    let gates = read_gates(cell).unwrap_or_else(|e| panic!("{}: {e}", cell.name));
+    rows_of(&gates, cell)
+        .iter()
+        .map(|row| row.iter().map(|g| key(&g.kind)).collect())
+        .collect()
+}
+
+/// Keys of every row of a row set, each left to right
+fn set_orders(set: &RowSet) -> Vec<String> {
+    set.rows
+        .iter()
+        .map(|row| {
+            row.order()
+                .iter()
+                .map(|d| match d {
+                    None => '.',
+                    Some(0) => 'A',
+                    Some(1) => 'B',
+                    Some(_) => '?',
+                })
+                .collect()
+        })
+        .collect()
+}
+
+/// Whole ABBA groups and nothing else
+fn is_abba(order: &str) -> bool {
+    !order.is_empty()
+        && order.len().is_multiple_of(4)
+        && order.as_bytes().chunks(4).all(|c| c == b"ABBA")
+}
+
+#[test]
+fn abba_accepts_whole_groups_only() {
+    for (order, ok) in [
+        ("ABBA", true),
+        ("ABBAABBA", true),
+        ("ABBAAB", false),
+        ("ABBAABBAA", false),
+        ("BAAB", false),
+        ("ABAB", false),
+        ("ABBA?BBA", false),
+        ("", false),
+    ] {
+        println!("{order:?}: {}", is_abba(order));
+        assert_eq!(is_abba(order), ok, "{order:?}");
+    }
+}
+
+#[test]
+fn every_pair_is_abba_in_layout_and_rows() {
+    let pairs = pairs();
+    assert!(!pairs.is_empty(), "a matched pair in the library");
+    for p in pairs {
+        let cell = p.build().unwrap();
+        let drawn = layout_orders(&cell.layout);
+        let planned = set_orders(&p.rows().unwrap());
+        println!("{}: layout {drawn:?}, rows {planned:?}", p.name);
+        assert_eq!(drawn.len(), 1, "{}: one row", p.name);
+        let devices: String = drawn[0].chars().filter(|&c| c != '.').collect();
+        assert!(is_abba(&devices), "{}: {devices}", p.name);
+        assert_eq!(
+            devices.chars().filter(|&c| c == 'A').count(),
+            p.fingers,
+            "{}: fingers of a",
+            p.name
+        );
+        assert_eq!(drawn, planned, "{}: layout against rows", p.name);
+    }
+}
+
+/// A quad's placement as drawn: the device of every finger by row and column, dummies empty
+fn layout_placement(cell: &Cell) -> Result<Placement, String> {
+    let gates = read_gates(cell)?;
+    let rows = rows_of(&gates, cell);
+    let columns: Vec<i64> = gates
+        .iter()
+        .map(|g| g.along)
+        .collect::<BTreeSet<_>>()
+        .into_iter()
+        .collect();
+    let mut cells = vec![None; columns.len() * rows.len()];
+    let mut seen = vec![false; cells.len()];
+    for (r, row) in rows.iter().enumerate() {
+        for g in row {
+            let c = columns.binary_search(&g.along).expect("a column");
+            let at = r * columns.len() + c;
+            if seen[at] {
+                return Err(format!("two gates at row {r}, column {c}"));
+            }
+            seen[at] = true;
+            cells[at] = match key(&g.kind) {
+                '.' => None,
+                'A' => Some(0),
+                'B' => Some(1),
+                _ => return Err(format!("gate {:?} on net {}", g.rect, g.kind.gate)),
+            };
+        }
+    }
+    Placement::new(columns.len(), rows.len(), cells).map_err(|e| e.to_string())
+}
+
+/// A row set's placement: row by row from the bottom, finger by finger from the left
+fn set_placement(set: &RowSet) -> Placement {
+    let cols = set.rows[0].fingers.len();
+    assert!(
+        set.rows.iter().all(|r| r.fingers.len() == cols),
+        "rows of equal length"
+    );
+    let cells = set.rows.iter().flat_map(|r| r.order()).collect();
+    Placement::new(cols, set.rows.len(), cells).unwrap()
+}
+
+fn cells_of(p: &Placement) -> Vec<Option<usize>> {
+    (0..p.rows)
+        .flat_map(|r| (0..p.cols).map(move |c| p.at(c, r)))
+        .collect()
+}
+
+/// The leftmost column that holds a device finger
+fn first_device_column(p: &Placement) -> usize {
+    (0..p.cols)
+        .find(|&c| (0..p.rows).any(|r| p.at(c, r).is_some()))
+        .expect("a device column")
+}
+
+/// The leftmost device column moved one step left, into the empty column of end dummies
+fn moved_left(p: &Placement) -> Placement {
+    let c = first_device_column(p);
+    assert!(c > 0, "an empty column left of the devices");
+    let mut cells = cells_of(p);
+    for r in 0..p.rows {
+        cells[r * p.cols + c - 1] = cells[r * p.cols + c].take();
+    }
+    Placement::new(p.cols, p.rows, cells).unwrap()
+}
+
+/// The leftmost device column with every finger given to the other device
+fn flipped(p: &Placement) -> Placement {
+    let c = first_device_column(p);
+    let mut cells = cells_of(p);
+    for r in 0..p.rows {
+        let at = &mut cells[r * p.cols + c];
+        *at = at.map(|d| 1 - d);
+    }
+    Placement::new(p.cols, p.rows, cells).unwrap()
+}
+
+#[test]
+fn the_leftmost_device_column_is_the_one_moved() {
+    let keys = ['A', 'B'];
+    for (rows, moved, given) in [
+        (
+            [".BAAB.", ".ABBA."],
+            ["B.AAB.", "A.BBA."],
+            [".AAAB.", ".BBBA."],
+        ),
+        (
+            ["..BAAB", "..ABBA"],
+            [".B.AAB", ".A.BBA"],
+            ["..AAAB", "..BBBA"],
+        ),
+    ] {
+        let p = Placement::from_rows(&rows, &keys).unwrap();
+        let m = moved_left(&p).to_rows(&keys);
+        let g = flipped(&p).to_rows(&keys);
+        println!("{rows:?}: moved {m:?}, given to the other device {g:?}");
+        assert_eq!(m, moved);
+        assert_eq!(g, given);
+    }
+}
+
+#[test]
+fn every_quad_is_common_centroid_as_drawn_and_refused_with_a_column_moved() {
+    let quads = quads();
+    assert!(!quads.is_empty(), "a cross quad in the library");
+    for q in quads {
+        let start = Instant::now();
+        let cell = q.build().unwrap();
+        let drawn = layout_placement(&cell.layout).unwrap_or_else(|e| panic!("{}: {e}", q.name));
+        let planned = set_placement(&q.rows().unwrap());
+        println!(
+            "{}: {} rows of {} fingers ({:.2?})",
+            q.name,
+            drawn.rows,
+            drawn.cols,
+            start.elapsed()
+        );
+        if drawn.cols <= 40 {
+            for row in drawn.to_rows(&['A', 'B']) {
+                println!("  {row}");
+            }
+        }
+        assert_eq!(
+            (drawn.rows, drawn.cols),
+            (q.rows, 4 * q.groups + 2),
+            "{}: grid",
+            q.name
+        );
+        assert_eq!(drawn, planned, "{}: layout against rows", q.name);
+        drawn
+            .check_common_centroid()
+            .unwrap_or_else(|e| panic!("{} as drawn: {e}", q.name));
+        planned
+            .check_common_centroid()
+            .unwrap_or_else(|e| panic!("{} from its rows: {e}", q.name));
+
+        // Refuse the quad with its leftmost device column moved or given to the other device
+        for (what, p) in [
+            ("column moved one step left", moved_left(&drawn)),
+            ("column given to the other device", flipped(&drawn)),
+        ] {
+            let err = p
+                .check_common_centroid()
+                .expect_err(&format!("{}: {what}", q.name))
+                .to_string();
+            println!("  {what}: {err}");
+            assert!(err.contains("not common-centroid"), "{err}");
+        }
+    }
+}
+
+/// One device line rewritten by a function of its fields
+fn edit_line(spice: &str, device: &str, f: impl Fn(&mut Vec<String>)) -> String {
+    let mut found = false;
+    let lines: Vec<String> = spice
+        .lines()
+        .map(|line| {
+            let mut fields: Vec<String> = line.split_whitespace().map(String::from).collect();
+            if fields.first().map(String::as_str) == Some(device) {
+                found = true;
+                f(&mut fields);
+                fields.join(" ")
+            } else {
+                line.to_string()
+            }
+        })
+        .collect();
+    assert!(found, "no line of {device}");
+    lines.join("\n") + "\n"
+}
+
+/// One device line with its finger count changed in both m and mult
+fn with_fingers(spice: &str, device: &str, delta: i64) -> String {
+    edit_line(spice, device, |fields| {
+        for f in fields.iter_mut() {
+            for k in ["m", "mult"] {
+                if let Some(v) = f.strip_prefix(&format!("{k}=")) {
+                    let n: i64 = v.parse().unwrap();
+                    *f = format!("{k}={}", n + delta);
+                }
+            }
+        }
+    })
+}
+
+/// One parameter of a device line set to a new value
+fn with_param(spice: &str, device: &str, key: &str, value: &str) -> String {
+    edit_line(spice, device, |fields| {
+        let f = fields
+            .iter_mut()
+            .find(|f| f.starts_with(&format!("{key}=")))
+            .expect("the parameter");
+        *f = format!("{key}={value}");
+    })
+}
+
+/// A layout with one poly shape replaced, or taken out where `to` is None
+fn with_poly(cell: &Cell, from: Rect, to: Option<Rect>) -> Cell {
+    let mut out = cell.clone();
+    let i = out
+        .shapes
+        .iter()
+        .position(|s| s.layer == POLY && s.rect == from)
+        .expect("the poly shape");
+    match to {
+        Some(r) => out.shapes[i].rect = r,
+        None => {
+            out.shapes.remove(i);
+        }
+    }
+    out
+}
+
+/// A layout with every shape of one layer changed by a function; None takes a shape out
+fn with_layer(cell: &Cell, layer: Layer, f: impl Fn(Rect) -> Option<Rect>) -> Cell {
+    let mut out = cell.clone();
+    out.shapes = cell
+        .shapes
+        .iter()
+        .filter_map(|s| {
+            if s.layer != layer {
+                return Some(s.clone());
+            }
+            f(s.rect).map(|rect| terac::layout::Shape { layer, rect })
+        })
+        .collect();
+    out
+}
+
+#[test]
+fn poly_tracing_names_metal_as_the_metal_tracing_does() {
+    for name in ["pair_pfet_2", "quad_nfet_12", "chop_small", "cap_pair_2"] {
+        let cell = built(name).layout;
+        let mut metal = Nets::trace(&cell);
+        let mut poly = PolyNets::trace(&cell);
+
+        // Match the two tracers' shapes, metal in the same order, poly left out of the first
+        let metal_shapes: Vec<usize> = (0..poly.shapes.len())
+            .filter(|&i| poly.shapes[i].0 != POLY)
+            .collect();
+        assert_eq!(
+            metal_shapes.len(),
+            metal.shapes.len(),
+            "{name}: shape count"
+        );
+        let mut named = BTreeSet::new();
+        for (i, &j) in metal_shapes.iter().enumerate() {
+            assert_eq!(metal.shapes[i], poly.shapes[j], "{name}: shape {i}");
+            let (a, b) = (metal.name(i), poly.name(j));
+            assert_eq!(a, b, "{name}: net of {:?}", metal.shapes[i]);
+            named.insert(a);
+        }
+        println!(
+            "{name}: {} shapes on {} named nets agree",
+            metal.shapes.len(),
+            named.len()
+        );
+        assert!(named.len() > 1, "{name}: nets named");
+    }
+}
+
+/// The comparison must refuse a changed input; print why
+fn refused(what: &str, spice: &str, cell: &Cell) -> String {
+    let err = compare(spice, cell).expect_err(what);
+    println!("{what}: {err}");
+    err
+}
+
+#[test]
+fn a_changed_netlist_fails_the_comparison() {
+    let cell = built("pair_nfet_4");
+    let spice = cell.netlist.to_spice();
+    println!("pair_nfet_4 netlist:\n{spice}");
+    compare(&spice, &cell.layout).expect("the unchanged cell");
+
+    // One finger more and one fewer, on a device and on a dummy
+    let dummy = cell
+        .netlist
+        .devices
+        .iter()
+        .find(|d| d.name.contains("dummy"))
+        .map(|d| format!("X{}", d.name))
+        .expect("a dummy line");
+    for delta in [1, -1] {
+        let err = refused(
+            &format!("device a, {delta:+} finger"),
+            &with_fingers(&spice, "Xa", delta),
+            &cell.layout,
+        );
+        assert!(err.contains("gate a_g: netlist"), "{err}");
+        refused(
+            &format!("{dummy}, {delta:+} finger"),
+            &with_fingers(&spice, &dummy, delta),
+            &cell.layout,
+        );
+    }
+
+    // Sizes one grid step off either way, another model, another gate net
+    for (key, value) in [
+        ("w", "1.995"),
+        ("w", "2.005"),
+        ("l", "0.495"),
+        ("l", "0.505"),
+    ] {
+        refused(
+            &format!("{key}={value}"),
+            &with_param(&spice, "Xa", key, value),
+            &cell.layout,
+        );
+    }
+    let lvt = edit_line(&spice, "Xa", |f| f[5] = Flavour::NfetLvt.model().into());
+    refused("model nfet_01v8_lvt", &lvt, &cell.layout);
+    let gate = edit_line(&spice, "Xa", |f| f[2] = "b_g".into());
+    refused("device a gated by b_g", &gate, &cell.layout);
+
+    // Garbled and missing lines
+    for (what, text) in [
+        ("m without mult", with_param(&spice, "Xa", "m", "5")),
+        ("m=0 and mult=0", with_fingers(&spice, "Xa", -4)),
+        ("w unparsed", with_param(&spice, "Xa", "w", "2u")),
+        (
+            "no l",
+            edit_line(&spice, "Xa", |f| f.retain(|p| !p.starts_with("l="))),
+        ),
+        ("short line", edit_line(&spice, "Xa", |f| f.truncate(4))),
+        (
+            "unknown model",
+            edit_line(&spice, "Xa", |f| f[5] = "nfet_01v8".into()),
+        ),
+        (
+            "unknown parameter",
+            edit_line(&spice, "Xa", |f| f.push("nf=2".into())),
+        ),
+        ("device a left out", edit_line(&spice, "Xa", |f| f.clear())),
+        ("unparsed line", spice.replace(".ends", "R1 a b 1k\n.ends")),
+        ("no .ends", spice.replace(".ends", "*")),
+        ("empty netlist", String::new()),
+    ] {
+        refused(what, &text, &cell.layout);
+    }
+}
+
+#[test]
+fn a_changed_layout_fails_the_comparison() {
+    let cell = built("pair_nfet_4");
+    let spice = cell.netlist.to_spice();
+    let gates = read_gates(&cell.layout).unwrap();
+    let device = gates.iter().find(|g| !g.kind.dummy).expect("a device gate");
+    println!(
+        "pair_nfet_4: {} gates, device at {:?}",
+        gates.len(),
+        device.rect
+    );
+
+    // One device finger fewer
+    let err = refused(
+        "device poly taken out",
+        &spice,
+        &with_poly(&cell.layout, device.poly, None),
+    );
+    assert!(err.contains("netlist 4, layout 3"), "{err}");
+
+    // Either end dummy taken out
+    let dummies: Vec<&Gate> = gates.iter().filter(|g| g.kind.dummy).collect();
+    let left = dummies.iter().min_by_key(|g| g.along).unwrap();
+    let right = dummies.iter().max_by_key(|g| g.along).unwrap();
+    assert!(left.along < right.along);
+    for (what, g) in [("left", left), ("right", right)] {
+        let err = refused(
+            &format!("{what} end dummy poly taken out"),
+            &spice,
+            &with_poly(&cell.layout, g.poly, None),
+        );
+        assert!(err.contains("does not end in a dummy"), "{err}");
+    }
+
+    // One finger a grid step shorter and longer, the diffusion a grid step narrower and wider
+    let p = device.poly;
+    for (what, r) in [
+        ("l 5 nm shorter", Rect::new(p.x0, p.y0, p.x1 - 5, p.y1)),
+        ("l 5 nm longer", Rect::new(p.x0, p.y0, p.x1 + 5, p.y1)),
+    ] {
+        refused(what, &spice, &with_poly(&cell.layout, p, Some(r)));
+    }
+    for (what, dy) in [("w 5 nm narrower", -5), ("w 5 nm wider", 5)] {
+        let changed = with_layer(&cell.layout, DIFF, |r| {
+            Some(Rect::new(r.x0, r.y0, r.x1, r.y1 + dy))
+        });
+        refused(what, &spice, &changed);
+    }
+
+    // Flavour: another implant, both implants, a threshold marker added
+    let mut pdiff = with_layer(&cell.layout, NSDM, |_| None);
+    for r in cell.layout.on(NSDM) {
+        pdiff.rect(PSDM, *r);
+    }
+    refused("nsdm drawn as psdm", &spice, &pdiff);
+    let mut both = cell.layout.clone();
+    for r in cell.layout.on(NSDM) {
+        both.rect(PSDM, *r);
+    }
+    refused("nsdm and psdm", &spice, &both);
+    let mut lvt = cell.layout.clone();
+    for r in cell.layout.on(DIFF) {
+        lvt.rect(LVTN, r.grow(180));
+    }
+    refused("lvtn added", &spice, &lvt);
+    let mut part = cell.layout.clone();
+    part.rect(
+        LVTN,
+        Rect::new(
+            device.rect.x0,
+            device.rect.y0,
+            device.rect.x1,
+            device.rect.y0 + 100,
+        ),
+    );
+    refused("lvtn over part of a gate", &spice, &part);
+
+    // Wiring: the dummies' rail cut, a label gone, two gate nets shorted
+    let diff = *cell.layout.on(DIFF).next().unwrap();
+    let rail = |r: &Rect| r.x0 < diff.x0 && r.x1 > diff.x1 && r.height() < 600;
+    let cut = with_layer(&cell.layout, LI1, |r| (!rail(&r)).then_some(r));
+    assert_eq!(cut.shapes.len() + 1, cell.layout.shapes.len(), "one rail");
+    refused("dummy rail cut", &spice, &cut);
+    for net in [SUB_NET, "a_g"] {
+        let mut unlabelled = cell.layout.clone();
+        unlabelled.labels.retain(|l| l.text != net);
+        refused(&format!("label {net} gone"), &spice, &unlabelled);
+    }
+    let pin = |net: &str| cell.layout.pins.iter().find(|p| p.net == net).unwrap().rect;
+    let mut short = cell.layout.clone();
+    short.rect(MET2, pin("a_g").union(&pin("b_g")));
+    refused("a_g shorted to b_g", &spice, &short);
+
+    // Missing layout
+    refused("empty layout", &spice, &Cell::new("pair_nfet_4"));
+}
+
+#[test]
+fn a_layout_one_finger_past_its_netlist_fails_the_comparison() {
+    let size = MosSize::new(Flavour::PfetLvt, 1.0, 0.35).unwrap();
+    let netlist = Transistor::new("t", size, 4)
+        .unwrap()
+        .build()
+        .unwrap()
+        .netlist
+        .to_spice();
+    for fingers in [3, 4, 5] {
+        let layout = Transistor::new("t", size, fingers)
+            .unwrap()
+            .build()
+            .unwrap()
+            .layout;
+        let result = compare(&netlist, &layout);
+        println!("transistor of 4 fingers against a layout of {fingers}: {result:?}");
+        assert_eq!(result.is_ok(), fingers == 4);
+    }
+    let size = MosSize::new(Flavour::Nfet, 2.0, 0.5).unwrap();
+    let netlist = MatchedPair::new("p", size, 4, true)
+        .unwrap()
+        .build()
+        .unwrap()
+        .netlist
+        .to_spice();
+    for fingers in [2, 4, 6] {
+        let layout = MatchedPair::new("p", size, fingers, true)
+            .unwrap()
+            .build()
+            .unwrap()
+            .layout;
+        let result = compare(&netlist, &layout);
+        println!("pair of 4 fingers against a layout of {fingers}: {result:?}");
+        assert_eq!(result.is_ok(), fingers == 4);
+    }
+}
+
+#[test]
+fn a_changed_quad_or_chopper_fails_the_comparison() {
+    for name in ["quad_nfet_12", "chop_small", "mos_pfet_lvt_4"] {
+        let cell = built(name);
+        let spice = cell.netlist.to_spice();
+        compare(&spice, &cell.layout).unwrap_or_else(|e| panic!("{name}: {e}"));
+        let gates = read_gates(&cell.layout).unwrap();
+
+        // The last device finger taken out, a device line one finger more
+        let last = gates.iter().rev().find(|g| !g.kind.dummy).unwrap();
+        refused(
+            &format!("{name}: last device poly taken out"),
+            &spice,
+            &with_poly(&cell.layout, last.poly, None),
+        );
+        let first = &cell.netlist.devices[0].name;
+        refused(
+            &format!("{name}: X{first} one finger more"),
+            &with_fingers(&spice, &format!("X{first}"), 1),
+            &cell.layout,
+        );
+
+        // No threshold marker
+        if gates.iter().any(|g| g.kind.model.ends_with("_lvt")) {
+            refused(
+                &format!("{name}: lvtn taken out"),
+                &spice,
+                &with_layer(&cell.layout, LVTN, |_| None),
+            );
+        }
+    }
+}

@@ -20,12 +20,15 @@ signoff: build
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# DRC, LVS, extraction and LEF of the strip array at the limits the generator accepts
+# DRC, LVS, extraction and LEF of the strip array and the MOS cells at the limits the generators accept
 sweep:
 	$(CARGO) build --release --locked
 	rm -rf build/sweep
 	$(TERAC) build --cells tests/cases/strip_limits.toml --out build/sweep
-	signoff run tests/cases/strip_limits.signoff.toml --only drc,lvs,pex,lef
+	$(TERAC) build --cells tests/cases/mos_limits.toml --out build/sweep
+	@status=0; for config in tests/cases/strip_limits.signoff.toml tests/cases/mos_limits.signoff.toml; do \
+	  signoff run $$config --only drc,lvs,pex,lef || status=1; \
+	done; exit $$status
 
 test:
 	$(CARGO) test --release --locked

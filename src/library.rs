@@ -262,6 +262,17 @@ fn read_sizes(path: &Path) -> Result<Sizes> {
     })
 }
 
+/// The sizes file, for an entry that takes its size from it
+fn sizes_file<'a>(path: &Path, cell: &str, sizes: Option<&'a Sizes>) -> Result<&'a Sizes> {
+    sizes.ok_or_else(|| {
+        described(
+            path,
+            cell,
+            "takes its size from the sizing, but the description names no sizes file",
+        )
+    })
+}
+
 /// The size and finger count of a transistor, pair or quad, from its entry or the sizes file
 fn mos_size(path: &Path, e: &MosEntry, sizes: Option<&Sizes>) -> Result<(MosSize, usize)> {
     let explicit = [
@@ -272,13 +283,7 @@ fn mos_size(path: &Path, e: &MosEntry, sizes: Option<&Sizes>) -> Result<(MosSize
     ];
     match (&e.sizing, explicit) {
         (Some(key), [false, false, false, false]) => {
-            let sizes = sizes.ok_or_else(|| {
-                described(
-                    path,
-                    &e.name,
-                    "takes its size from the sizing, but the description names no sizes file",
-                )
-            })?;
+            let sizes = sizes_file(path, &e.name, sizes)?;
             let device = key.strip_prefix("ota.").and_then(|k| sizes.ota.get(k)).ok_or_else(|| {
                 let known: Vec<String> = sizes
                     .ota
@@ -322,13 +327,7 @@ fn chopper(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<Chopp
     ];
     let (n, p, nf, pf) = match (&e.sizing, explicit) {
         (Some(key), [false, false, false, false, false]) => {
-            let sizes = sizes.ok_or_else(|| {
-                described(
-                    path,
-                    &e.name,
-                    "takes its size from the sizing, but the description names no sizes file",
-                )
-            })?;
+            let sizes = sizes_file(path, &e.name, sizes)?;
             let s = sizes
                 .switch
                 .iter()

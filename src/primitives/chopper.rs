@@ -206,26 +206,16 @@ impl ChopperQuad {
                     .map(|(n, r)| (n.clone(), shift(r, n_dx, n_dy))),
             )
             .collect();
-        let t1_y0 = sd
-            .iter()
-            .filter(|(n, _)| n == "a")
-            .map(|(_, r)| r.y0)
-            .min()
-            .unwrap_or(0);
-        let t1_y1 = sd
-            .iter()
-            .filter(|(n, _)| n == "a")
-            .map(|(_, r)| r.y1)
-            .max()
-            .unwrap_or(0);
-        let t2_y1 = sd
-            .iter()
-            .filter(|(n, _)| n == "x")
-            .map(|(_, r)| r.y1)
-            .max()
-            .unwrap_or(0);
-        let t1 = Rect::new(x_right, t1_y0, x_right + TRUNK_WIDTH, t1_y1);
-        let t2 = Rect::new(x_left - TRUNK_WIDTH, 0, x_left, t2_y1);
+        let span = |net: &str| {
+            sd.iter()
+                .filter(|(n, _)| n == net)
+                .map(|(_, r)| *r)
+                .reduce(|a, b| a.union(&b))
+                .expect("a bus of each terminal")
+        };
+        let (t1_span, t2_span) = (span("a"), span("x"));
+        let t1 = Rect::new(x_right, t1_span.y0, x_right + TRUNK_WIDTH, t1_span.y1);
+        let t2 = Rect::new(x_left - TRUNK_WIDTH, 0, x_left, t2_span.y1);
         cell.rect(MET3, t1);
         cell.rect(MET3, t2);
         for (net, bus) in &sd {

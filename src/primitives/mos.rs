@@ -31,6 +31,7 @@ const SDM_ENCLOSE_DIFF: i64 = 125;
 const LVTN_ENCLOSE_GATE: i64 = 180;
 
 // Buses and trunks
+const BUS_HEIGHT: i64 = 800;
 const BUS_GAP: i64 = 400;
 const BUS_SPACE: i64 = 300;
 const TRUNK_WIDTH: i64 = 1500;
@@ -559,8 +560,9 @@ pub fn ring_rows(cell: &mut Cell, size: &MosSize, content: Rect, rows: &[RowShap
 }
 
 /// Vertical met3 trunks over the rows, one per net in the order given, centred on `centre`;
-/// each joins its net's buses with via2 arrays
-pub fn trunks(
+/// each joins its net's buses with via2 arrays, and a bus shorter than the trunks is drawn on
+/// under its trunk
+fn trunks(
     cell: &mut Cell,
     rows: &[RowShapes],
     nets: &[String],
@@ -580,6 +582,9 @@ pub fn trunks(
         let trunk = Rect::new(x, y0, x + TRUNK_WIDTH, y1);
         for (_, bus) in all.iter().filter(|(n, _)| n == net) {
             let landing = Rect::new(trunk.x0, bus.y0, trunk.x1, bus.y1);
+            if landing.x0 < bus.x0 || landing.x1 > bus.x1 {
+                cell.rect(MET2, bus.union(&landing));
+            }
             for c in cut_grid(&landing, VIA2, VIA2_SPACE, MET2_ENCLOSE_VIA2) {
                 cell.rect(VIA2_LAYER, c);
             }
@@ -605,6 +610,23 @@ fn finish(mut layout: Cell, netlist: Subckt, bulk: &str) -> Built {
         ground,
         power,
     }
+}
+
+/// A cell of one row with its ports at the left end of its buses
+fn one_row(name: &str, ports: Vec<String>, set: &RowSet) -> Result<Built> {
+    let netlist = Subckt {
+        name: name.into(),
+        ports,
+        devices: set.devices("")?,
+    };
+    let mut layout = Cell::new(name);
+    let rows = set.draw(&mut layout)?;
+    for (net, bus) in rows[0].buses.iter().chain(rows[0].gate_buses.iter()) {
+        let pin = Rect::new(bus.x0, bus.y0, bus.x0 + bus.height().max(1000), bus.y1);
+        layout.port(net, METALS[2], pin);
+    }
+    ring_rows(&mut layout, &set.size, rows[0].bbox, &rows);
+    Ok(finish(layout, netlist, set.size.bulk()))
 }
 
 /// A transistor of equal fingers in one row, sources on the outside
@@ -644,28 +666,14 @@ impl Transistor {
             rows: vec![row],
             bus_nets: vec!["s".into(), "d".into()],
             gate_nets: vec!["g".into()],
-            bus_height: 800,
+            bus_height: BUS_HEIGHT,
             dummy_name: "dummy".into(),
         })
     }
 
     pub fn build(&self) -> Result<Built> {
-        let set = self.rows()?;
-        let bulk = self.size.bulk();
-        let netlist = Subckt {
-            name: self.name.clone(),
-            ports: vec!["d".into(), "g".into(), "s".into(), bulk.into()],
-            devices: set.devices("")?,
-        };
-        let mut layout = Cell::new(self.name.clone());
-        let rows = set.draw(&mut layout)?;
-        for (net, bus) in rows[0].buses.iter().chain(rows[0].gate_buses.iter()) {
-            let pin = Rect::new(bus.x0, bus.y0, bus.x0 + bus.height().max(1000), bus.y1);
-            layout.port(net, METALS[2], pin);
-        }
-        let content = rows[0].bbox;
-        ring_rows(&mut layout, &self.size, content, &rows);
-        Ok(finish(layout, netlist, bulk))
+        let ports = vec!["d".into(), "g".into(), "s".into(), self.size.bulk().into()];
+        one_row(&self.name, ports, &self.rows()?)
     }
 }
 
@@ -761,27 +769,13 @@ impl MatchedPair {
             rows: vec![row],
             bus_nets,
             gate_nets: vec!["a_g".into(), "b_g".into()],
-            bus_height: 800,
+            bus_height: BUS_HEIGHT,
             dummy_name: "dummy".into(),
         })
     }
 
     pub fn build(&self) -> Result<Built> {
-        let set = self.rows()?;
-        let bulk = self.size.bulk();
-        let netlist = Subckt {
-            name: self.name.clone(),
-            ports: self.ports(),
-            devices: set.devices("")?,
-        };
-        let mut layout = Cell::new(self.name.clone());
-        let rows = set.draw(&mut layout)?;
-        for (net, bus) in rows[0].buses.iter().chain(rows[0].gate_buses.iter()) {
-            let pin = Rect::new(bus.x0, bus.y0, bus.x0 + bus.height().max(1000), bus.y1);
-            layout.port(net, METALS[2], pin);
-        }
-        ring_rows(&mut layout, &self.size, rows[0].bbox, &rows);
-        Ok(finish(layout, netlist, bulk))
+        one_row(&self.name, self.ports(), &self.rows()?)
     }
 }
 
@@ -803,10 +797,12 @@ impl CrossQuad {
         even_fingers(name, fingers)?;
         let total = fingers / 2;
         let group_width = 4 * size.pitch();
+
+        // Estimate a row as twice its finger width, for its buses and gate contacts
         let row_height = 2 * size.w + 8_000;
         let mut best: Option<(usize, i64)> = None;
         for rows in 2..=total {
-            if total % rows != 0 {
+            if !total.is_multiple_of(rows) {
                 continue;
             }
             let width = (total / rows) as i64 * group_width;
@@ -820,7 +816,7 @@ impl CrossQuad {
             return Err(Error::Cell {
                 cell: name.into(),
                 why: format!(
-                    "fingers = {fingers} gives {total} ABBA group; a quad needs at least two rows"
+                    "fingers = {fingers} makes {total} ABBA group(s); a quad needs at least two rows of whole groups"
                 ),
             });
         };
@@ -864,7 +860,7 @@ impl CrossQuad {
             rows,
             bus_nets: vec!["s".into(), "a_d".into(), "b_d".into()],
             gate_nets: vec!["a_g".into(), "b_g".into()],
-            bus_height: 800,
+            bus_height: BUS_HEIGHT,
             dummy_name: "dummy".into(),
         })
     }
@@ -884,13 +880,14 @@ impl CrossQuad {
             .iter()
             .map(|s| s.to_string())
             .collect();
-        let content = rows
+        let mut content = rows
             .iter()
             .map(|r| r.bbox)
             .reduce(|a, b| a.union(&b))
             .expect("rows");
         for (net, trunk) in trunks(&mut layout, &rows, &order, centre) {
             layout.port(&net, METALS[3], trunk);
+            content = content.union(&trunk);
         }
         ring_rows(&mut layout, &self.size, content, &rows);
         Ok(finish(layout, netlist, bulk))

@@ -40,35 +40,7 @@ pub const TRIM_TOLERANCE: f64 = 0.12;
 pub const FINGER_W: f64 = 5.0;
 
 /// The four device flavours that the tables cover
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Flavour {
-    Nfet,
-    Pfet,
-    NfetLvt,
-    PfetLvt,
-}
-
-impl Flavour {
-    pub const ALL: [Flavour; 4] = [
-        Flavour::Nfet,
-        Flavour::Pfet,
-        Flavour::NfetLvt,
-        Flavour::PfetLvt,
-    ];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Flavour::Nfet => "nfet_01v8",
-            Flavour::Pfet => "pfet_01v8",
-            Flavour::NfetLvt => "nfet_01v8_lvt",
-            Flavour::PfetLvt => "pfet_01v8_lvt",
-        }
-    }
-
-    pub fn model(self) -> String {
-        format!("sky130_fd_pr__{}", self.name())
-    }
-}
+pub use crate::tech::mos::Flavour;
 
 /// Resistor or capacitor setting of a corner
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]

@@ -9,7 +9,7 @@ const TABLE_PATH: &str = "src/tech/mos_bins.tsv";
 const TABLE_HEADER: &str = "model\tlmin_nm\tlmax_nm\twmin_nm\twmax_nm";
 
 /// The 1.8 V MOS devices of the kit
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Flavour {
     Nfet,
     Pfet,
@@ -31,12 +31,12 @@ impl Flavour {
         Flavour::ALL
             .iter()
             .copied()
-            .find(|f| f.short() == short)
+            .find(|f| f.name() == short)
             .ok_or_else(|| Error::Flavour {
                 value: name.to_string(),
                 allowed: Flavour::ALL
                     .iter()
-                    .map(|f| f.short())
+                    .map(|f| f.name())
                     .collect::<Vec<_>>()
                     .join(", "),
             })
@@ -52,7 +52,8 @@ impl Flavour {
         }
     }
 
-    fn short(self) -> &'static str {
+    /// The model name without the kit's prefix, as the device tables name it
+    pub fn name(self) -> &'static str {
         &self.model()[PREFIX.len()..]
     }
 
@@ -90,7 +91,7 @@ impl Flavour {
                 format!(
                     "is below the least width of {} um for {}",
                     um(self.least_w_nm()),
-                    self.short()
+                    self.name()
                 ),
             ));
         }
@@ -101,7 +102,7 @@ impl Flavour {
                 format!(
                     "is below the least length of {} um for {}",
                     um(self.least_l_nm()),
-                    self.short()
+                    self.name()
                 ),
             ));
         }

@@ -9,7 +9,7 @@ Two commands set up and check a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
-| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the resistor noise floor and the sizing, and the common-centroid test of every array in the library |
+| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the chopper phases, the resistor noise floor and the sizing, the common-centroid test of every array in the library and the comparison of every MOS cell's layout with its netlist |
 
 `make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator in `tests/cases/strip_limits.toml` into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 48 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever the strip generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 
@@ -92,6 +92,59 @@ Each MiM device is a set of equal units in parallel, with the ports `NAME_top` (
 
 The sign-off extracts wiring resistance as well as capacitance (`parasitics = "rc"`), so the `ratio` row sees the wiring of each device. `doc/library.md` gives the figures of the last sign-off run.
 
+### MOS cells
+
+A MOS cell is described by the flavour of its devices (`nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` or `pfet_01v8_lvt`), the finger width `w` and length `l` in µm and the number of fingers of each device. An entry can instead take its size from the sizes file that `terac size` writes, named by the description's top-level `sizes` key: `sizing = "ota.load"` takes a device of the OTA, and for a chopper quad `sizing = "CHIN"` takes a switch.
+
+```toml
+sizes = "../sizing/sizes.toml"
+
+[[matched_pair]]
+name = "ota_load_pair"
+sizing = "ota.load"
+common_source = true
+
+[[chopper_quad]]
+name = "chop_small"
+w = 1.0
+ln = 0.15
+lp = 0.35
+n_fingers = 2
+p_fingers = 3
+```
+
+| Entry | Devices | Ports |
+|---|---|---|
+| `[[transistor]]` | one device of `fingers` fingers in one row, sources at both ends | `d`, `g`, `s` and the body |
+| `[[matched_pair]]` | two devices of `fingers` fingers each, interleaved ABBA finger by finger in one row | `a_d`, `a_g`, `b_d`, `b_g`, then `s` with `common_source = true` or else `a_s` and `b_s`, and the body |
+| `[[cross_quad]]` | two devices with a common source in rows of ABBA over BAAB, alternating, common-centroid about both axes | `a_d`, `a_g`, `b_d`, `b_g`, `s` and the body |
+| `[[chopper_quad]]` | four transmission gates of an nfet_01v8_lvt and a pfet_01v8_lvt each: ax and by pass on phase 1, ay and bx on phase 2 | `a`, `b`, `x`, `y`, `p1`, `p1_b`, `p2`, `p2_b`, `sub` and `vnw` |
+
+The body is `sub` for n devices (the p-tap ring and the substrate) and `vnw` for p devices (the n-tap ring and its n-well). A pair and a quad need an even finger count, and a quad needs a count that splits into at least two rows of whole ABBA groups. `terac build` refuses an unknown flavour, a width below 0.42 µm, a length below 0.15 µm (0.35 µm for pfet_01v8_lvt), a size that no model bin of the kit serves, a size off the 5 nm grid, zero fingers, an odd finger count in a pair or quad, a `sizing` key that names no device or switch of the sizes file, and an entry that gives both `sizing` and a size. Each error names the parameter and what is allowed. The model bins are read from the kit by `make mos_bins`, which writes `src/tech/mos_bins.tsv`; a test fails when that table differs from what the kit gives.
+
+| Cell | Kind | Flavour | W × L (µm) | Fingers | Layout |
+|---|---|---|---|---|---|
+| mos_nfet_3 | transistor | nfet_01v8 | 1 × 0.15 | 3 | one row |
+| mos_pfet_lvt_4 | transistor | pfet_01v8_lvt | 1 × 0.35 | 4 | one row |
+| pair_nfet_4 | matched pair, common source | nfet_01v8 | 2 × 0.5 | 4 each | ABBAABBA |
+| pair_pfet_2 | matched pair, a source each | pfet_01v8 | 1 × 0.15 | 2 each | ABBA with an isolating dummy between a and b |
+| ota_load_pair | matched pair, common source | pfet_01v8 | 5 × 4 | 42 each | ABBA × 21, the first-stage load of the OTA |
+| quad_nfet_12 | cross-coupled quad | nfet_01v8 | 1 × 1 | 12 each | two rows of ABBA × 3 |
+| ota_input_pair | cross-coupled quad | nfet_01v8 | 5 × 4 | 722 each | 19 rows of ABBA × 19, the input pair of the OTA |
+| chop_small | chopper quad | nfet_01v8_lvt, pfet_01v8_lvt | 1 × 0.15, 1 × 0.35 | 2 n, 3 p per gate | |
+| chin, chfb, chvg, cha, chb | chopper quads of int1 | nfet_01v8_lvt, pfet_01v8_lvt | 5 × 0.15, 5 × 0.35 | as the switch table of `doc/sizing.md` | |
+
+The netlist gives each device once, with `mult` and `m` equal to its finger count, and the dummies as devices of their own. LVS merges the fingers of each device to that size. The layout of a MOS cell is as follows:
+
+- Every device is a row of fingers on one diffusion. Neighbouring fingers share their source or drain, and every source and drain column carries a column of licons, an li1 strap, mcons and a met1 stripe down to a met2 bus of its net below the row.
+- Gates of one net that stand side by side are joined by a poly bar above the diffusion, contacted to li1 and met1, and taken up to a met2 gate bus. The gate contacts keep 0.28 µm from the diffusion.
+- A dummy finger stands at each end of every row. Its gate is contacted below the diffusion onto an li1 rail that runs into the guard ring, so it is held off at the body, and its outer column is shorted to the column beside it. Where two fingers of a pair without a common source would share a column of two nets, an isolating dummy stands between them.
+- A transistor or a pair has its ports on its met2 buses. A quad's rows are joined by met3 trunks over the middle of the array, which carry the ports, and a tap stripe runs between every two rows into the ring, so that no diffusion lies far from a tap.
+- Each row set sits in its own guard ring: a p-tap ring for n devices, an n-tap ring in an n-well for p devices.
+- In a chopper quad each gate is an nfet row in a p-tap ring beside a pfet row in an n-tap ring. Gate ax is drawn in the upper left, and ay, by and bx are its mirror images about the two centre lines, so all four paths see the same wiring. The a and b trunks meet on the vertical centre line with their pins there, x and y run down the sides with their pins on the horizontal centre line, and the four phase lines cross the middle on met4. The four n-wells meet in the middle.
+
+
+
 ## Sizing
 
 `terac size` (or `make size`) sizes the two-stage Miller OTA of int1 and its chopper and trim switches, checks the budgets of the integrator at every corner of `signoff/int1.limits.toml`, and writes three kinds of file:
@@ -135,10 +188,10 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 
 | Folder | Contents |
 |---|---|
-| `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths and the design rules the generators respect |
+| `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`) and the design rules the generators respect |
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |
-| `src/primitives/` | the resistor strip array, the MiM unit array, the placement module and the guard ring |
+| `src/primitives/` | the resistor strip array, the MiM unit array, the MOS finger rows with the transistor, matched pair and cross-coupled quad (`mos.rs`), the chopper quad, the placement module and the guard ring |
 | `src/sizing/` | in layers, each module using only those before it: the design values and corners (`design`), the device table reader (`table`), the loop model (`circuit`), the switch sizing, the noise budget, the OTA sizing, the whole-block budgets (`budget`), the second simulations (`bench`) and the report |
 | `sizing/` | the sizes and sized netlists that `terac size` writes, and in `sizing/gmid/` the device table decks and their tables |
 | `arrays/` | cell descriptions |

@@ -67,6 +67,61 @@ Magic keeps capm on a plane of its own, so it charges the met4 plate against the
 
 The extraction with wiring resistance and capacitance took 2.0 s for cap_pair_16, the largest MiM cell (60 units with 6000 via3 cuts on its plates), in a run of the pex check alone on that cell (`signoff run --only pex` with a configuration that lists only cap_pair_16, signoff 1.6c, on the tree of commit 4b10d63; 2.5 s of wall time for the whole command), and 3.7 s for all eleven cells in the run above.
 
+## MOS cells
+
+The figures of this section come from the run of `signoff run signoff/library.toml` (signoff 1.6c) that `.ci/run` made on a clean clone of commit 4c25eb8, on 2026-12-20, pinned to two cores. It ended with SIGNOFF PASS, with all 24 cells through DRC, LVS, extraction with wiring resistance and capacitance, the LEF check and the arrays bench at tt, ss_hot and ff_cold.
+
+### Ratios
+
+A pair or quad is biased in saturation at fixed voltages, and the figure is the drain current of b over that of a, less one. The n devices of pair_nfet_4 and quad_nfet_12 sit at 0.8 V gate and 1.0 V drain, the p devices at 1.6 V source and n-well, 0.8 V gate and 0.6 V drain, ota_load_pair at 0.35 V gate (1.25 V source-gate, its operating point in the sizing at tt), and ota_input_pair at its operating point in the sizing at tt (0.4 V source, 1.002 V gate, 1.2 V drain, substrate at 0 V). A chopper quad is measured in two copies, one in each phase, with 10 mV across each conducting gate at the common mode of its switch in the sizing (0.9 V for chop_small, chin and chfb, 1.1 V for chvg and cha, 0.525 V for chb) and the phase lines at the supply. The figure is the on-resistance of ay, by and bx against that of ax.
+
+| Cell | Device against reference | tt (%) | ss_hot (%) | ff_cold (%) |
+|---|---|---|---|---|
+| pair_nfet_4 | b against a | −0.0029 | −0.0026 | −0.0031 |
+| quad_nfet_12 | b against a | −0.00004 | −0.00003 | −0.00004 |
+| pair_pfet_2 | b against a | −0.155 | −0.124 | −0.175 |
+| ota_load_pair | b against a | −0.00001 | −0.00002 | −0.00001 |
+| ota_input_pair | b against a | −0.00001 | −0.00001 | −0.00002 |
+| chop_small | ay, by, bx against ax | −0.0008, −0.0005, +0.0003 | −0.0023, −0.0022, +0.0001 | +0.0001, +0.0010, +0.0009 |
+| chin | ay, by, bx against ax | +0.0004, +0.0025, +0.0021 | +0.0001, +0.0001, −0.0000 | +0.0010, +0.0055, +0.0046 |
+| chfb | ay, by, bx against ax | +0.0004, +0.0025, +0.0021 | +0.0001, +0.0004, +0.0002 | +0.0010, +0.0056, +0.0047 |
+| chvg | ay, by, bx against ax | +0.0011, +0.0022, +0.0011 | +0.0008, +0.0018, +0.0010 | +0.014, +0.016, +0.0014 |
+| cha | ay, by, bx against ax | +0.0007, +0.0018, +0.0011 | +0.0003, +0.0013, +0.0009 | +0.023, +0.025, +0.0015 |
+| chb | ay, by, bx against ax | +0.074, +0.080, +0.0065 | +0.044, +0.048, +0.0039 | +0.111, +0.121, +0.0093 |
+
+The worst figure is pair_pfet_2 at ff_cold, the one pair without a common source. Its source buses lie one above the other below the row, a_s nearer, so every source stripe of b runs one bus pitch (1.1 µm of 0.26 µm met1) further than those of a, and its fingers are short and narrow, so that wiring weighs most. The chopper gates are mirror images of one another and read equal to within 0.01 % but for the narrow gates of cha and chb at ff_cold, where the gates are 30 to 60 Ω.
+
+A single transistor has no ratio. The bench prints its drain current and the change when drain and source are exchanged: +0.15 % for mos_nfet_3 and −0.95 % for mos_pfet_lvt_4 at tt (−0.81 % at ss_hot and −1.14 % at ff_cold). With an even finger count the sources take three columns and the nearer bus, the drains two columns and the farther bus, so the exchange moves the source resistance. These two figures are not under the `ratio` row.
+
+### Device values and areas
+
+| Cell | Figure | tt | ss_hot | ff_cold | Schematic at tt | Area (µm²) | Wiring capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| mos_nfet_3 | drain current (µA) | 37.2 | 30.4 | 46.3 | | 39.9 | 3.9 |
+| mos_pfet_lvt_4 | drain current (µA) | 74.8 | 62.7 | 87.8 | | 54.3 | 13.7 |
+| pair_nfet_4 | | | | | | 118.9 | 14.9 |
+| pair_pfet_2 | | | | | | 73.4 | 20.6 |
+| ota_load_pair | | | | | | 5235.8 | 1165.2 |
+| quad_nfet_12 | | | | | | 398.9 | 66.5 |
+| ota_input_pair | drain current of a (µA) | 100.66 | 186.6 | 30.2 | 101.20 | 83885.3 | 8015.8 |
+| chop_small | on-resistance of ax (Ω) | 1518 | 5273 | 620 | 1440 | 2652.5 | 289.3 |
+| chin | on-resistance of ax (Ω) | 9.72 | 31.89 | 5.43 | 7.55 | 10772.8 | 1985.9 |
+| chfb | on-resistance of ax (Ω) | 12.02 | 33.87 | 6.73 | 9.70 | 11455.3 | 1921.1 |
+| chvg | on-resistance of ax (Ω) | 72.6 | 86.5 | 53.6 | 64.7 | 5198.9 | 677.0 |
+| cha | on-resistance of ax (Ω) | 137.3 | 165.5 | 93.5 | 123.6 | 3720.1 | 464.7 |
+| chb | on-resistance of ax (Ω) | 95.5 | 158.6 | 65.7 | 73.6 | 3234.9 | 342.5 |
+
+The bias is fixed, so the currents follow the corner: the input pair carries 100 µA only at tt, where the sizing set it. Its extracted current is 0.7 % under the schematic's, and the schematic's is 1.2 % over the sizing's 100 µA (the test `input_pair_current_agrees_with_the_sizing` holds that within 10 %).
+
+On the schematic the on-resistance that the arrays bench reads equals that of the sizing's switch bench (`chopper_on_resistance_agrees_with_the_sizing_bench`, within 0.01 % for chin, chfb, chvg and cha). The extracted gates read higher by their contacts and wiring: chin by 2.2 Ω (+29 %) at tt. That misses the 10 % agreement with the sizing's switch bench that the project asks of chin on the extracted netlist, and it stands as a miss in `signoff/pending`, out of reach by analysis:
+
+- Magic's extraction gives every n diffusion contact 185 Ω and every p diffusion contact 585 Ω. chin's nfet has 490 and 476 contacts on its two terminals and its pfet 546 and 532, the most that 5 µm fingers hold at the contact pitch. Added to the devices of the schematic (9.35 Ω for the nfet and 39.19 Ω for the pfet at tt and 0.9 V, from ngspice), the contacts alone take the gate from 7.55 Ω to 8.13 Ω (+7.7 %), which leaves 0.17 Ω for all the metal.
+- The metal adds about 1.6 Ω more. Extractions of chin alone, outside the sign-off, read 10.64 Ω with met2 buses 2 µm tall, 9.72 Ω with 4 µm (as built) and 9.41 Ω with 8 µm, and trunks of twice the width moved it by 0.06 Ω. The taller buses lengthen the met1 stripe of every column down to them, which takes back part of what they save.
+
+At ss_cold, the corner that sized the gate, the wiring weighs less: chin extracted alone read 60.96 Ω at 0.875 V against 58.51 Ω on its schematic (+4.2 %), inside the 65 Ω of the switch table. The sizing leaves 10 % of each limit to the wiring, and that share held there.
+
+The arrays bench solves the extracted netlists with KLU (`.options klu`). With ngspice's default solver the operating point of ota_input_pair alone, 170,000 resistors after extraction, took 180 s; with KLU it took 4.3 s and gave the same currents to seven digits.
+
 ## Least body length
 
 The strip generator accepts a body of 0.51 µm or longer. Magic's deck counts 0.08 µm of poly at each end of the body as part of the head (the contact surround that it grows from each head toward the body) and then applies P+poly.1a, which asks for at least 0.35 µm of body. A body of L is therefore checked as L − 0.16 µm, so 0.5 µm and 0.505 µm fail and 0.51 µm passes. KLayout's deck passed every length from 0.5 µm up. The rule is written as `RES_BODY_MIN + 2 * MAGIC_HEAD_GROWTH` in the generator's rules, and `terac build` refuses a shorter body with an error that names 0.51 µm.

@@ -1,8 +1,8 @@
 # Library figures
 
-The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit 4b10d63, on 2026-12-19. That run ended with SIGNOFF PASS in 6 s of wall time on eight cores. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`). The section on the least body length and the section on the limits of the strip generator report earlier runs, which they name.
+The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit 4b10d63, on 2026-12-19. That run ended with SIGNOFF PASS in 6 s of wall time on eight cores. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`). The sections on the MOS cells, on the least body length and on the limits of the generators report other runs, which they name.
 
-## Device ratios
+## Resistor and MiM ratios
 
 Each figure is the measured ratio of a device to the cell's reference device, over the ratio asked for, less one. A resistor is measured at a test current of 2 µA (1 V across each 500 kΩ device of res_rcmin). A MiM device is measured in its own copy of the cell, with 1 V AC at 125 kHz on its top plate and the current read out of its bottom plate, while the other device's plates and the dummies are at ground. The `ratio` row allows ±0.5 % at every corner.
 
@@ -130,9 +130,11 @@ The limit was found with a DRC run (`signoff run --only drc`) of an ABBA pair at
 
 res_least_0p35 and res_least_5p73 hold the least length at the narrowest and the widest width in the library, so every library sign-off proves it again.
 
-## Limits of the strip generator
+## Limits of the generators
 
-`make sweep` builds the 21 cases of `tests/cases/strip_limits.toml` and runs DRC, LVS, extraction and the LEF check on them. The run on the tree of commit c3f51d3, pinned to two cores, took 3 min 48 s and ended in SIGNOFF PARTIAL (a study with `--only`) with every item passed: drc 21 of 21, lvs 42 of 42, pex 21 of 21 and lef 63 of 63.
+`make sweep` builds the 21 cases of `tests/cases/strip_limits.toml` and the 9 cases of `tests/cases/mos_limits.toml` and runs DRC, LVS, extraction and the LEF check on them. The run on the tree of commit 2b05ae8, pinned to two cores, took 3 min 31 s and ended in SIGNOFF PARTIAL (a study with `--only`) for both sets with every item passed: drc 21 of 21, lvs 42 of 42, pex 21 of 21 and lef 63 of 63 for the strips, and drc 9 of 9, lvs 18 of 18, pex 9 of 9 and lef 27 of 27 for the MOS cells.
+
+The MOS cases hold every flavour at the least width of 0.42 µm and its least length (one or two fingers), an nfet_01v8 at the longest length that a model bin serves (20.195 µm), the least matched pair with and without a common source, the least cross-coupled quad (two rows of one ABBA group) and the least chopper quad (one finger of each device per gate). The first run of these cases, on the generator of commit 4c25eb8, failed on the least quad: its rows were narrower than the five trunks that join them, so the trunks' via2 cuts landed beside the buses, and LVS found the rows apart. The generator now draws a bus on under any trunk that reaches past it, and puts the trunks inside the ring.
 
 | Case | Widths (µm) | What it holds | Largest area (µm²) |
 |---|---|---|---|

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, and row 18 while the MiM unit arrays were built. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, and rows 19 to 21 while the MOS primitives were built. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -104,3 +104,18 @@ Where the covering test is not written yet, the row says so and names the step o
      - medium
      - No change to the unit: the met4 plate over the capm is how the top plate is contacted, and every unit carries the same term, so no ratio moves. The figure is written down (library figures, section MiM arrays) with a study of one unit in three variants, and the array compiler and the int1 benches must state which value they size and judge C1 on.
      - ``tests/simulation.rs`` (``mim_values_equal_unit_count_times_the_hand_unit_value``: the arrays bench on the schematic equals the kit's expression) and ``signoff run signoff/library.toml`` (the extracted values). Not written yet for C1: step 5 (the compiler) and step 6 (the trim bench).
+   * - 19
+     - The input pair has 722 fingers per device. Two fingers that share a drain must belong to one device, so with sources at both ends of every row each device is made of two-finger units, 361 of them, and no full grid of 722 such units has both devices' mean positions on its centre in x and y (every factorisation leaves an odd coordinate sum for one axis).
+     - medium
+     - The quad is interleaved finger by finger: each row is ABBA repeated, whose single end fingers put a drain at each end of the row, and the rows alternate ABBA and BAAB. Every row then holds both devices equally and is symmetric in itself, so the input pair is 19 rows of ABBA × 19 with each device's mean position on the centre. The end dummies sit on drains, 20 on a's and 18 on b's across the 19 rows.
+     - ``tests/mos_cells.rs`` (the placement read from the layout is common-centroid, and a column moved is refused) and ``tests/mim_array.rs`` (the common-centroid test of every library array).
+   * - 20
+     - A quad of many rows inside one guard ring leaves the inner rows far from any tap: Magic's full rules reported LU.2 ("N-diff distance to P-tap must be < 15.0um") 1207 times on the input pair.
+     - medium
+     - A tap stripe runs between every two rows of a row set into the ring, with its implant and li1 merged with the ring's.
+     - ``signoff run signoff/library.toml`` (DRC of ota_input_pair and quad_nfet_12) and ``make sweep`` (the least quad).
+   * - 21
+     - The extraction charges every diffusion contact (185 Ω for n, 585 Ω for p in Magic's tech file), which the schematic does not carry. At the densest contact pitch the contacts alone raise CHIN from 7.55 Ω to 8.13 Ω at tt (+7.7 %), and with its metal it reads 9.72 Ω, 29 % over the sizing's switch bench, where the project asks 10 %. At ss_cold, the corner that sized it, the extracted gate reads 60.96 Ω against 58.51 Ω (+4.2 %), inside its 65 Ω limit.
+     - low
+     - No fix within the layout: the contacts are as dense as the rules allow, and buses of 2, 4 and 8 µm read 10.64, 9.72 and 9.41 Ω. The gates are built with 4 µm buses and the case stands as a miss. The sizing's 10 % share of each limit for the wiring holds at ss_cold.
+     - ``tests/mos_simulation.rs`` (the two benches agree on the schematic) and the pending row ``miss:chin_ron_extracted`` with the library figures, section MOS cells.

@@ -89,7 +89,7 @@ A pair or quad is biased in saturation at fixed voltages, and the figure is the 
 | cha | ay, by, bx against ax | +0.0007, +0.0018, +0.0011 | +0.0003, +0.0013, +0.0009 | +0.023, +0.025, +0.0015 |
 | chb | ay, by, bx against ax | +0.074, +0.080, +0.0065 | +0.044, +0.048, +0.0039 | +0.111, +0.121, +0.0093 |
 
-The worst figure is pair_pfet_2 at ff_cold, the one pair without a common source. Its source buses lie one above the other below the row, a_s nearer, so every source stripe of b runs one bus pitch (1.1 µm of 0.26 µm met1) further than those of a, and its fingers are short and narrow, so that wiring weighs most. The chopper gates are mirror images of one another and read equal to within 0.01 % but for the narrow gates of cha and chb at ff_cold, where the gates are 30 to 60 Ω.
+The worst figure is pair_pfet_2 at ff_cold, the one pair without a common source. Its source buses lie one above the other below the row, a_s nearer, so every source stripe of b runs one bus pitch (1.1 µm of 0.26 µm met1) further than those of a, and its fingers are short and narrow, so that wiring weighs most. The chopper gates are mirror images of one another and read equal to within 0.006 %, but for chb at every corner (up to +0.121 % at ff_cold) and chvg and cha at ff_cold (up to +0.025 %). These are the gates with the fewest fingers (one nfet finger in chvg and cha, one pfet finger in chb); what in the extraction differs between their mirror images was not traced.
 
 A single transistor has no ratio. The bench prints its drain current and the change when drain and source are exchanged: +0.15 % for mos_nfet_3 and −0.95 % for mos_pfet_lvt_4 at tt (−0.81 % at ss_hot and −1.14 % at ff_cold). With an even finger count the sources take three columns and the nearer bus, the drains two columns and the farther bus, so the exchange moves the source resistance. These two figures are not under the `ratio` row.
 

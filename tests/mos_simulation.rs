@@ -22,17 +22,7 @@ const LEAST_STEP: f64 = 0.05;
 
 /// A deck of the kit's tt models at 27 C and 1.8 V, the given netlists and the body of a bench
 fn deck(dir: &Path, netlists: &[(String, String)], body: &str) -> String {
-    let mut text = String::from("* TERAC MOS test deck\n");
-    text += &format!(
-        ".lib {} tt\n.temp 27\n.param vdd=1.8\n",
-        common::kit_models().display()
-    );
-    for (name, spice) in netlists {
-        let path = dir.join(format!("{name}.spice"));
-        std::fs::write(&path, spice).unwrap();
-        text += &format!(".include {}\n", path.display());
-    }
-    text + body
+    common::tt_deck(dir, netlists, body)
 }
 
 /// Run one deck and refuse a log that names an error or a missing model bin
@@ -49,17 +39,12 @@ fn run(dir: &Path, deck: &str) -> String {
 
 /// A bench file without its title line
 fn bench(name: &str) -> String {
-    let path = common::root().join("benches").join(name);
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-    text.lines().skip(1).map(|l| format!("{l}\n")).collect()
+    common::bench_body(name)
 }
 
 /// The schematic netlists of every library cell
 fn library_netlists() -> Vec<(String, String)> {
-    common::library()
-        .iter()
-        .map(|c| (c.netlist.name.clone(), c.netlist.to_spice()))
-        .collect()
+    common::netlists(&common::library())
 }
 
 /// The log of the arrays bench on the library, run once for every test
@@ -176,6 +161,14 @@ impl Phase {
     }
 }
 
+/// Control lines that print the levels of a, b, x and y at one operating point
+const LEVEL_PRINT: &str = "\
+foreach port a b x y
+  let level = v($port)
+  echo \"level_$port = $&level\"
+end
+";
+
 /// The inputs that x and y follow in one phase, from a and b at two levels each way round and
 /// the outputs loaded by 1 MOhm to the middle level
 fn mapping(run_name: &str, netlist: (String, String), phase: Phase) -> (Source, Source) {
@@ -198,29 +191,14 @@ Rx x load 1meg
 Ry y load 1meg
 .control
 op
-let la = v(a)
-let lb = v(b)
-let lx = v(x)
-let ly = v(y)
-echo \"level_a = $&la\"
-echo \"level_b = $&lb\"
-echo \"level_x = $&lx\"
-echo \"level_y = $&ly\"
-alter va dc = {a1}
+{print}alter va dc = {a1}
 alter vb dc = {b1}
 op
-let la = v(a)
-let lb = v(b)
-let lx = v(x)
-let ly = v(y)
-echo \"level_a = $&la\"
-echo \"level_b = $&lb\"
-echo \"level_x = $&lx\"
-echo \"level_y = $&ly\"
-.endc
+{print}.endc
 .end
 ",
-        name = netlist.0
+        name = netlist.0,
+        print = LEVEL_PRINT,
     );
     let log = run(&dir, &deck(&dir, &[netlist], &body));
 

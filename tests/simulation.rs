@@ -9,24 +9,12 @@ use terac::tech::{ResWidth, cap_mim_m3_1_typical_ff, res_xhigh_po_typical_ohm};
 
 /// A deck of the kit's tt models, the given cells and the body of a bench
 fn deck(dir: &Path, cells: &[Built], body: &str) -> String {
-    let mut text = String::from("* TERAC test deck\n");
-    text += &format!(
-        ".lib {} tt\n.temp 27\n.param vdd=1.8\n",
-        common::kit_models().display()
-    );
-    for c in cells {
-        let path = dir.join(format!("{}.spice", c.netlist.name));
-        std::fs::write(&path, c.netlist.to_spice()).unwrap();
-        text += &format!(".include {}\n", path.display());
-    }
-    text + body
+    common::tt_deck(dir, &common::netlists(cells), body)
 }
 
 /// The arrays bench without its title line
 fn arrays_bench() -> String {
-    let text = std::fs::read_to_string(common::root().join("benches/arrays.sp"))
-        .expect("benches/arrays.sp");
-    text.lines().skip(1).map(|l| format!("{l}\n")).collect()
+    common::bench_body("arrays.sp")
 }
 
 /// The ratio figures of the library: one for every device but each cell's reference device

@@ -61,6 +61,37 @@ pub fn kit_models() -> PathBuf {
     lib
 }
 
+/// A deck of the kit's tt models at 27 C and 1.8 V, the given netlists (name, text) written
+/// beside it, and the body of a bench
+pub fn tt_deck(dir: &Path, netlists: &[(String, String)], body: &str) -> String {
+    let mut text = String::from("* TERAC test deck\n");
+    text += &format!(
+        ".lib {} tt\n.temp 27\n.param vdd=1.8\n",
+        kit_models().display()
+    );
+    for (name, spice) in netlists {
+        let path = dir.join(format!("{name}.spice"));
+        std::fs::write(&path, spice).expect("write netlist");
+        text += &format!(".include {}\n", path.display());
+    }
+    text + body
+}
+
+/// The netlists of built cells, by name, for a deck
+pub fn netlists(cells: &[Built]) -> Vec<(String, String)> {
+    cells
+        .iter()
+        .map(|c| (c.netlist.name.clone(), c.netlist.to_spice()))
+        .collect()
+}
+
+/// A bench of benches/ without its title line
+pub fn bench_body(name: &str) -> String {
+    let path = root().join("benches").join(name);
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    text.lines().skip(1).map(|l| format!("{l}\n")).collect()
+}
+
 /// Run one ngspice deck in batch mode in its own folder and return what it printed
 pub fn ngspice(dir: &Path, deck: &str) -> String {
     let (ok, text) = ngspice_status(dir, deck);

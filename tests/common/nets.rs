@@ -34,6 +34,37 @@ fn join(parent: &mut [usize], a: usize, b: usize) {
     }
 }
 
+/// Names of the traced nets by root shape, from the labels on metal; `locate` finds the shape on
+/// a drawn metal layer under a label
+fn label_names(
+    cell: &Cell,
+    parent: &mut [usize],
+    locate: impl Fn(Layer, i64, i64) -> Option<usize>,
+) -> BTreeMap<usize, Vec<String>> {
+    let mut names: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+    for l in &cell.labels {
+        let Some(metal) = metal_of(l.layer) else {
+            continue;
+        };
+        if let Some(i) = locate(metal.drawn, l.x, l.y) {
+            let root = find(parent, i);
+            let list = names.entry(root).or_default();
+            if !list.contains(&l.text) {
+                list.push(l.text.clone());
+            }
+        }
+    }
+    names
+}
+
+fn net_name(parent: &mut [usize], names: &BTreeMap<usize, Vec<String>>, shape: usize) -> String {
+    let root = find(parent, shape);
+    match names.get(&root) {
+        None => "?".into(),
+        Some(list) => list.join("+"),
+    }
+}
+
 /// Conductors of a layout: every shape on li1, met1 to met4 and capm, joined where shapes of one
 /// layer touch and where a cut overlaps both of its layers. A via3 cut over capm joins met4 to the
 /// capm (the MiM top plate), and elsewhere met4 to met3; capm is never joined to the met3 under it.
@@ -100,23 +131,11 @@ impl Nets {
         }
 
         // Names from labels on metal
-        let mut names: BTreeMap<usize, Vec<String>> = BTreeMap::new();
-        for l in &cell.labels {
-            let Some(metal) = metal_of(l.layer) else {
-                continue;
-            };
-            if let Some(i) = by_layer.get(metal.drawn.name).and_then(|list| {
-                list.iter()
-                    .copied()
-                    .find(|&i| shapes[i].1.contains(l.x, l.y))
-            }) {
-                let root = find(&mut parent, i);
-                let list = names.entry(root).or_default();
-                if !list.contains(&l.text) {
-                    list.push(l.text.clone());
-                }
-            }
-        }
+        let names = label_names(cell, &mut parent, |layer, x, y| {
+            by_layer
+                .get(layer.name)
+                .and_then(|list| list.iter().copied().find(|&i| shapes[i].1.contains(x, y)))
+        });
         Nets {
             shapes,
             parent,
@@ -135,11 +154,7 @@ impl Nets {
     /// The label of a shape's net: its one name, "?" for an unlabelled net, or the names joined
     /// by '+' where labels of several names meet
     pub fn name(&mut self, shape: usize) -> String {
-        let root = find(&mut self.parent, shape);
-        match self.names.get(&root) {
-            None => "?".into(),
-            Some(list) => list.join("+"),
-        }
+        net_name(&mut self.parent, &self.names, shape)
     }
 }
 
@@ -200,7 +215,7 @@ const BUCKET: i64 = 4000;
 pub struct PolyNets {
     pub shapes: Vec<(Layer, Rect)>,
     parent: Vec<usize>,
-    names: HashMap<usize, Vec<String>>,
+    names: BTreeMap<usize, Vec<String>>,
     buckets: BTreeMap<Layer, Buckets>,
 }
 
@@ -268,24 +283,13 @@ impl PolyNets {
         }
 
         // Name nets from labels on metal
-        let mut names: HashMap<usize, Vec<String>> = HashMap::new();
-        for l in &cell.labels {
-            let Some(metal) = metal_of(l.layer) else {
-                continue;
-            };
-            let spot = Rect::new(l.x, l.y, l.x, l.y);
-            let first = buckets[&metal.drawn]
+        let names = label_names(cell, &mut parent, |layer, x, y| {
+            let spot = Rect::new(x, y, x, y);
+            buckets[&layer]
                 .near(&spot)
                 .into_iter()
-                .find(|&i| shapes[i].1.contains(l.x, l.y));
-            if let Some(i) = first {
-                let root = find(&mut parent, i);
-                let list = names.entry(root).or_default();
-                if !list.contains(&l.text) {
-                    list.push(l.text.clone());
-                }
-            }
-        }
+                .find(|&i| shapes[i].1.contains(x, y))
+        });
         PolyNets {
             shapes,
             parent,
@@ -305,10 +309,6 @@ impl PolyNets {
     /// The label of a shape's net: its one name, "?" for an unlabelled net, or the names joined
     /// by '+' where labels of several names meet
     pub fn name(&mut self, shape: usize) -> String {
-        let root = find(&mut self.parent, shape);
-        match self.names.get(&root) {
-            None => "?".into(),
-            Some(list) => list.join("+"),
-        }
+        net_name(&mut self.parent, &self.names, shape)
     }
 }

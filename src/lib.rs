@@ -5,5 +5,6 @@ pub mod layout;
 pub mod library;
 pub mod netlist;
 pub mod primitives;
+pub mod sim;
 pub mod sizing;
 pub mod tech;

@@ -1,8 +1,7 @@
 //! Second simulations of the sizing in ngspice
 
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
 use super::design::{Corner, VCM_IN};
 use super::noise;
@@ -15,90 +14,7 @@ fn bench_error(why: impl Into<String>) -> Error {
     Error::Bench { why: why.into() }
 }
 
-/// The kit's combined model library under PDK_ROOT
-pub fn kit_models() -> Result<PathBuf> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| bench_error("PDK_ROOT is not set"))?;
-    let lib = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !lib.is_file() {
-        return Err(bench_error(format!(
-            "kit model library {} is missing",
-            lib.display()
-        )));
-    }
-    Ok(lib)
-}
-
-/// Run one deck in batch mode in its own folder, on one thread, and return its output
-pub fn ngspice(dir: &Path, deck: &str) -> Result<String> {
-    let io = |e: std::io::Error| Error::Io {
-        path: dir.display().to_string(),
-        source: e,
-    };
-    let _ = fs::remove_dir_all(dir);
-    fs::create_dir_all(dir).map_err(io)?;
-    fs::write(dir.join("run.sp"), deck).map_err(io)?;
-    fs::write(
-        dir.join(".spiceinit"),
-        "set ngbehavior=hsa\nset num_threads=1\n",
-    )
-    .map_err(io)?;
-    let out = Command::new("ngspice")
-        .args(["-b", "run.sp"])
-        .current_dir(dir)
-        .output()
-        .map_err(|e| bench_error(format!("ngspice could not be started: {e}")))?;
-    let text = format!(
-        "{}{}",
-        String::from_utf8_lossy(&out.stdout),
-        String::from_utf8_lossy(&out.stderr)
-    );
-    fs::write(dir.join("run.log"), &text).map_err(io)?;
-    if !out.status.success() {
-        return Err(bench_error(format!(
-            "ngspice failed in {}; see run.log there",
-            dir.display()
-        )));
-    }
-    if let Some(line) = text
-        .lines()
-        .find(|l| l.contains("Error") || l.contains("could not find a valid modelname"))
-    {
-        return Err(bench_error(format!(
-            "ngspice in {}: {}",
-            dir.display(),
-            line.trim()
-        )));
-    }
-    Ok(text)
-}
-
-/// Every value printed as `name = number`, in order; an unparsed value is an error
-pub fn figures(log: &str, name: &str) -> Result<Vec<f64>> {
-    let prefix = format!("{name} = ");
-    log.lines()
-        .filter_map(|l| l.trim().strip_prefix(&prefix))
-        .map(|v| {
-            v.trim()
-                .parse::<f64>()
-                .ok()
-                .filter(|x| x.is_finite())
-                .ok_or_else(|| bench_error(format!("unparsed figure line: {name} = {v}")))
-        })
-        .collect()
-}
-
-/// The one value printed under a name
-pub fn figure(log: &str, name: &str) -> Result<f64> {
-    let values = figures(log, name)?;
-    match values.as_slice() {
-        [v] => Ok(*v),
-        [] => Err(bench_error(format!("the bench printed no {name}"))),
-        _ => Err(bench_error(format!(
-            "the bench printed {name} {} times",
-            values.len()
-        ))),
-    }
-}
+pub use crate::sim::{figure, figures, kit_models, ngspice};
 
 /// A bench file without its title line
 fn bench_body(root: &Path, name: &str) -> Result<String> {

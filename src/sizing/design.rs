@@ -1,9 +1,6 @@
 //! Design values, corners and verdicts of int1
 
-use std::fs;
 use std::path::Path;
-
-use serde::Deserialize;
 
 use crate::error::{Error, Result};
 
@@ -42,74 +39,18 @@ pub const FINGER_W: f64 = 5.0;
 /// The four device flavours that the tables cover
 pub use crate::tech::mos::Flavour;
 
-/// Resistor or capacitor setting of a corner
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
-#[serde(rename_all = "lowercase")]
-pub enum Spread {
-    Low,
-    #[serde(alias = "typical")]
-    Typical,
-    High,
-}
+pub use crate::tech::corner::{Corner, Spread};
 
-impl Spread {
-    pub fn name(self) -> &'static str {
-        match self {
-            Spread::Low => "low",
-            Spread::Typical => "typical",
-            Spread::High => "high",
-        }
-    }
-}
-
-/// One corner of the specification
-#[derive(Debug, Clone, PartialEq, Deserialize)]
-pub struct Corner {
-    pub name: String,
-    pub process: String,
-    pub vdd: f64,
-    pub temp: f64,
-    #[serde(default = "typical")]
-    pub res: Spread,
-    #[serde(default = "typical")]
-    pub cap: Spread,
-}
-
-fn typical() -> Spread {
-    Spread::Typical
-}
-
-impl Corner {
-    pub fn kelvin(&self) -> f64 {
-        self.temp + 273.15
-    }
-}
-
-#[derive(Deserialize)]
-struct Limits {
-    corner: Vec<Corner>,
-}
-
-/// Read the corners of a limits file
+/// Read the corners of a limits file, which must hold tt and ss_cold
 pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
-    let shown = path.display().to_string();
-    let text = fs::read_to_string(path).map_err(|e| Error::Io {
-        path: shown.clone(),
-        source: e,
-    })?;
-    let limits: Limits = toml::from_str(&text).map_err(|e| Error::Description {
-        path: shown.clone(),
-        why: e.to_string(),
-    })?;
-    if !limits.corner.iter().any(|c| c.name == "tt")
-        || !limits.corner.iter().any(|c| c.name == "ss_cold")
-    {
+    let corners = crate::tech::corner::read(path)?;
+    if !corners.iter().any(|c| c.name == "tt") || !corners.iter().any(|c| c.name == "ss_cold") {
         return Err(Error::Description {
-            path: shown,
+            path: path.display().to_string(),
             why: "the sizing needs the corners tt and ss_cold".into(),
         });
     }
-    Ok(limits.corner)
+    Ok(corners)
 }
 
 /// Budget verdict of one figure

@@ -52,6 +52,12 @@ pub enum Error {
     #[error("sizing: {why}")]
     Sizing { why: String },
 
+    #[error("trim: {why}")]
+    Trim { why: String },
+
+    #[error("array {path}: {why}")]
+    Array { path: String, why: String },
+
     #[error("bench: {why}")]
     Bench { why: String },
 }

@@ -1,5 +1,6 @@
 //! TERAC: trimmed element resistor and capacitor array compiler
 
+pub mod array;
 pub mod error;
 pub mod layout;
 pub mod library;

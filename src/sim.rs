@@ -116,6 +116,12 @@ pub fn header(corner: &Corner) -> Result<String> {
 /// A failed run, an error line, an unknown model or a subcircuit that ngspice ignores
 /// because another include defined it first is an error.
 pub fn ngspice(dir: &Path, deck: &str) -> Result<String> {
+    ngspice_over(dir, deck, &[])
+}
+
+/// Run a deck whose own include defines the subcircuits `over` ahead of the kit: ngspice
+/// then ignores the kit's definition of each once, and anything more is an error
+pub fn ngspice_over(dir: &Path, deck: &str, over: &[String]) -> Result<String> {
     let io = |e: std::io::Error| Error::Io {
         path: dir.display().to_string(),
         source: e,
@@ -146,16 +152,38 @@ pub fn ngspice(dir: &Path, deck: &str) -> Result<String> {
             dir.display()
         )));
     }
-    if let Some(line) = text.lines().find(|l| {
-        l.contains("Error")
-            || l.contains("could not find a valid modelname")
-            || l.contains("redefinition of .subckt")
-    }) {
+    if let Some(line) = text
+        .lines()
+        .find(|l| l.contains("Error") || l.contains("could not find a valid modelname"))
+    {
         return Err(bench_error(format!(
             "ngspice in {}: {}",
             dir.display(),
             line.trim()
         )));
+    }
+
+    // Allow each subcircuit of the deck's own include to hide the kit's once
+    let mut seen: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let Some(rest) = line.split("redefinition of .subckt").nth(1) else {
+            continue;
+        };
+        let name = rest
+            .trim()
+            .trim_end_matches(", ignored")
+            .trim()
+            .to_lowercase();
+        let allowed = over.iter().any(|o| o.to_lowercase() == name);
+        if !allowed || seen.contains(&name) {
+            return Err(bench_error(format!(
+                "ngspice in {}: subcircuit {name} is defined again and ngspice ignores the later \
+                 definition ({})",
+                dir.display(),
+                line.trim()
+            )));
+        }
+        seen.push(name);
     }
     Ok(text)
 }

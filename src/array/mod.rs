@@ -1,0 +1,4 @@
+//! Array compiler
+
+pub mod trim;
+pub mod units;

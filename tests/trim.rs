@@ -119,8 +119,8 @@ fn rounding_keeps_a_margin_and_a_coarse_unit_loses_it() {
     let factors = [0.683, 0.74, 0.85, 1.0, 1.17, 1.31, 1.596];
     let points: Vec<Point> = factors.iter().enumerate().map(|(i, &f)| point(&format!("c{i}"), f)).collect();
     let ideal = trim::design(Form::Thermometer, &points).unwrap();
-    let (_, fine) = trim::round(&ideal, &points, 1.0 / 200.0, 2).unwrap();
-    let (_, coarse) = trim::round(&ideal, &points, 1.0 / 20.0, 2).unwrap();
+    let (_, fine) = trim::round(&ideal, &points, 1.0 / 200.0, 2, &|_| true).unwrap();
+    let (_, coarse) = trim::round(&ideal, &points, 1.0 / 20.0, 2, &|_| true).unwrap();
     println!("worst: ideal {:.4}, fine units {:.4}, coarse units {:.4}", ideal.worst, fine.worst, coarse.worst);
     assert!(fine.worst - ideal.worst < 0.005);
     assert!(coarse.worst > fine.worst);

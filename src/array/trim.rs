@@ -286,8 +286,14 @@ pub struct Counts {
 }
 
 /// Whole unit counts near a design that keep the least worst error, each count a multiple of
-/// `step`; `unit` is the relative value of one unit at nominal
-pub fn round(design: &Design, points: &[Point], unit: f64, step: usize) -> Result<(Counts, Design)> {
+/// `step` and accepted by `fits`; `unit` is the relative value of one unit at nominal
+pub fn round(
+    design: &Design,
+    points: &[Point],
+    unit: f64,
+    step: usize,
+    fits: &dyn Fn(&Counts) -> bool,
+) -> Result<(Counts, Design)> {
     if !(unit.is_finite() && unit > 0.0) || step == 0 {
         return Err(Error::Trim {
             why: "the unit's relative value must be positive and the count step at least 1".into(),
@@ -295,7 +301,7 @@ pub fn round(design: &Design, points: &[Point], unit: f64, step: usize) -> Resul
     }
     let near = |value: f64| -> Vec<usize> {
         let centre = (value / unit / step as f64).round() as i64;
-        (centre - 2..=centre + 2)
+        (centre - 3..=centre + 3)
             .filter(|&c| c >= 1)
             .map(|c| c as usize * step)
             .collect()
@@ -313,10 +319,14 @@ pub fn round(design: &Design, points: &[Point], unit: f64, step: usize) -> Resul
                 .collect();
             let values: Vec<f64> = segments.iter().map(|&s| s as f64 * unit).collect();
             let levels = design.form.levels(base as f64 * unit, &values);
-            if levels.windows(2).all(|w| w[1] > w[0]) {
+            let counts = Counts {
+                base,
+                segments: segments.clone(),
+            };
+            if levels.windows(2).all(|w| w[1] > w[0]) && fits(&counts) {
                 let worst = worst_error(points, &levels);
                 if best.as_ref().is_none_or(|b| worst < b.0 - 1e-15) {
-                    best = Some((worst, Counts { base, segments }));
+                    best = Some((worst, counts));
                 }
             }
         }
@@ -325,7 +335,7 @@ pub fn round(design: &Design, points: &[Point], unit: f64, step: usize) -> Resul
         loop {
             if i == choice.len() {
                 let (worst, counts) = best.ok_or_else(|| Error::Trim {
-                    why: "no whole unit counts give rising levels".into(),
+                    why: "no whole unit counts near the levels rise and fit the array".into(),
                 })?;
                 let values: Vec<f64> = counts.segments.iter().map(|&s| s as f64 * unit).collect();
                 let base = counts.base as f64 * unit;
@@ -353,7 +363,12 @@ pub fn round(design: &Design, points: &[Point], unit: f64, step: usize) -> Resul
 
 /// The form that covers the points with the margin asked: binary where it does, else
 /// thermometer; refused where neither does
-pub fn choose(points: &[Point], tolerance: f64, margin: f64, unit: Option<(f64, usize)>) -> Result<(Design, Option<Counts>)> {
+pub fn choose(
+    points: &[Point],
+    tolerance: f64,
+    margin: f64,
+    unit: Option<(f64, usize, &dyn Fn(&Counts) -> bool)>,
+) -> Result<(Design, Option<Counts>)> {
     if !(tolerance > 0.0 && tolerance < 1.0) || !(0.0..tolerance).contains(&margin) {
         return Err(Error::Trim {
             why: format!("tolerance {tolerance} and margin {margin}: the tolerance must lie between 0 and 1 and the margin between 0 and the tolerance"),
@@ -363,8 +378,8 @@ pub fn choose(points: &[Point], tolerance: f64, margin: f64, unit: Option<(f64, 
     for form in [Form::Binary, Form::Thermometer] {
         let ideal = design(form, points)?;
         let (design, counts) = match unit {
-            Some((u, step)) => {
-                let (c, d) = round(&ideal, points, u, step)?;
+            Some((u, step, fits)) => {
+                let (c, d) = round(&ideal, points, u, step, fits)?;
                 (d, Some(c))
             }
             None => (ideal, None),

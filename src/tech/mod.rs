@@ -3,6 +3,7 @@
 use crate::error::{Error, Result};
 
 pub mod corner;
+pub mod magic;
 pub mod mos;
 pub mod rules;
 

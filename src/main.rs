@@ -5,6 +5,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+const DEFAULT_CELLS: &str = "arrays/library.toml";
+
 #[derive(Parser)]
 #[command(
     name = "terac",
@@ -21,8 +23,20 @@ enum Command {
     /// Write the GDS, SPICE and LEF views of every library cell
     Build {
         /// Library description
-        #[arg(long, default_value = "arrays/library.toml")]
+        #[arg(long, default_value = DEFAULT_CELLS)]
         cells: PathBuf,
+        /// Output folder
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// Folder of compiled array descriptions; by default the library's own folder when the
+        /// library is the default one, and none otherwise
+        #[arg(long)]
+        arrays: Option<PathBuf>,
+    },
+    /// Compile one array description into its three views and its coverage table
+    Array {
+        /// Array description
+        description: PathBuf,
         /// Output folder
         #[arg(long, default_value = "build")]
         out: PathBuf,
@@ -47,10 +61,37 @@ enum Command {
     },
 }
 
+/// Compile one array and write its views and coverage table; nothing is written on an error
+fn compile_one(description: &std::path::Path, out: &std::path::Path) -> terac::error::Result<()> {
+    let includes = terac::array::includes()?;
+    let name = description
+        .file_stem()
+        .map(|s| s.to_string_lossy().to_string())
+        .unwrap_or_default();
+    let compiled = terac::array::compile(description, &includes, &out.join("array").join(&name))?;
+    terac::array::write(&compiled, out)?;
+    let cell = &compiled.built;
+    match &compiled.trim {
+        Some(t) => println!(
+            "compiled {} ({} devices; {} trim, levels {:.3} {:.3} {:.3} {:.3}, margin {:.2} points)",
+            cell.layout.name,
+            cell.netlist.devices.len(),
+            t.design.form.name(),
+            t.design.levels[0],
+            t.design.levels[1],
+            t.design.levels[2],
+            t.design.levels[3],
+            t.margin() * 100.0
+        ),
+        None => println!("compiled {} ({} devices)", cell.layout.name, cell.netlist.devices.len()),
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Build { cells, out } => {
+        Command::Build { cells, out, arrays } => {
             // Build every cell before writing any view
             let built = match terac::library::build_all(&cells) {
                 Ok(b) => b,
@@ -70,8 +111,35 @@ fn main() -> ExitCode {
                     c.netlist.devices.len()
                 );
             }
+
+            // Every other description in the arrays folder is a compiled array
+            let folder = match arrays {
+                Some(f) => f,
+                None if cells == std::path::Path::new(DEFAULT_CELLS) => PathBuf::from("arrays"),
+                None => return ExitCode::SUCCESS,
+            };
+            let descriptions = match terac::array::descriptions(&folder, &cells) {
+                Ok(d) => d,
+                Err(e) => {
+                    eprintln!("terac build: {e}");
+                    return ExitCode::FAILURE;
+                }
+            };
+            for d in descriptions {
+                if let Err(e) = compile_one(&d, &out) {
+                    eprintln!("terac build: {e}");
+                    return ExitCode::FAILURE;
+                }
+            }
             ExitCode::SUCCESS
         }
+        Command::Array { description, out } => match compile_one(&description, &out) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => {
+                eprintln!("terac array: {e}");
+                ExitCode::FAILURE
+            }
+        },
         Command::Size {
             tables,
             limits,

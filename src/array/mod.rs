@@ -1,5 +1,7 @@
 //! Array compiler
 
+pub mod cell;
+pub mod route;
 pub mod spread;
 pub mod trim;
 pub mod units;
@@ -92,6 +94,8 @@ pub struct TrimEntry {
     pub switch: String,
     /// Sizes file of the sizing
     pub sizes: String,
+    /// Common mode of a resistor array's trim gates, in V
+    pub common_mode: Option<f64>,
 }
 
 /// A compiled array description
@@ -260,7 +264,7 @@ fn overheads(path: &Path, entry: &OverheadEntry, corners: &[Corner]) -> Result<B
 }
 
 /// The elements a description's spread needs
-fn probe(desc: &Description, path: &Path) -> Result<Probe> {
+fn probe(desc: &Description, path: &Path) -> Result<Probe<'static>> {
     let trim = desc.trim.as_ref();
     let resistor = match (desc.kind, trim.and_then(|t| t.resistor.as_ref())) {
         (Kind::Res, _) => Some((ResWidth::from_um(desc.unit.width.unwrap_or_default())?, desc.unit.length.unwrap_or_default())),
@@ -275,7 +279,11 @@ fn probe(desc: &Description, path: &Path) -> Result<Probe> {
     if resistor.is_none() && capacitor.is_none() {
         return Err(refused(path, "nothing to measure"));
     }
-    Ok(Probe { resistor, capacitor })
+    Ok(Probe {
+        resistor,
+        capacitor,
+        gate: None,
+    })
 }
 
 /// The spread of one description at every corner and view, against nominal
@@ -317,14 +325,14 @@ fn factor(desc: &Description, m: &Measured, tt: &Measured) -> f64 {
 /// Netlists whose points the trim covers
 pub const NETLISTS: [&str; 2] = ["schematic", "extracted"];
 
-/// Spread points at every corner, view and netlist, with the overhead and the predicted
-/// excess of the extracted netlist at each code
+/// Spread points at every corner, view and netlist, with the overhead and the excess of each
+/// netlist at each code over the element product
 pub fn points(
     desc: &Description,
     path: &Path,
     measured: &[Measured],
     overheads: &BTreeMap<String, Vec<Curve>>,
-    excess: &dyn Fn(&Measured) -> [f64; 4],
+    excess: &dyn Fn(&Measured, &str) -> [f64; 4],
 ) -> Result<Vec<Point>> {
     let tt = tt_of(measured, path)?;
     let mut out = Vec::new();
@@ -340,7 +348,7 @@ pub fn points(
                     netlist: netlist.into(),
                     factor: factor(desc, m, tt),
                     overhead: curve.clone(),
-                    excess: if netlist == "schematic" { [0.0; 4] } else { excess(m) },
+                    excess: excess(m, netlist),
                 });
             }
         }
@@ -355,7 +363,14 @@ pub fn measure(desc: &Description, path: &Path, includes: &Includes, run: &Path)
         .as_ref()
         .ok_or_else(|| refused(path, "an array without trim has no spread to cover"))?;
     let corners = corner::read(&relative(path, &trim.corners))?;
-    let probe = probe(desc, path)?;
+    let mut probe = probe(desc, path)?;
+    let gate = trim_gate(desc, path)?.build()?.netlist;
+    if desc.kind == Kind::Res {
+        let cm = trim
+            .common_mode
+            .ok_or_else(|| refused(path, "a resistor array gives the common_mode of its trim gates"))?;
+        probe.gate = Some((&gate, cm));
+    }
     let measured = spread::measure(&corners, &probe, includes, run)?;
     let tt = tt_of(&measured, path)?;
     let unit_tt = match desc.kind {
@@ -393,7 +408,7 @@ pub fn size_trim(
     path: &Path,
     corners: &[Corner],
     spread: &Spread,
-    excess: &dyn Fn(&Measured) -> [f64; 4],
+    excess: &dyn Fn(&Measured, &str) -> [f64; 4],
 ) -> Result<Trim> {
     let trim = desc.trim.as_ref().expect("a trimmed description");
     let curves = overheads(path, &trim.overhead, corners)?;
@@ -463,4 +478,289 @@ pub fn coverage_table(desc: &Description, trim: &Trim) -> String {
 /// Segments of each form, for the names of devices and controls
 pub fn segment_names(form: Form) -> Vec<String> {
     (1..=form.segments()).map(|i| format!("s{i}")).collect()
+}
+
+/// Sizes of a switch of the sizes file
+#[derive(Debug, Deserialize)]
+struct SizesFile {
+    switch: Vec<SwitchEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+struct SwitchEntry {
+    name: String,
+    nfet: String,
+    pfet: String,
+    finger_w: f64,
+    ln: f64,
+    lp: f64,
+    n_fingers: usize,
+    p_fingers: usize,
+}
+
+/// The trim gate of a description, sized from its switch in the sizes file
+pub fn trim_gate(desc: &Description, path: &Path) -> Result<crate::primitives::tgate::TransGate> {
+    use crate::primitives::mos::MosSize;
+    use crate::tech::mos::Flavour;
+    let trim = desc.trim.as_ref().ok_or_else(|| refused(path, "the array has no trim"))?;
+    let file = relative(path, &trim.sizes);
+    let shown = file.display().to_string();
+    let text = fs::read_to_string(&file).map_err(|e| Error::Io {
+        path: shown.clone(),
+        source: e,
+    })?;
+    let sizes: SizesFile = toml::from_str(&text).map_err(|e| Error::Table {
+        path: shown.clone(),
+        why: e.to_string(),
+    })?;
+    let s = sizes.switch.iter().find(|s| s.name == trim.switch).ok_or_else(|| {
+        refused(
+            path,
+            format!(
+                "switch = \"{}\" names no switch of {shown} (allowed: {})",
+                trim.switch,
+                sizes.switch.iter().map(|s| s.name.as_str()).collect::<Vec<_>>().join(", ")
+            ),
+        )
+    })?;
+    crate::primitives::tgate::TransGate::new(
+        &format!("{}_gate", desc.name),
+        MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
+        MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
+        s.n_fingers,
+        s.p_fingers,
+    )
+}
+
+/// A compiled cell with its trim design and coverage table
+#[derive(Debug, Clone)]
+pub struct Compiled {
+    pub built: crate::primitives::Built,
+    pub trim: Option<Trim>,
+    pub coverage: Option<String>,
+}
+
+/// Unit devices of every side: the base and each segment, scaled by the side's multiple
+fn trimmed_devices(desc: &Description, counts: &Counts) -> Vec<crate::primitives::UnitDevice> {
+    let keys: Vec<char> = ('A'..='Z').chain('a'..='z').collect();
+    let mut out = Vec::new();
+    for (side, m) in desc.device_names().iter().zip(desc.multiples()) {
+        let mut add = |segment: Option<usize>, units: usize| {
+            out.push(crate::primitives::UnitDevice {
+                name: cell::device(side, segment),
+                key: keys[out.len() % keys.len()],
+                units: units * m,
+            })
+        };
+        add(None, counts.base);
+        for (k, &s) in counts.segments.iter().enumerate() {
+            add(Some(k + 1), s);
+        }
+    }
+    out
+}
+
+/// The MiM array of a trimmed description
+fn trimmed_mim(desc: &Description, path: &Path, counts: &Counts) -> Result<crate::primitives::mim_array::MimArray> {
+    let devices = trimmed_devices(desc, counts);
+    let total: usize = devices.iter().map(|d| d.units).sum();
+    let (cols, rows) = grid(total).ok_or_else(|| refused(path, format!("{total} units fill no grid")))?;
+    crate::primitives::mim_array::MimArray::new(
+        &format!("{}_array", desc.name),
+        desc.unit.w.unwrap_or_default(),
+        desc.unit.l.unwrap_or_default(),
+        devices,
+        cols,
+        rows,
+    )
+}
+
+/// Compile one description: size its trim from the kit's spread, place and wire its units and
+/// gates, and write its coverage table. Spread runs go under `run`.
+pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled> {
+    let desc = read(path)?;
+    if desc.trim.is_none() {
+        return Err(refused(path, "the compiler makes trimmed arrays; give a [trim] table"));
+    }
+    let (corners, spread) = measure(&desc, path, includes, run)?;
+    let gate = trim_gate(&desc, path)?;
+    match desc.kind {
+        Kind::Mim => {
+            let coupling = crate::tech::magic::kit_met4_over_met3()?;
+            let sides = desc.device_names();
+
+            // Size the trim, then again with the excess that the drawn array predicts
+            let mut overlap: Option<Vec<f64>> = None;
+            let mut last: Option<(Trim, crate::primitives::mim_array::MimArray)> = None;
+            for _ in 0..3 {
+                let previous = last.as_ref().map(|l| l.0.clone());
+                let excess = |m: &Measured, netlist: &str| -> [f64; 4] {
+                    match (&overlap, m.c, netlist) {
+                        (Some(x), Some(c), "extracted") => excess_at(x, c, &sides, &previous),
+                        _ => [0.0; 4],
+                    }
+                };
+                let t = size_trim(&desc, path, &corners, &spread, &excess)?;
+                let array = trimmed_mim(&desc, path, &t.counts)?;
+                let x: Vec<f64> = array
+                    .plate_overlap()?
+                    .iter()
+                    .map(|o| (o.area_um2 * coupling.area + o.edge_um * coupling.edge) * 1e-18)
+                    .collect();
+                let settled = last.as_ref().is_some_and(|(l, _)| l.counts == t.counts && l.design.form == t.design.form)
+                    && overlap.as_ref() == Some(&x);
+                overlap = Some(x);
+                last = Some((t, array));
+                if settled {
+                    break;
+                }
+            }
+            let (t, array) = last.expect("at least one pass");
+            let plan = cell::Plan {
+                name: &desc.name,
+                sides,
+                form: t.design.form,
+                gate: &gate,
+            };
+            let built = cell::mim(&plan, &array)?;
+            let coverage = coverage_table(&desc, &t);
+            Ok(Compiled {
+                built,
+                trim: Some(t),
+                coverage: Some(coverage),
+            })
+        }
+        Kind::Res => {
+            // Size the trim, then again with the gates' on-resistance at the counts found
+            let mut previous: Option<Trim> = None;
+            for _ in 0..3 {
+                let excess = |m: &Measured, _: &str| -> [f64; 4] {
+                    match (&previous, m.r, m.ron) {
+                        (Some(t), Some(r), Some(ron)) => gate_excess(t, &desc, r, ron),
+                        _ => [0.0; 4],
+                    }
+                };
+                let t = size_trim(&desc, path, &corners, &spread, &excess)?;
+                let settled = previous.as_ref().is_some_and(|p| p.counts == t.counts && p.design.form == t.design.form);
+                previous = Some(t);
+                if settled {
+                    break;
+                }
+            }
+            let t = previous.expect("at least one pass");
+            let array = trimmed_strips(&desc, path, &t.counts)?;
+            let plan = cell::Plan {
+                name: &desc.name,
+                sides: desc.device_names(),
+                form: t.design.form,
+                gate: &gate,
+            };
+            let built = cell::res(&plan, &array)?;
+            let coverage = coverage_table(&desc, &t);
+            Ok(Compiled {
+                built,
+                trim: Some(t),
+                coverage: Some(coverage),
+            })
+        }
+    }
+}
+
+/// Relative excess of the extracted netlist at each code, the sides' mean: each side's
+/// coupling over the devices switched in, against their capacitance at the corner
+fn excess_at(coupling: &[f64], unit_c: f64, sides: &[String], trim: &Option<Trim>) -> [f64; 4] {
+    let Some(t) = trim else {
+        return [0.0; 4];
+    };
+    let form = t.design.form;
+    let per_side = form.segments() + 1;
+    let mut out = [0.0; 4];
+    for (code, value) in out.iter_mut().enumerate() {
+        let mut sum = 0.0;
+        for (i, _) in sides.iter().enumerate() {
+            let base = i * per_side;
+            let mut members = vec![(base, t.counts.base)];
+            for s in form.switched(code) {
+                members.push((base + 1 + s, t.counts.segments[s]));
+            }
+            let x: f64 = members.iter().map(|(d, _)| coupling.get(*d).copied().unwrap_or(0.0)).sum();
+            let units: usize = members.iter().map(|(_, u)| u).sum();
+            sum += x / (units as f64 * unit_c);
+        }
+        *value = sum / sides.len() as f64;
+    }
+    out
+}
+
+/// Relative excess of a resistor array at each code from the closed gates across the segments
+/// that the code leaves out, against the level's own resistance at the corner
+fn gate_excess(t: &Trim, desc: &Description, r_unit: f64, ron: f64) -> [f64; 4] {
+    let form = t.design.form;
+    let m = desc.multiples()[0] as f64;
+    let mut out = [0.0; 4];
+    for (code, value) in out.iter_mut().enumerate() {
+        let switched = form.switched(code);
+        let units = t.counts.base + switched.iter().map(|&s| t.counts.segments[s]).sum::<usize>();
+        let closed = form.segments() - switched.len();
+        *value = closed as f64 * ron / (units as f64 * m * r_unit);
+    }
+    out
+}
+
+/// The strip array of a trimmed description, its units in common-centroid order
+fn trimmed_strips(desc: &Description, path: &Path, counts: &Counts) -> Result<crate::primitives::res_strip::StripArray> {
+    let devices = trimmed_devices(desc, counts);
+    let units: Vec<usize> = devices.iter().map(|d| d.units).collect();
+    let total: usize = units.iter().sum();
+    let placement = crate::primitives::placement::Placement::common_centroid(total, 1, &units)
+        .map_err(|e| refused(path, e.to_string()))?;
+    let keys: Vec<char> = devices.iter().map(|d| d.key).collect();
+    let pattern = placement.to_rows(&keys).concat();
+    crate::primitives::res_strip::StripArray::new(
+        &format!("{}_array", desc.name),
+        desc.unit.width.unwrap_or_default(),
+        desc.unit.length.unwrap_or_default(),
+        devices,
+        &pattern,
+    )
+}
+
+/// Array descriptions in a folder, by name, without the library description
+pub fn descriptions(folder: &Path, library: &Path) -> Result<Vec<PathBuf>> {
+    let entries = fs::read_dir(folder).map_err(|e| Error::Io {
+        path: folder.display().to_string(),
+        source: e,
+    })?;
+    let mut out: Vec<PathBuf> = entries
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().is_some_and(|x| x == "toml"))
+        .filter(|p| p.file_name() != library.file_name())
+        .collect();
+    out.sort();
+    Ok(out)
+}
+
+/// Write a compiled cell's three views, and its coverage table beside the netlist
+pub fn write(compiled: &Compiled, out: &Path) -> Result<()> {
+    crate::library::write_all(std::slice::from_ref(&compiled.built), out)?;
+    if let Some(table) = &compiled.coverage {
+        let path = coverage_path(out, &compiled.built.layout.name);
+        fs::write(&path, table).map_err(|e| Error::Io {
+            path: path.display().to_string(),
+            source: e,
+        })?;
+    }
+    Ok(())
+}
+
+/// Path of a compiled cell's coverage table under an output folder
+pub fn coverage_path(out: &Path, cell: &str) -> PathBuf {
+    out.join("spice").join(format!("{cell}.coverage.tsv"))
+}
+
+/// One include per view of the res_xhigh_po body, generated from the kit's model files
+pub fn includes() -> Result<Includes> {
+    Err(Error::Bench {
+        why: "the body includes are not generated yet".into(),
+    })
 }

@@ -3,6 +3,7 @@
 use std::path::Path;
 
 use crate::error::{Error, Result};
+use crate::netlist::Subckt;
 use crate::sim;
 use crate::tech::ResWidth;
 use crate::tech::corner::Corner;
@@ -57,11 +58,13 @@ pub fn defined(include: &str) -> Vec<String> {
 
 /// The elements whose spread a description needs
 #[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Probe {
+pub struct Probe<'a> {
     /// A resistor strip: width and body length in um
     pub resistor: Option<(ResWidth, f64)>,
     /// A MiM unit: w and l in um
     pub capacitor: Option<(f64, f64)>,
+    /// A trim gate: its subcircuit (ports a b on on_b sub vnw) and the common mode it works at
+    pub gate: Option<(&'a Subckt, f64)>,
 }
 
 /// The elements' values at one corner in one view
@@ -73,6 +76,8 @@ pub struct Measured {
     pub r: Option<f64>,
     /// Capacitance of the unit in farad
     pub c: Option<f64>,
+    /// On-resistance of the gate in ohm
+    pub ron: Option<f64>,
 }
 
 // Test current of the strip, and frequency of the unit's admittance
@@ -95,7 +100,19 @@ fn deck(probe: &Probe, corner: &Corner, include: &str) -> Result<String> {
             "xc c 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}\nvc c 0 dc 0 ac 1\n"
         );
     }
+    if let Some((gate, cm)) = probe.gate {
+        deck += &gate.to_spice();
+        deck += &format!(
+            "xg ga gb gon 0 0 gon {}\nvgon gon 0 {{vdd}}\nvga ga 0 {}\nvgb gb 0 {}\n",
+            gate.name,
+            cm + 0.005,
+            cm - 0.005
+        );
+    }
     deck += ".control\nop\n";
+    if probe.gate.is_some() {
+        deck += "let ron = 0.01 / abs(i(vga))\necho \"ron_ohm = $&ron\"\n";
+    }
     if probe.resistor.is_some() {
         deck += &format!("let r = v(r) / {I_TEST:e}\necho \"r_ohm = $&r\"\n");
     }
@@ -109,7 +126,7 @@ fn deck(probe: &Probe, corner: &Corner, include: &str) -> Result<String> {
 }
 
 /// Simulate the elements at every corner in both views, each run in its own folder
-pub fn measure(corners: &[Corner], probe: &Probe, includes: &Includes, run: &Path) -> Result<Vec<Measured>> {
+pub fn measure(corners: &[Corner], probe: &Probe<'_>, includes: &Includes, run: &Path) -> Result<Vec<Measured>> {
     if corners.is_empty() {
         return Err(Error::Trim {
             why: "no corner to measure the spread at".into(),
@@ -132,6 +149,7 @@ pub fn measure(corners: &[Corner], probe: &Probe, includes: &Includes, run: &Pat
                         view: *view,
                         r: probe.resistor.map(|_| sim::figure(&log, "r_ohm")).transpose()?,
                         c: probe.capacitor.map(|_| sim::figure(&log, "c_f")).transpose()?,
+                        ron: probe.gate.map(|_| sim::figure(&log, "ron_ohm")).transpose()?,
                     })
                 })
             })

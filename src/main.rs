@@ -27,7 +27,7 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
-    /// Size the int1 OTA and switches from the device tables and write the sizing report
+    /// Size the int1 OTA and switches from the device tables and write the sizing report and the overhead per C1 level
     Size {
         /// Folder of the device tables
         #[arg(long, default_value = "sizing/gmid")]
@@ -35,7 +35,7 @@ enum Command {
         /// Limits file whose corners the budgets use
         #[arg(long, default_value = "signoff/int1.limits.toml")]
         limits: PathBuf,
-        /// Folder for the sizes file and the sized netlists
+        /// Folder for the sizes file, the overhead file and the sized netlists
         #[arg(long, default_value = "sizing")]
         out: PathBuf,
         /// Sizing report
@@ -100,6 +100,7 @@ fn main() -> ExitCode {
                     for c in &checks.ota {
                         println!("{c}");
                     }
+                    println!("wrote {}", paths.out.join("overhead.toml").display());
                     println!("wrote {}", paths.doc.display());
                     ExitCode::SUCCESS
                 }

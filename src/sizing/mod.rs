@@ -6,6 +6,7 @@ pub mod circuit;
 pub mod design;
 pub mod noise;
 pub mod ota;
+pub mod overhead;
 pub mod report;
 pub mod switches;
 pub mod table;
@@ -32,11 +33,14 @@ pub struct Paths {
     pub run: std::path::PathBuf,
 }
 
-/// Size, write the netlists, run the second simulations and write the report and sizes
+/// Size, write the netlists, run the second simulations and write the report, sizes and overhead
 pub fn run(paths: &Paths) -> Result<(Sizing, report::Checks)> {
     let corners = read_corners(&paths.limits)?;
     let tables = Tables::read(&paths.tables, &corners)?;
     let sizing = size(&tables, &corners)?;
+
+    // Check the overhead per C1 level before anything is written
+    let overhead_text = report::overhead_toml(&overhead::table(&sizing.at), &corners)?;
     let write = |path: std::path::PathBuf, text: String| -> Result<()> {
         if let Some(parent) = path.parent() {
             fs::create_dir_all(parent).map_err(|e| Error::Io {
@@ -128,6 +132,7 @@ pub fn run(paths: &Paths) -> Result<(Sizing, report::Checks)> {
     })?;
 
     write(paths.out.join("sizes.toml"), report::sizes_toml(&sizing))?;
+    write(paths.out.join("overhead.toml"), overhead_text)?;
     write(
         paths.doc.clone(),
         report::markdown(&sizing, &tables, &checks),

@@ -7,7 +7,7 @@ use super::budget::{
     LOOP_STEP, Sizing, block_factors, current_parts, current_verdict, trim_window, window_verdict,
 };
 use super::design::{
-    C1, FINGER_W, GBW_TARGET, HEADROOM_MIN, IAVDD_LIMIT, NOISE_LIMIT, NOISE_TARGET_TT,
+    C1, Corner, FINGER_W, GBW_TARGET, HEADROOM_MIN, IAVDD_LIMIT, NOISE_LIMIT, NOISE_TARGET_TT,
     PHASE_MARGIN_MIN, PHASE_MARGIN_TARGET, RCM_IN, RCM_OUT, RFB, RIN, Spread, TRIM_LEVELS,
     TRIM_TOLERANCE, VCM_IN, Verdict, greatest, least,
 };
@@ -16,8 +16,10 @@ use super::ota::{
     DRAIN_FRACTION, INPUT_VSB, INPUT_W_MAX, Ota, Transistor, gbw_verdict, headroom_verdict,
     phase_margin_verdict,
 };
+use super::overhead::{self, Overhead};
 use super::switches::{RON_MARGIN, Switch, switches_verdict};
 use super::table::Tables;
+use crate::error::Result;
 
 /// Figures of the second simulations that the report prints beside the sizing
 #[derive(Debug, Clone, Default)]
@@ -157,6 +159,30 @@ pub fn sizes_toml(sizing: &Sizing) -> String {
     }
     out
 }
+
+/// The overhead per C1 level that the array compiler reads, refused unless it passes its check
+pub fn overhead_toml(overhead: &Overhead, corners: &[Corner]) -> Result<String> {
+    let written = overhead::rounded(overhead);
+    overhead::check(&written, corners)?;
+    let list = |values: &[f64], decimals: usize| {
+        values
+            .iter()
+            .map(|v| format!("{v:.decimals$}"))
+            .collect::<Vec<_>>()
+            .join(", ")
+    };
+    let mut out = String::new();
+    let _ = writeln!(out, "# {GENERATED}");
+    let _ = writeln!(out, "c1_rel = [{}]", list(&written.c1_rel, 2));
+    for (name, values) in &written.corners {
+        let _ = writeln!(out, "[corner.{name}]");
+        let _ = writeln!(out, "overhead = [{}]", list(values, 5));
+    }
+    Ok(out)
+}
+
+/// C1 levels of the overhead table in the report
+pub const REPORT_LEVELS: [f64; 4] = [0.69, 0.85, 1.06, 1.32];
 
 fn nv(x: f64) -> String {
     format!("{:.1}", x * 1e9)
@@ -557,6 +583,39 @@ pub fn markdown(sizing: &Sizing, tables: &Tables, checks: &Checks) -> String {
     }
 
     let _ = writeln!(o, "\n");
+
+    // Overhead per C1 level
+    let _ = writeln!(o, "## Time-constant overhead per C1 level\n");
+    let _ = writeln!(
+        o,
+        "The OTA's finite bandwidth adds a roughly fixed time to τ, so its share grows as the trim lowers C1. CHIN and CHVG add a share that stays as C1 changes. `terac size` (or `make size`) writes sizing/overhead.toml, which holds the overhead τ/(RIN·C1) at every corner for C1 from {:.2} to {:.2} of {} pF in steps of {:.2}, for the array compiler to read. The file is generated, so do not edit it. Each value comes from the half circuit above with the corner's own R, C and switch resistances, and C1 is the corner's capacitor times the level. The writer refuses a missing corner, a value that is not a number above one, and an overhead that does not fall as C1 rises. The table below gives the overhead at four levels, each from the same model at that level rather than read from the file's grid.\n",
+        overhead::LEVEL_FIRST as f64 / 100.0,
+        overhead::LEVEL_LAST as f64 / 100.0,
+        pf(C1),
+        overhead::LEVEL_STEP as f64 / 100.0
+    );
+    let _ = writeln!(
+        o,
+        "| Corner | {} |",
+        REPORT_LEVELS
+            .iter()
+            .map(|l| format!("C1 at {l:.2}"))
+            .collect::<Vec<_>>()
+            .join(" | ")
+    );
+    let _ = writeln!(o, "|---{}|", "|---".repeat(REPORT_LEVELS.len()));
+    for a in &sizing.at {
+        let cells: Vec<String> = REPORT_LEVELS
+            .iter()
+            .map(|&l| {
+                overhead::at_level(&a.loop_circuit, l)
+                    .map(|v| format!("{v:.4}"))
+                    .unwrap_or("none".into())
+            })
+            .collect();
+        let _ = writeln!(o, "| {} | {} |", a.corner, cells.join(" | "));
+    }
+    let _ = writeln!(o);
 
     // Switches
     let _ = writeln!(o, "## Switches\n");

@@ -114,6 +114,20 @@ The loop figures come from a small-signal half circuit of the integrator: RIN wi
 
 The overhead is least at ss_cold (+2.86 %) and greatest at ff_hot (+5.21 %). The kit's R·C product spans 0.743 to 1.306 of nominal (resistor and capacitor low to high, from sizing/gmid/rc_spread.tsv). Multiplied by each corner's overhead, the block spans the range in the Budgets table, which the trim must cover. The levels 0.77, 0.91, 1.05, 1.19 of C1 bring any factor from 0.739 to 1.455 within ±12 %. That leaves a margin of 4.4 % at the low end and 7.7 % at the high end.
 
+## Time-constant overhead per C1 level
+
+The OTA's finite bandwidth adds a roughly fixed time to τ, so its share grows as the trim lowers C1. CHIN and CHVG add a share that stays as C1 changes. `terac size` (or `make size`) writes sizing/overhead.toml, which holds the overhead τ/(RIN·C1) at every corner for C1 from 0.55 to 1.50 of 20.0 pF in steps of 0.05, for the array compiler to read. The file is generated, so do not edit it. Each value comes from the half circuit above with the corner's own R, C and switch resistances, and C1 is the corner's capacitor times the level. The writer refuses a missing corner, a value that is not a number above one, and an overhead that does not fall as C1 rises. The table below gives the overhead at four levels, each from the same model at that level rather than read from the file's grid.
+
+| Corner | C1 at 0.69 | C1 at 0.85 | C1 at 1.06 | C1 at 1.32 |
+|---|---|---|---|---|
+| tt | 1.0494 | 1.0411 | 1.0350 | 1.0303 |
+| ss_hot | 1.0446 | 1.0386 | 1.0336 | 1.0295 |
+| ff_cold | 1.0583 | 1.0456 | 1.0373 | 1.0316 |
+| ss_cold | 1.0361 | 1.0314 | 1.0276 | 1.0245 |
+| ff_hot | 1.0778 | 1.0606 | 1.0496 | 1.0420 |
+| sf_hot | 1.0585 | 1.0487 | 1.0415 | 1.0361 |
+| fs_cold | 1.0411 | 1.0340 | 1.0288 | 1.0247 |
+
 ## Switches
 
 Every switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt fingers of 5 µm, with at least one finger of each, sized at ss_cold for its greatest on-resistance over its common mode plus and minus its swing. The sizing aims for 90 % of each limit, which leaves the rest to the wiring of the layout. CHIN and CHFB are also held to an on-resistance sigma at tt, from the Monte Carlo conductance sigma of one finger (sizing/gmid/ron_mismatch.tsv, 200 samples) scaled by the finger count. Of the gates that meet both, the one of least gate area is taken, because charge injection grows with it. CHB's common mode is the first-stage output at ss_cold.

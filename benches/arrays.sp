@@ -162,6 +162,16 @@ Xchb2 c_chb_hi c_chb_hi chb2_x chb2_y 0 ph ph 0 0 ph chb
 Vchb2_x chb2_x c_chb_lo 0
 Vchb2_y chb2_y c_chb_lo 0
 
+* tgate_trim: one trim gate at the common mode of TRIM in the sizing, 10 mV across it, as drawn
+* and with a and b exchanged, its n-well on the supply
+.param cm_trim = 1.1
+Vtg_hi tg_hi 0 {cm_trim + 0.005}
+Vtg_lo tg_lo 0 {cm_trim - 0.005}
+Xtg1 tg_hi tg1_b ph 0 0 ph tgate_trim
+Vtg1 tg1_b tg_lo 0
+Xtg2 tg2_a tg_hi ph 0 0 ph tgate_trim
+Vtg2 tg2_a tg_lo 0
+
 Vsupply vdd 0 {vdd}
 
 .control
@@ -213,6 +223,12 @@ foreach q small chin chfb chvg cha chb
   echo "ratio_err_pct = $&e"
   echo "{$q}_ron_ohm = $&ax"
 end
+
+* Trim gate: no ratio; the on-resistance as drawn, and its change with a and b exchanged
+let ron = 0.01 / i(vtg1)
+echo "tgate_trim_ron_ohm = $&ron"
+let e = 100 * (i(vtg1) / i(vtg2) - 1)
+echo "tgate_trim_swap_pct = $&e"
 
 * Reference values
 let r = v(ab_a_p) / itest

@@ -12,6 +12,7 @@ use crate::primitives::chopper::ChopperQuad;
 use crate::primitives::mim_array::MimArray;
 use crate::primitives::mos::{CrossQuad, MatchedPair, MosSize, Transistor};
 use crate::primitives::res_strip::StripArray;
+use crate::primitives::tgate::TransGate;
 use crate::primitives::{Built, UnitDevice};
 use crate::tech::mos::Flavour;
 
@@ -32,6 +33,8 @@ struct Description {
     cross_quad: Vec<MosEntry>,
     #[serde(default)]
     chopper_quad: Vec<ChopperEntry>,
+    #[serde(default)]
+    transmission_gate: Vec<ChopperEntry>,
 }
 
 /// A transistor, pair or quad: explicit sizes, or a device of the sizes file
@@ -48,7 +51,7 @@ struct MosEntry {
     common_source: bool,
 }
 
-/// A chopper quad: explicit sizes, or a switch of the sizes file
+/// A chopper quad or a transmission gate: explicit sizes, or a switch of the sizes file
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ChopperEntry {
@@ -145,6 +148,7 @@ pub enum Array {
     Pair(MatchedPair),
     Quad(CrossQuad),
     Chopper(ChopperQuad),
+    TransGate(TransGate),
 }
 
 impl Array {
@@ -156,6 +160,7 @@ impl Array {
             Array::Pair(a) => &a.name,
             Array::Quad(a) => &a.name,
             Array::Chopper(a) => &a.name,
+            Array::TransGate(a) => &a.name,
         }
     }
 
@@ -167,6 +172,7 @@ impl Array {
             Array::Pair(a) => a.build(),
             Array::Quad(a) => a.build(),
             Array::Chopper(a) => a.build(),
+            Array::TransGate(a) => a.build(),
         }
     }
 }
@@ -226,6 +232,9 @@ pub fn arrays(path: &Path) -> Result<Vec<Array>> {
     }
     for e in &desc.chopper_quad {
         arrays.push(Array::Chopper(chopper(path, e, sizes)?));
+    }
+    for e in &desc.transmission_gate {
+        arrays.push(Array::TransGate(transmission_gate(path, e, sizes)?));
     }
     if arrays.is_empty() {
         return Err(Error::Description {
@@ -368,6 +377,60 @@ fn chopper(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<Chopp
         }
     };
     ChopperQuad::new(&e.name, n, p, nf, pf)
+}
+
+/// A transmission gate from its entry or a switch of the sizes file
+fn transmission_gate(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<TransGate> {
+    let explicit = [
+        e.w.is_some(),
+        e.ln.is_some(),
+        e.lp.is_some(),
+        e.n_fingers.is_some(),
+        e.p_fingers.is_some(),
+    ];
+    let (n, p, nf, pf) = match (&e.sizing, explicit) {
+        (Some(key), [false, false, false, false, false]) => {
+            let sizes = sizes_file(path, &e.name, sizes)?;
+            let s = sizes
+                .switch
+                .iter()
+                .find(|s| &s.name == key)
+                .ok_or_else(|| {
+                    let known: Vec<&str> = sizes.switch.iter().map(|s| s.name.as_str()).collect();
+                    described(
+                        path,
+                        &e.name,
+                        &format!(
+                            "sizing = \"{key}\" names no switch of the sizes file (allowed: {})",
+                            known.join(", ")
+                        ),
+                    )
+                })?;
+            (
+                MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
+                MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
+                s.n_fingers,
+                s.p_fingers,
+            )
+        }
+        (None, [true, true, true, true, true]) => {
+            let w = e.w.unwrap_or_default();
+            (
+                MosSize::new(Flavour::NfetLvt, w, e.ln.unwrap_or_default())?,
+                MosSize::new(Flavour::PfetLvt, w, e.lp.unwrap_or_default())?,
+                e.n_fingers.unwrap_or_default(),
+                e.p_fingers.unwrap_or_default(),
+            )
+        }
+        _ => {
+            return Err(described(
+                path,
+                &e.name,
+                "give either sizing, or all of w, ln, lp, n_fingers and p_fingers",
+            ));
+        }
+    };
+    TransGate::new(&e.name, n, p, nf, pf)
 }
 
 /// Read a library description and build every cell in memory

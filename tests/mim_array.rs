@@ -32,7 +32,8 @@ fn mim(name: &str) -> MimArray {
 
 /// The placement of an array of matched devices: a strip array is one row, and a MOS cell is
 /// its fingers row by row with the dummies left empty. A chopper quad has none, because its four
-/// gates are separate devices drawn as mirror images, which the arrays bench compares.
+/// gates are separate devices drawn as mirror images, which the arrays bench compares. A
+/// transmission gate has none either, because it holds one device of each kind.
 fn placement_of(a: &Array) -> Option<Placement> {
     let rows = match a {
         Array::Strip(s) => {
@@ -49,7 +50,7 @@ fn placement_of(a: &Array) -> Option<Placement> {
         Array::Transistor(t) => t.rows().unwrap(),
         Array::Pair(p) => p.rows().unwrap(),
         Array::Quad(q) => q.rows().unwrap(),
-        Array::Chopper(_) => return None,
+        Array::Chopper(_) | Array::TransGate(_) => return None,
     };
     let cols = rows.rows[0].fingers.len();
     let cells = rows.rows.iter().flat_map(|r| r.order()).collect();

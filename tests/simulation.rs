@@ -19,7 +19,8 @@ fn arrays_bench() -> String {
 
 /// The ratio figures of the library: one for every device but each cell's reference device
 /// (a strip device has a `_p` port and a MiM device a `_top` port), one for a pair or quad
-/// (`a_d b_d`), three for a chopper quad (`p1 p2`) and none for a single transistor (`d g s`)
+/// (`a_d b_d`), three for a chopper quad (`p1 p2`) and none for a single transistor (`d g s`) or
+/// a single transmission gate (`on on_b`)
 fn figure_count() -> usize {
     common::library()
         .iter()
@@ -34,7 +35,7 @@ fn figure_count() -> usize {
                 3
             } else if has("a_d") && has("b_d") {
                 1
-            } else if has("d") && has("g") && has("s") {
+            } else if (has("d") && has("g") && has("s")) || (has("on") && has("on_b")) {
                 0
             } else if ends >= 2 {
                 ends - 1

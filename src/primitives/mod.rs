@@ -6,6 +6,7 @@ pub mod mim_array;
 pub mod mos;
 pub mod placement;
 pub mod res_strip;
+pub mod tgate;
 
 use crate::error::{Error, Result};
 use crate::layout::Cell;

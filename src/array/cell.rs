@@ -167,138 +167,77 @@ fn centre_x(r: &Rect) -> i64 {
     snap(r.center().0)
 }
 
-/// The MiM array with a gate on the top-plate side of every segment
-pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
-    let built = array.build()?;
-    let source = &built.layout;
-    let mut cell = Cell::new(plan.name);
-    place_stripped(&mut cell, source, Transform::shift(0, 0));
-    let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
-    let segments = plan.form.segments();
+/// Bottom of the channel above an array whose outline is `frame`
+fn channel_bottom(frame: &Rect) -> i64 {
+    frame.y1 + ROW_GAP
+}
 
-    // Gate row above the array, one gate per side and segment, the sides of a segment side by side
-    let gate = plan.gate.build()?;
-    let count = segments * plan.sides.len();
-    let channel_nets = count + plan.sides.len() + 2 * segments;
-    let channel_height = (channel_nets as i64 + 2) * WIRE_PITCH;
-    let row_y = frame.y1 + ROW_GAP + channel_height;
-    let (gates, row) = place_gates(&mut cell, &gate, count, frame.x0 + 4 * WIRE, row_y)?;
-    let gate_of = |side: usize, k: usize| &gates[k * plan.sides.len() + side];
-
-    // Taps from each top-plate trunk up into the channel, in free columns above the trunks
-    let lowest = plan
-        .sides
-        .iter()
-        .flat_map(|s| (0..=segments).map(move |k| device(s, (k > 0).then_some(k))))
-        .map(|d| trunk_of(source, &format!("{d}_top"), MET3).map(|r| r.y0))
-        .collect::<Result<Vec<i64>>>()?
-        .into_iter()
-        .min()
-        .unwrap_or(frame.y1);
-    let taken: Vec<i64> = gates
-        .iter()
-        .flat_map(|g| [g.a, g.b, g.on, g.on_b])
-        .map(|r| centre_x(&r))
-        .collect();
-    let free = route::free_columns(&cell, (lowest, frame.y1 + ROW_GAP), &[MET4], BAND_SPACE, frame.x0, frame.x1);
-    let mut columns = Vec::new();
-    for (a, b) in free {
+/// Columns at least a wire pitch from each other and from `taken`, in the free columns of a
+/// band of the cell on the given layers
+fn columns(cell: &Cell, band: (i64, i64), layers: &[crate::tech::Layer], frame: &Rect, taken: &[i64]) -> Vec<i64> {
+    let mut out: Vec<i64> = Vec::new();
+    for (a, b) in route::free_columns(cell, band, layers, BAND_SPACE, frame.x0, frame.x1) {
         let mut x = a + WIRE / 2;
         while x + WIRE / 2 <= b {
-            if taken.iter().all(|t| (t - x).abs() >= WIRE_PITCH) && columns.iter().all(|c: &i64| (c - x).abs() >= WIRE_PITCH) {
-                columns.push(snap(x));
+            if taken.iter().chain(out.iter()).all(|t| (t - x).abs() >= WIRE_PITCH) {
+                out.push(snap(x));
             }
             x += WIRE_PITCH;
         }
     }
-    let mut columns = columns.into_iter();
-    let channel_y0 = frame.y1 + ROW_GAP;
-    let mut tap = |cell: &mut Cell, net: &str| -> Result<i64> {
-        let trunk = trunk_of(source, &format!("{net}_top"), MET3)?;
-        let x = columns
-            .next()
-            .ok_or_else(|| cell_error(plan.name, "no free column is left above the array for a top-plate tap"))?;
-        let (a, b) = (snap(x - WIRE / 2), snap(x - WIRE / 2) + WIRE);
-        cell.rect(MET4, Rect::new(a, trunk.y0, b, channel_y0));
-        via_stack(cell, Rect::new(a, trunk.y0, b, trunk.y1), 3, 4);
-        Ok(x)
-    };
+    out
+}
 
-    // Channel nets: each segment's plate to its gate, each side's base to its gates' far ends,
-    // and the controls
-    let mut nets = Vec::new();
-    for (i, side) in plan.sides.iter().enumerate() {
-        for k in 1..=segments {
-            let d = device(side, Some(k));
-            let g = gate_of(i, k - 1);
-            nets.push(ChannelNet {
-                name: d.clone(),
-                below: vec![tap(&mut cell, &d)?],
-                above: vec![centre_x(&g.a)],
-            });
+/// The gate row above an array and the channel between them. `gate_nets` gives, gate by gate
+/// in row order, the channel nets of its a, b, on and on_b pins; `below` gives the nets'
+/// taps that the caller has brought up to the channel's bottom; the nets named in `ports`
+/// are labelled at the cell's left edge. The gates' rings are joined, the substrate ring to
+/// the array's ring. Returns the gates' netlist template.
+fn gates_and_channel(
+    cell: &mut Cell,
+    plan: &Plan,
+    source: &Cell,
+    gate_nets: &[[String; 4]],
+    below: &[(String, Vec<i64>)],
+    ports: &[String],
+) -> Result<Built> {
+    let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
+    let gate = plan.gate.build()?;
+
+    // Channel nets in order of first use: array nets first, then the gates' own
+    let mut names: Vec<String> = below.iter().map(|(n, _)| n.clone()).collect();
+    for g in gate_nets {
+        for n in g {
+            if !names.contains(n) {
+                names.push(n.clone());
+            }
         }
-        let base = device(side, None);
-        nets.push(ChannelNet {
-            name: format!("{side}_top"),
-            below: vec![tap(&mut cell, &base)?],
-            above: (0..segments).map(|k| centre_x(&gate_of(i, k).b)).collect(),
-        });
     }
-    let control_names = controls(plan.form);
-    for (k, (on, on_b)) in control_names.iter().enumerate() {
-        nets.push(ChannelNet {
-            name: on.clone(),
-            below: vec![],
-            above: (0..plan.sides.len()).map(|i| centre_x(&gate_of(i, k).on)).collect(),
-        });
-        nets.push(ChannelNet {
-            name: on_b.clone(),
-            below: vec![],
-            above: (0..plan.sides.len()).map(|i| centre_x(&gate_of(i, k).on_b)).collect(),
-        });
+    let channel_y0 = channel_bottom(&frame);
+    let channel_height = (names.len() as i64 + 2) * WIRE_PITCH;
+    let row_y = channel_y0 + channel_height;
+    let (gates, row) = place_gates(cell, &gate, gate_nets.len(), frame.x0 + 4 * WIRE, row_y)?;
+    let mut nets: Vec<ChannelNet> = names
+        .iter()
+        .map(|n| ChannelNet {
+            name: n.clone(),
+            below: below.iter().filter(|(b, _)| b == n).flat_map(|(_, x)| x.clone()).collect(),
+            above: Vec::new(),
+        })
+        .collect();
+    for (g, pins) in gate_nets.iter().zip(&gates) {
+        for (net, pin) in g.iter().zip([pins.a, pins.b, pins.on, pins.on_b]) {
+            let i = names.iter().position(|n| n == net).expect("named above");
+            nets[i].above.push(centre_x(&pin));
+        }
     }
     let pin_bottom = gates.iter().map(|g| g.a.y0).min().unwrap_or(row_y);
-    let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_top")).collect();
-    ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
     let left = frame.x0.min(row.x0) - PORT_LENGTH - WIRE_PITCH;
-    wire_channel(&mut cell, &nets, &ports, channel_y0, pin_bottom, left)?;
+    wire_channel(cell, &nets, ports, channel_y0, pin_bottom, left)?;
     for g in &gates {
         for pin in [g.a, g.b, g.on, g.on_b] {
-            land_on_pin(&mut cell, &pin, centre_x(&pin));
+            land_on_pin(cell, &pin, centre_x(&pin));
         }
-    }
-
-    // Bottom plates of each side joined by a met2 strap across their met1 trunks
-    let bottoms: Vec<Vec<Rect>> = plan
-        .sides
-        .iter()
-        .map(|s| {
-            (0..=segments)
-                .map(|k| trunk_of(source, &format!("{}_bot", device(s, (k > 0).then_some(k))), MET1))
-                .collect()
-        })
-        .collect::<Result<_>>()?;
-    let low = bottoms.iter().flatten().map(|r| r.y0).min().unwrap_or(frame.y0);
-    let high = bottoms.iter().flatten().map(|r| r.y1).max().unwrap_or(frame.y0);
-    let free = route::free_columns(&cell, (low, high), &[MET2], BAND_SPACE, frame.x0, frame.x1);
-    let mut strap_x = free.iter().filter(|(a, b)| b - a >= WIRE).map(|(a, _)| snap(*a));
-    for (i, side) in plan.sides.iter().enumerate() {
-        let x = strap_x
-            .next()
-            .ok_or_else(|| cell_error(plan.name, "no free column below the array for a bottom-plate strap"))?;
-        let span = bottoms[i].iter().fold(bottoms[i][0], |a, b| a.union(b));
-        cell.rect(MET2, Rect::new(x, span.y0, x + WIRE, span.y1));
-        for t in &bottoms[i] {
-            via_stack(&mut cell, Rect::new(x, t.y0, x + WIRE, t.y1), 1, 2);
-        }
-        let base = trunk_of(source, &format!("{}_bot", device(side, None)), MET1)?;
-        let pin = source
-            .pins
-            .iter()
-            .find(|p| p.net == format!("{}_bot", device(side, None)) && p.layer == MET1)
-            .map(|p| p.rect)
-            .unwrap_or(base);
-        cell.port(&format!("{side}_bot"), METALS[1], pin);
     }
 
     // Rings: the gates' substrate rings joined to the array's ring, and the gates' n-well rings
@@ -310,27 +249,173 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
         .max_by_key(|r| (r.y1, r.width()))
         .ok_or_else(|| cell_error(plan.name, "the array has no met1 ring"))?;
     let sub_x = ring_top.x0 + WIRE;
-    let sub_strap = join_rings(&mut cell, &gate, &gates, SUB_NET, true, sub_x)?;
+    let sub_strap = join_rings(cell, &gate, &gates, SUB_NET, true, sub_x)?;
     cell.rect(MET2, Rect::new(sub_x, ring_top.y0, sub_x + WIRE, sub_strap.y1));
-    via_stack(&mut cell, Rect::new(sub_x, ring_top.y0, sub_x + WIRE, ring_top.y1), 1, 2);
-    let nwell_strap = join_rings(&mut cell, &gate, &gates, NWELL_NET, false, row.x0)?;
-    cell.port(SUB_NET, METALS[1], Rect::new(sub_x + 2 * WIRE, ring_top.y0, sub_x + 2 * WIRE + PORT_LENGTH, ring_top.y1));
-    cell.port(NWELL_NET, METALS[2], Rect::new(nwell_strap.x0, nwell_strap.y0, nwell_strap.x0 + PORT_LENGTH, nwell_strap.y1));
+    via_stack(cell, Rect::new(sub_x, ring_top.y0, sub_x + WIRE, ring_top.y1), 1, 2);
+    let nwell_strap = join_rings(cell, &gate, &gates, NWELL_NET, false, row.x0)?;
+    cell.port(
+        SUB_NET,
+        METALS[1],
+        Rect::new(sub_x + 2 * WIRE, ring_top.y0, sub_x + 2 * WIRE + PORT_LENGTH, ring_top.y1),
+    );
+    cell.port(
+        NWELL_NET,
+        METALS[2],
+        Rect::new(nwell_strap.x0, nwell_strap.y0, nwell_strap.x0 + PORT_LENGTH, nwell_strap.y1),
+    );
+    Ok(gate)
+}
 
-    let mut ports = Vec::new();
-    for s in &plan.sides {
-        ports.push(format!("{s}_top"));
-        ports.push(format!("{s}_bot"));
+/// The gates' devices, gate by gate, on the nets of each gate's a, b, on and on_b
+fn gate_devices(gate: &Built, gate_nets: &[[String; 4]]) -> Vec<Device> {
+    let mut out = Vec::new();
+    for (i, nets) in gate_nets.iter().enumerate() {
+        let map = |net: &str| -> String {
+            match net {
+                "a" => nets[0].clone(),
+                "b" => nets[1].clone(),
+                "on" => nets[2].clone(),
+                "on_b" => nets[3].clone(),
+                other => other.to_string(),
+            }
+        };
+        for d in &gate.netlist.devices {
+            out.push(Device {
+                name: format!("G{i}_{}", d.name),
+                model: d.model.clone(),
+                nodes: d.nodes.iter().map(|n| map(n)).collect(),
+                params: d.params.clone(),
+            });
+        }
     }
-    for (a, b) in &control_names {
-        ports.push(a.clone());
-        ports.push(b.clone());
+    out
+}
+
+/// The array's devices with their port nets renamed
+fn array_devices(built: &Built, rename: &dyn Fn(&str) -> String) -> Vec<Device> {
+    built
+        .netlist
+        .devices
+        .iter()
+        .map(|d| Device {
+            name: d.name.clone(),
+            model: d.model.clone(),
+            nodes: d.nodes.iter().map(|n| rename(n)).collect(),
+            params: d.params.clone(),
+        })
+        .collect()
+}
+
+/// Finish a compiled cell: ports in order, the lower-left corner at the origin
+fn finish(plan: &Plan, mut cell: Cell, mut ports: Vec<String>, devices: Vec<Device>) -> Built {
+    for (a, b) in controls(plan.form) {
+        ports.push(a);
+        ports.push(b);
     }
     ports.push(SUB_NET.into());
     ports.push(NWELL_NET.into());
+    let bbox = cell.bbox().expect("cell has shapes");
+    cell.translate(-bbox.x0, -bbox.y0);
+    Built {
+        layout: cell,
+        netlist: Subckt {
+            name: plan.name.into(),
+            ports,
+            devices,
+        },
+        ground: vec![SUB_NET.into()],
+        power: vec![NWELL_NET.into()],
+    }
+}
 
-    // Netlist: the array's units and one gate per segment
-    let mut devices: Vec<Device> = Vec::new();
+/// Gates in segment order, the sides of one segment side by side
+fn gate_order(plan: &Plan) -> Vec<(usize, usize)> {
+    (1..=plan.form.segments())
+        .flat_map(|k| (0..plan.sides.len()).map(move |i| (i, k)))
+        .collect()
+}
+
+/// The MiM array with a gate on the top-plate side of every segment: the top plate of each
+/// side's base is the side's top port, and every segment's top plate reaches it through its gate
+pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
+    let built = array.build()?;
+    let source = &built.layout;
+    let mut cell = Cell::new(plan.name);
+    place_stripped(&mut cell, source, Transform::shift(0, 0));
+    let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
+    let segments = plan.form.segments();
+    let control_names = controls(plan.form);
+
+    // Taps from each top-plate trunk up to the channel, in free met4 columns above the trunks
+    let mut trunks = Vec::new();
+    for side in &plan.sides {
+        for k in 0..=segments {
+            let d = device(side, (k > 0).then_some(k));
+            trunks.push((d.clone(), trunk_of(source, &format!("{d}_top"), MET3)?));
+        }
+    }
+    let lowest = trunks.iter().map(|(_, t)| t.y0).min().unwrap_or(frame.y1);
+    let channel_y0 = channel_bottom(&frame);
+    let mut free = columns(&cell, (lowest, channel_y0), &[MET4], &frame, &[]).into_iter();
+    let mut below = Vec::new();
+    for (d, trunk) in &trunks {
+        let x = free
+            .next()
+            .ok_or_else(|| cell_error(plan.name, "no free column is left above the array for a top-plate tap"))?;
+        let (a, b) = (snap(x - WIRE / 2), snap(x - WIRE / 2) + WIRE);
+        cell.rect(MET4, Rect::new(a, trunk.y0, b, channel_y0));
+        via_stack(&mut cell, Rect::new(a, trunk.y0, b, trunk.y1), 3, 4);
+        let side = plan.sides.iter().find(|s| d.starts_with(&format!("{s}_"))).expect("a side's device");
+        let net = if d == &device(side, None) { format!("{side}_top") } else { d.clone() };
+        below.push((net, vec![x]));
+    }
+
+    // Each segment's gate from its plate to its side's top port
+    let gate_nets: Vec<[String; 4]> = gate_order(plan)
+        .iter()
+        .map(|&(i, k)| {
+            let side = &plan.sides[i];
+            let (on, on_b) = &control_names[k - 1];
+            [device(side, Some(k)), format!("{side}_top"), on.clone(), on_b.clone()]
+        })
+        .collect();
+    let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_top")).collect();
+    ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
+    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports)?;
+
+    // Bottom plates of each side joined by a met2 strap across their met1 trunks
+    let mut bottoms = Vec::new();
+    for side in &plan.sides {
+        let mut list = Vec::new();
+        for k in 0..=segments {
+            list.push(trunk_of(source, &format!("{}_bot", device(side, (k > 0).then_some(k))), MET1)?);
+        }
+        bottoms.push(list);
+    }
+    let low = bottoms.iter().flatten().map(|r| r.y0).min().unwrap_or(frame.y0);
+    let high = bottoms.iter().flatten().map(|r| r.y1).max().unwrap_or(frame.y0);
+    let mut straps = columns(&cell, (low, high), &[MET2], &frame, &[]).into_iter();
+    for (i, side) in plan.sides.iter().enumerate() {
+        let x = straps
+            .next()
+            .ok_or_else(|| cell_error(plan.name, "no free column below the array for a bottom-plate strap"))?;
+        let (a, b) = (snap(x - WIRE / 2), snap(x - WIRE / 2) + WIRE);
+        let span = bottoms[i].iter().fold(bottoms[i][0], |u, r| u.union(r));
+        cell.rect(MET2, Rect::new(a, span.y0, b, span.y1));
+        for t in &bottoms[i] {
+            via_stack(&mut cell, Rect::new(a, t.y0, b, t.y1), 1, 2);
+        }
+        let base = format!("{}_bot", device(side, None));
+        let pin = source
+            .pins
+            .iter()
+            .find(|p| p.net == base && p.layer == MET1)
+            .map(|p| p.rect)
+            .ok_or_else(|| cell_error(plan.name, format!("the array has no pin of {base}")))?;
+        cell.port(&format!("{side}_bot"), METALS[1], pin);
+    }
+
+    // Netlist: every side's plates on its ports, and the gates
     let rename = |net: &str| -> String {
         for s in &plan.sides {
             if net == format!("{}_top", device(s, None)) {
@@ -340,59 +425,101 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
                 if net == format!("{}_bot", device(s, (k > 0).then_some(k))) {
                     return format!("{s}_bot");
                 }
+                if k > 0 && net == format!("{}_top", device(s, Some(k))) {
+                    return device(s, Some(k));
+                }
             }
         }
         net.to_string()
     };
-    for d in &built.netlist.devices {
-        devices.push(Device {
-            name: d.name.clone(),
-            model: d.model.clone(),
-            nodes: d.nodes.iter().map(|n| rename(n)).collect(),
-            params: d.params.clone(),
-        });
-    }
-    for (i, side) in plan.sides.iter().enumerate() {
-        for k in 1..=segments {
-            let (on, on_b) = &control_names[k - 1];
-            let map = |net: &str| -> String {
-                match net {
-                    "a" => device(side, Some(k)),
-                    "b" => format!("{side}_top"),
-                    "on" => on.clone(),
-                    "on_b" => on_b.clone(),
-                    other => other.to_string(),
-                }
-            };
-            for d in &gate.netlist.devices {
-                devices.push(Device {
-                    name: format!("{}_{}_{}", side, k, d.name),
-                    model: d.model.clone(),
-                    nodes: d.nodes.iter().map(|n| map(n)).collect(),
-                    params: d.params.clone(),
-                });
-            }
-            let _ = i;
-        }
-    }
-    let bbox = cell.bbox().expect("cell has shapes");
-    cell.translate(-bbox.x0, -bbox.y0);
-    let _ = rules::MET1_SPACE;
-    let _ = MET2;
-    Ok(Built {
-        layout: cell,
-        netlist: Subckt {
-            name: plan.name.into(),
-            ports,
-            devices,
-        },
-        ground: vec![SUB_NET.into()],
-        power: vec![NWELL_NET.into()],
-    })
+    let mut devices = array_devices(&built, &rename);
+    devices.extend(gate_devices(&gate, &gate_nets));
+    let ports: Vec<String> = plan.sides.iter().flat_map(|s| [format!("{s}_top"), format!("{s}_bot")]).collect();
+    Ok(finish(plan, cell, ports, devices))
 }
 
-/// Placeholder for the strip array with gates across its segments
+/// The strip array with a gate across every segment: each side is a string of its base and
+/// segments from its p to its n port, and a gate shorts a segment that the code leaves out
 pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
-    let _ = (plan, array);
-    Err(cell_error(plan.name, "compiled resistor arrays are not drawn yet"))
+    let built = array.build()?;
+    let source = &built.layout;
+    let mut cell = Cell::new(plan.name);
+    place_stripped(&mut cell, source, Transform::shift(0, 0));
+    let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
+    let segments = plan.form.segments();
+    let control_names = controls(plan.form);
+    let channel_y0 = channel_bottom(&frame);
+    let head = |net: &str| -> Result<Rect> {
+        source
+            .pins
+            .iter()
+            .find(|p| p.net == net && p.layer == MET1)
+            .map(|p| p.rect)
+            .ok_or_else(|| cell_error(plan.name, format!("the array has no head pin of {net}")))
+    };
+
+    // Joints of each side's string: j1 joins the base to the first segment, and so on; the
+    // last segment's far end is the side's n port
+    let joint = |side: &str, k: usize| -> String {
+        if k > segments { format!("{side}_n") } else { format!("{side}_j{k}") }
+    };
+    let mut below: Vec<(String, Vec<i64>)> = Vec::new();
+    let mut tap = |cell: &mut Cell, net: &str, pin: &str| -> Result<()> {
+        let pad = head(pin)?;
+        let x = centre_x(&pad);
+        let (a, b) = (snap(x - WIRE / 2), snap(x - WIRE / 2) + WIRE);
+        cell.rect(MET3, Rect::new(a, pad.y0, b, channel_y0 + WIRE));
+        via_stack(cell, Rect::new(a.max(pad.x0), pad.y0, b.min(pad.x1), pad.y1), 1, 3);
+        via_stack(cell, Rect::new(a, channel_y0, b, channel_y0 + WIRE), 3, 4);
+        match below.iter_mut().find(|(n, _)| n == net) {
+            Some((_, xs)) => xs.push(x),
+            None => below.push((net.to_string(), vec![x])),
+        }
+        Ok(())
+    };
+    for side in &plan.sides {
+        for k in 1..=segments {
+            let previous = if k == 1 { device(side, None) } else { device(side, Some(k - 1)) };
+            tap(&mut cell, &joint(side, k), &format!("{previous}_n"))?;
+            tap(&mut cell, &joint(side, k), &format!("{}_p", device(side, Some(k))))?;
+        }
+        tap(&mut cell, &joint(side, segments + 1), &format!("{}_n", device(side, Some(segments))))?;
+        cell.port(&format!("{side}_p"), METALS[1], head(&format!("{}_p", device(side, None)))?);
+    }
+
+    // A segment's gate conducts when the code leaves the segment out
+    let gate_nets: Vec<[String; 4]> = gate_order(plan)
+        .iter()
+        .map(|&(i, k)| {
+            let side = &plan.sides[i];
+            let (seg, seg_b) = &control_names[k - 1];
+            [joint(side, k), joint(side, k + 1), seg_b.clone(), seg.clone()]
+        })
+        .collect();
+    let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_n")).collect();
+    ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
+    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports)?;
+
+    // Netlist: each string's ends and joints
+    let rename = |net: &str| -> String {
+        for s in &plan.sides {
+            if net == format!("{}_p", device(s, None)) {
+                return format!("{s}_p");
+            }
+            for k in 1..=segments {
+                let previous = if k == 1 { device(s, None) } else { device(s, Some(k - 1)) };
+                if net == format!("{previous}_n") || net == format!("{}_p", device(s, Some(k))) {
+                    return joint(s, k);
+                }
+            }
+            if net == format!("{}_n", device(s, Some(segments))) {
+                return joint(s, segments + 1);
+            }
+        }
+        net.to_string()
+    };
+    let mut devices = array_devices(&built, &rename);
+    devices.extend(gate_devices(&gate, &gate_nets));
+    let ports: Vec<String> = plan.sides.iter().flat_map(|s| [format!("{s}_p"), format!("{s}_n")]).collect();
+    Ok(finish(plan, cell, ports, devices))
 }

@@ -580,7 +580,7 @@ fn trimmed_mim(desc: &Description, path: &Path, counts: &Counts) -> Result<crate
 pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled> {
     let desc = read(path)?;
     if desc.trim.is_none() {
-        return Err(refused(path, "the compiler makes trimmed arrays; give a [trim] table"));
+        return untrimmed(&desc, path);
     }
     let (corners, spread) = measure(&desc, path, includes, run)?;
     let gate = trim_gate(&desc, path)?;
@@ -664,6 +664,61 @@ pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled>
             })
         }
     }
+}
+
+/// An array without trim: its devices in the ratio asked, in common centroid
+fn untrimmed(desc: &Description, path: &Path) -> Result<Compiled> {
+    let counts = units::counts(&desc.ratio, desc.nominal_units, desc.budget.unwrap_or(UNIT_BUDGET))
+        .map_err(|e| refused(path, e.to_string()))?;
+    if desc.nominal_units.is_none() {
+        return Err(refused(path, "an array without trim gives nominal_units"));
+    }
+    let keys: Vec<char> = ('A'..='Z').collect();
+    let devices: Vec<crate::primitives::UnitDevice> = desc
+        .device_names()
+        .iter()
+        .zip(&counts)
+        .enumerate()
+        .map(|(i, (name, &units))| crate::primitives::UnitDevice {
+            name: name.clone(),
+            key: keys[i % keys.len()],
+            units,
+        })
+        .collect();
+    let total: usize = counts.iter().sum();
+    let built = match desc.kind {
+        Kind::Mim => {
+            let (cols, rows) = grid(total).ok_or_else(|| refused(path, format!("{total} units fill no grid")))?;
+            crate::primitives::mim_array::MimArray::new(
+                &desc.name,
+                desc.unit.w.unwrap_or_default(),
+                desc.unit.l.unwrap_or_default(),
+                devices,
+                cols,
+                rows,
+            )?
+            .build()?
+        }
+        Kind::Res => {
+            let placement = crate::primitives::placement::Placement::common_centroid(total, 1, &counts)
+                .map_err(|e| refused(path, e.to_string()))?;
+            let k: Vec<char> = devices.iter().map(|d| d.key).collect();
+            let pattern = placement.to_rows(&k).concat();
+            crate::primitives::res_strip::StripArray::new(
+                &desc.name,
+                desc.unit.width.unwrap_or_default(),
+                desc.unit.length.unwrap_or_default(),
+                devices,
+                &pattern,
+            )?
+            .build()?
+        }
+    };
+    Ok(Compiled {
+        built,
+        trim: None,
+        coverage: None,
+    })
 }
 
 /// Relative excess of the extracted netlist at each code, the sides' mean: each side's

@@ -1,26 +1,34 @@
-//! MiM unit arrays: common-centroid placement, read back from the layout, and the dummy ring
+//! MiM unit arrays: common-centroid placement, read back from the layout, the channel router,
+//! the dummy ring and the met4 left over the plates
 
 mod common;
 
 use common::nets::Nets;
 use terac::layout::{Cell, Rect};
 use terac::library::{Array, arrays};
-use terac::primitives::mim_array::{GAP, GUARD_NET, MimArray, MimDevice};
+use terac::primitives::mim_array::{
+    GUARD_NET, MAX_GAP, MimArray, MimDevice, PLATE_MARGIN, STRAP_WIDTH, STUB_WIDTH,
+};
 use terac::primitives::placement::Placement;
-use terac::tech::{CAPM, MET3, VIA3};
+use terac::tech::{CAPM, Layer, MET1, MET3, MET4, VIA3};
 
 fn library_arrays() -> Vec<Array> {
     arrays(&common::root().join("arrays/library.toml")).expect("library description")
 }
 
+/// The library's MiM arrays, then those of more than two devices in tests/cases/mim_arrays.toml
 fn mim_arrays() -> Vec<MimArray> {
-    library_arrays()
+    let cases = arrays(&common::root().join("tests/cases/mim_arrays.toml")).expect("MiM cases");
+    let all: Vec<MimArray> = library_arrays()
         .into_iter()
+        .chain(cases)
         .filter_map(|a| match a {
             Array::Mim(m) => Some(m),
             _ => None,
         })
-        .collect()
+        .collect();
+    assert!(all.iter().any(|m| m.devices.len() == 3) && all.iter().any(|m| m.devices.len() == 8));
+    all
 }
 
 fn mim(name: &str) -> MimArray {
@@ -67,7 +75,7 @@ fn units_from_layout(m: &MimArray, cell: &Cell) -> Vec<(usize, usize, String, St
     let capms: Vec<Rect> = cell.on(CAPM).copied().collect();
     let x0 = capms.iter().map(|r| r.x0).min().expect("capm shapes");
     let y0 = capms.iter().map(|r| r.y0).min().expect("capm shapes");
-    let (px, py) = (m.w + GAP, m.l + GAP);
+    let (px, py) = m.pitch();
     capms
         .iter()
         .map(|r| {
@@ -124,8 +132,12 @@ fn read_back(m: &MimArray, cell: &Cell) -> (Placement, bool) {
 fn every_array_the_library_builds_is_common_centroid_about_both_axes() {
     let all = library_arrays();
     assert!(all.iter().any(|a| matches!(a, Array::Mim(_))));
-    for a in &all {
-        let Some(p) = placement_of(a) else {
+    let cases = mim_arrays()
+        .into_iter()
+        .filter(|m| !all.iter().any(|a| a.name() == m.name))
+        .map(Array::Mim);
+    for a in all.iter().cloned().chain(cases) {
+        let Some(p) = placement_of(&a) else {
             println!(
                 "{}: four gates drawn as mirror images, no common centroid to check",
                 a.name()
@@ -151,7 +163,12 @@ fn the_layout_wires_each_unit_to_the_device_its_placement_names() {
     for m in mim_arrays() {
         let built = m.build().unwrap();
         let (found, ring_complete) = read_back(&m, &built.layout);
-        println!("{}:", m.name);
+        println!(
+            "{} ({} x {} um pitch):",
+            m.name,
+            m.pitch().0 as f64 / 1000.0,
+            m.pitch().1 as f64 / 1000.0
+        );
         for row in found.to_rows(&keys(&m)) {
             println!("  {row}");
         }
@@ -160,6 +177,27 @@ fn the_layout_wires_each_unit_to_the_device_its_placement_names() {
         found
             .check_common_centroid()
             .unwrap_or_else(|e| panic!("{} as drawn: {e}", m.name));
+
+        // The netlist names the same two plates for the unit at every site
+        let (cols, _) = m.grid();
+        let devices = &built.netlist.devices;
+        let units = units_from_layout(&m, &built.layout);
+        assert_eq!(
+            units.len(),
+            devices.len(),
+            "{}: units against devices",
+            m.name
+        );
+        for (c, r, top, bottom) in units {
+            let d = &devices[r * cols + c];
+            assert_eq!(
+                d.nodes,
+                [top.clone(), bottom.clone()],
+                "{}: {} at ({c}, {r}) against the layout's {top} and {bottom}",
+                m.name,
+                d.name
+            );
+        }
     }
 }
 
@@ -248,7 +286,7 @@ fn a_layout_missing_a_dummy_or_a_dummy_tie_fails_the_ring_test() {
     let capms: Vec<Rect> = built.layout.on(CAPM).copied().collect();
     let lowest = |f: &dyn Fn(&Rect) -> i64| capms.iter().map(f).min().unwrap();
     let (x0, y0) = (lowest(&|r| r.x0), lowest(&|r| r.y0));
-    let (px, py) = (m.w + GAP, m.l + GAP);
+    let (px, py) = m.pitch();
     let (_, rows) = m.grid();
 
     // The second unit of the top row, a dummy, taken out
@@ -396,21 +434,260 @@ fn mim_array_refuses_each_bad_input() {
             let p = Placement::from_rows(&["AB", "BB"], &['A', 'B']).unwrap();
             MimArray::with_placement("c", 10.0, 10.0, two(2), p)
         }),
-        ("on one track", {
-            // Devices a and c are both even: both would take their top plates into one channel
-            let mut d = two(2);
-            d.push(MimDevice {
-                name: "c".into(),
-                key: 'C',
-                units: 2,
-            });
-            let p = Placement::from_rows(&["CB", "AB", "AC"], &['A', 'B', 'C']).unwrap();
-            MimArray::with_placement("c", 10.0, 10.0, d, p)
-        }),
     ];
     for (why, r) in cases {
         let err = r.expect_err(why).to_string();
         println!("{why}: {err}");
         assert!(err.contains(why), "{err}");
     }
+}
+
+#[test]
+fn two_devices_of_one_parity_in_a_column_share_a_channel() {
+    // Devices a and c are both even: their top plates take two tracks of one channel
+    let mut d = two(2);
+    d.push(MimDevice {
+        name: "c".into(),
+        key: 'C',
+        units: 2,
+    });
+    let p = Placement::from_rows(&["CB", "AB", "AC"], &['A', 'B', 'C']).unwrap();
+    let m = MimArray::with_placement("shared", 10.0, 10.0, d, p).unwrap();
+    let built = m.build().unwrap();
+    let (found, ring_complete) = read_back(&m, &built.layout);
+    println!("shared: column pitch {} um", m.pitch().0 as f64 / 1000.0);
+    assert_eq!(found, m.placement);
+    assert!(ring_complete);
+}
+
+/// Devices of one unit each, named d0, d1, ...
+fn singles(n: usize) -> Vec<MimDevice> {
+    let keys: Vec<char> = ('A'..='Z').chain('a'..='z').collect();
+    assert!(n <= keys.len());
+    (0..n)
+        .map(|i| MimDevice {
+            name: format!("d{i}"),
+            key: keys[i],
+            units: 1,
+        })
+        .collect()
+}
+
+#[test]
+fn a_channel_wider_than_the_router_opens_is_refused() {
+    // Two columns of distinct devices, so that the channel between them takes a track for every
+    // unit on either side. Each side holds its top-plate group at 0.8 um from its capm and then its
+    // bottom-plate group, on a 0.9 um step, with 0.4 um between the two sides. With 21 rows that
+    // is 2 x (0.8 + 20 x 0.9 + 0.5) + 0.4 = 39.0 um, and with 22 rows 40.8 um. The devices take
+    // the rows upwards, then downwards, which the order of the tracks must serve alike.
+    for (rows, upwards, gap) in [
+        (21, true, Some(39_000)),
+        (21, false, Some(39_000)),
+        (22, true, None),
+    ] {
+        let devices = singles(2 * rows);
+        let cells = (0..rows)
+            .map(|r| if upwards { r } else { rows - 1 - r })
+            .flat_map(|r| [Some(r), Some(rows + r)])
+            .collect();
+        let p = Placement::new(2, rows, cells).unwrap();
+        match (
+            MimArray::with_placement("wide", 10.0, 10.0, devices, p),
+            gap,
+        ) {
+            (Ok(m), Some(gap)) => {
+                let got = m.pitch().0 - m.w;
+                println!(
+                    "{rows} rows, upwards {upwards}: a gap of {} um",
+                    got as f64 / 1000.0
+                );
+                assert_eq!(got, gap);
+                assert!(got <= MAX_GAP);
+                let built = m.build().unwrap();
+                let (found, ring_complete) = read_back(&m, &built.layout);
+                assert_eq!(found, m.placement);
+                assert!(ring_complete);
+            }
+            (Err(e), None) => {
+                let e = e.to_string();
+                println!("{rows} rows: {e}");
+                assert!(e.contains("the channel right of column 0"), "{e}");
+                assert!(
+                    e.contains("'d0'") && e.contains(&format!("'d{}'", 2 * rows - 1)),
+                    "{e}"
+                );
+                assert!(e.contains("40.8 um"), "{e}");
+            }
+            (r, _) => panic!("{rows} rows: {r:?}"),
+        }
+    }
+}
+
+#[test]
+fn every_channel_takes_the_gap_of_the_widest() {
+    // Six devices of one unit in one column and a seventh device filling the other. Between the
+    // columns, the side of the six holds three top-plate and three bottom-plate tracks, reaching
+    // 0.8 + 5 x 0.9 + 0.5 = 5.8 um from its capm, and the other side one track, reaching 1.3 um,
+    // with 0.4 um between: 7.5 um. The outer channel beside the six needs 5.8 + 0.4 + 0.4 = 6.6 um
+    // and the one beside the seventh the least gap of 4.8 um. The six stand once on each side.
+    let mut devices = singles(6);
+    devices.push(MimDevice {
+        name: "g".into(),
+        key: 'G',
+        units: 6,
+    });
+    let keys: Vec<char> = devices.iter().map(|d| d.key).collect();
+    for rows in [
+        ["AG", "BG", "CG", "DG", "EG", "FG"],
+        ["GA", "GB", "GC", "GD", "GE", "GF"],
+    ] {
+        let p = Placement::from_rows(&rows, &keys).unwrap();
+        let m = MimArray::with_placement("uneven", 10.0, 10.0, devices.clone(), p).unwrap();
+        let gap = m.pitch().0 - m.w;
+        println!("{rows:?}: a gap of {} um", gap as f64 / 1000.0);
+        assert_eq!(gap, 7500);
+    }
+}
+
+/// The met4 of one unit's top plate over its own met3, by hand, in um² and um: the strap along
+/// the capm's length and the stub across the plate's margin; the edges are both long sides of
+/// the strap but where the stub leaves it, both ends of the strap and both sides of the stub
+fn unit_overlap(l: i64) -> (f64, f64) {
+    let area = STRAP_WIDTH * l + PLATE_MARGIN * STUB_WIDTH;
+    let edge = 2 * l - STUB_WIDTH + 2 * STRAP_WIDTH + 2 * PLATE_MARGIN;
+    (area as f64 * 1e-6, edge as f64 * 1e-3)
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() < 1e-9
+}
+
+#[test]
+fn plate_overlap_of_one_unit_is_its_strap_and_stub() {
+    // A unit longer than it is wide, so that w and l taken for each other show
+    let one = vec![MimDevice {
+        name: "a".into(),
+        key: 'A',
+        units: 1,
+    }];
+    let m = MimArray::new("one", 12.0, 20.0, one, 1, 1).unwrap();
+    let got = m.plate_overlap().unwrap();
+    let (area, edge) = unit_overlap(m.l);
+    println!("one unit: {got:?}, by hand {area} um² and {edge} um");
+
+    // 0.405 um x 20 um + 0.6 um x 0.5 um, and 2 x 20 - 0.5 + 2 x 0.405 + 2 x 0.6 um
+    assert!(close(area, 8.4) && close(edge, 41.51));
+    assert_eq!(got.len(), 1);
+    assert_eq!(got[0].device, "a");
+    assert!(close(got[0].area_um2, area) && close(got[0].edge_um, edge));
+}
+
+#[test]
+fn plate_overlap_is_the_unit_count_times_one_unit_in_every_array() {
+    for m in mim_arrays() {
+        let (area, edge) = unit_overlap(m.l);
+        let got = m.plate_overlap().unwrap();
+        assert_eq!(got.len(), m.devices.len());
+        for (d, o) in m.devices.iter().zip(&got) {
+            println!(
+                "{} {}: {} units, {:.3} um² and {:.3} um",
+                m.name, o.device, d.units, o.area_um2, o.edge_um
+            );
+            assert_eq!(o.device, d.name);
+            let n = d.units as f64;
+            assert!(close(o.area_um2, n * area), "{}: {o:?}", m.name);
+            assert!(close(o.edge_um, n * edge), "{}: {o:?}", m.name);
+        }
+    }
+
+    // Two units of a 10 um plate: twice 4.35 um² and twice 21.51 um, so that half or double fails
+    let m = mim("cap_pair_2");
+    for o in m.plate_overlap().unwrap() {
+        assert!(close(o.area_um2, 8.7) && close(o.edge_um, 43.02), "{o:?}");
+    }
+}
+
+#[test]
+fn plate_overlap_agrees_with_the_nets_traced_on_the_layout() {
+    for m in mim_arrays() {
+        let built = m.build().unwrap();
+        let mut nets = Nets::trace(&built.layout);
+        let shapes = nets.shapes.clone();
+        let named: Vec<(Layer, Rect, String)> = shapes
+            .iter()
+            .enumerate()
+            .map(|(i, &(layer, r))| (layer, r, nets.name(i)))
+            .collect();
+        let on = |layer: Layer, net: &str| -> Vec<Rect> {
+            named
+                .iter()
+                .filter(|(l, _, n)| *l == layer && n == net)
+                .map(|(_, r, _)| *r)
+                .collect()
+        };
+        for (d, o) in m.plate_overlap().unwrap().iter().enumerate() {
+            // The met4 pieces of one net meet edge to edge over the plates, so the sum over
+            // pairs is the area of the union
+            let (top, bottom) = m.terminals(d);
+            let mut area = 0;
+            for a in on(MET4, &top) {
+                for b in on(MET3, &bottom) {
+                    let (w, h) = (
+                        a.x1.min(b.x1) - a.x0.max(b.x0),
+                        a.y1.min(b.y1) - a.y0.max(b.y0),
+                    );
+                    if w > 0 && h > 0 {
+                        area += w * h;
+                    }
+                }
+            }
+            let traced = area as f64 * 1e-6;
+            println!(
+                "{} {}: traced {traced:.3} um², plate_overlap {:.3} um²",
+                m.name, o.device, o.area_um2
+            );
+            assert!(
+                traced > 0.0 && close(traced, o.area_um2),
+                "{}: {o:?}",
+                m.name
+            );
+        }
+    }
+}
+
+#[test]
+fn stubs_pass_under_nearer_tracks_where_a_group_holds_several_devices() {
+    // A stub that drops a layer is the only met3 or met1 shape of a stub's height
+    for m in mim_arrays() {
+        let built = m.build().unwrap();
+        let count = |layer: Layer| {
+            built
+                .layout
+                .on(layer)
+                .filter(|r| r.height() == STUB_WIDTH)
+                .count()
+        };
+        let (top, bottom) = (count(MET3), count(MET1));
+        println!(
+            "{}: {top} top-plate and {bottom} bottom-plate stubs pass under tracks",
+            m.name
+        );
+        if m.devices.len() == 2 {
+            assert_eq!((top, bottom), (0, 0), "{}", m.name);
+        } else {
+            assert!(top > 0 && bottom > 0, "{}", m.name);
+        }
+    }
+}
+
+#[test]
+fn a_description_the_router_cannot_serve_is_refused() {
+    let path = common::root().join("tests/cases/mim_too_wide.toml");
+    let err = arrays(&path).expect_err("a channel too wide").to_string();
+    println!("{err}");
+    assert!(
+        err.contains("cap_too_wide") && err.contains("the channel right of column 0"),
+        "{err}"
+    );
+    assert!(err.contains("'d0'") && err.contains("'d21'"), "{err}");
 }

@@ -10,7 +10,7 @@ use crate::primitives::mim_array::MimArray;
 use crate::primitives::mos::{NWELL_NET, SUB_NET};
 use crate::primitives::res_strip::StripArray;
 use crate::primitives::tgate::{GatePins, TransGate};
-use crate::tech::{MET1, MET2, MET3, MET4, METALS, rules};
+use crate::tech::{MET1, MET2, MET3, MET4, METALS};
 
 /// A trimmed array: devices of each side, the gate template and the form of the trim
 pub struct Plan<'a> {
@@ -188,6 +188,50 @@ fn columns(cell: &Cell, band: (i64, i64), layers: &[crate::tech::Layer], frame: 
     out
 }
 
+/// Where the gate row will stand: its left end and its height above the channel
+#[derive(Debug, Clone, Copy)]
+struct RowPlace {
+    x0: i64,
+    y0: i64,
+}
+
+/// The channel's nets: the array's taps first, then the gates' own, in order of first use
+fn channel_names(gate_nets: &[[String; 4]], below: &[String]) -> Vec<String> {
+    let mut names: Vec<String> = below.to_vec();
+    for g in gate_nets {
+        for n in g {
+            if !names.contains(n) {
+                names.push(n.clone());
+            }
+        }
+    }
+    names
+}
+
+/// The gate row's place above a channel of `nets` nets: its left end is moved right, up to the
+/// array's width, until no gate pin comes within a wire pitch of a fixed tap of the array
+fn row_place(plan: &Plan, frame: &Rect, nets: usize, fixed: &[i64]) -> Result<(RowPlace, Vec<i64>)> {
+    let gate = plan.gate.build()?;
+    let pins = GatePins::of(&gate)?;
+    let width = pins.outline.width();
+    let y0 = channel_bottom(frame) + (nets as i64 + 2) * WIRE_PITCH;
+    let count = plan.form.segments() * plan.sides.len();
+    for shift in (0..(width + GATE_SPACE).max(frame.width())).step_by(50) {
+        let x0 = frame.x0 + 4 * WIRE + shift;
+        let xs: Vec<i64> = (0..count)
+            .flat_map(|i| {
+                let x = x0 + i as i64 * (width + GATE_SPACE);
+                // Mirrored about the x axis, a pin keeps its x
+                [pins.a, pins.b, pins.on, pins.on_b].map(|r| centre_x(&r.shifted(x, 0)))
+            })
+            .collect();
+        if xs.iter().all(|x| fixed.iter().all(|f| (f - x).abs() >= WIRE_PITCH)) {
+            return Ok((RowPlace { x0, y0 }, xs));
+        }
+    }
+    Err(cell_error(plan.name, "no place of the gate row keeps its pins clear of the array's taps"))
+}
+
 /// The gate row above an array and the channel between them. `gate_nets` gives, gate by gate
 /// in row order, the channel nets of its a, b, on and on_b pins; `below` gives the nets'
 /// taps that the caller has brought up to the channel's bottom; the nets named in `ports`
@@ -200,23 +244,14 @@ fn gates_and_channel(
     gate_nets: &[[String; 4]],
     below: &[(String, Vec<i64>)],
     ports: &[String],
+    place: RowPlace,
 ) -> Result<Built> {
     let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
     let gate = plan.gate.build()?;
-
-    // Channel nets in order of first use: array nets first, then the gates' own
-    let mut names: Vec<String> = below.iter().map(|(n, _)| n.clone()).collect();
-    for g in gate_nets {
-        for n in g {
-            if !names.contains(n) {
-                names.push(n.clone());
-            }
-        }
-    }
+    let names = channel_names(gate_nets, &below.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>());
     let channel_y0 = channel_bottom(&frame);
-    let channel_height = (names.len() as i64 + 2) * WIRE_PITCH;
-    let row_y = channel_y0 + channel_height;
-    let (gates, row) = place_gates(cell, &gate, gate_nets.len(), frame.x0 + 4 * WIRE, row_y)?;
+    let row_y = place.y0;
+    let (gates, row) = place_gates(cell, &gate, gate_nets.len(), place.x0, row_y)?;
     let mut nets: Vec<ChannelNet> = names
         .iter()
         .map(|n| ChannelNet {
@@ -356,21 +391,6 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     }
     let lowest = trunks.iter().map(|(_, t)| t.y0).min().unwrap_or(frame.y1);
     let channel_y0 = channel_bottom(&frame);
-    let mut free = columns(&cell, (lowest, channel_y0), &[MET4], &frame, &[]).into_iter();
-    let mut below = Vec::new();
-    for (d, trunk) in &trunks {
-        let x = free
-            .next()
-            .ok_or_else(|| cell_error(plan.name, "no free column is left above the array for a top-plate tap"))?;
-        let (a, b) = (snap(x - WIRE / 2), snap(x - WIRE / 2) + WIRE);
-        cell.rect(MET4, Rect::new(a, trunk.y0, b, channel_y0));
-        via_stack(&mut cell, Rect::new(a, trunk.y0, b, trunk.y1), 3, 4);
-        let side = plan.sides.iter().find(|s| d.starts_with(&format!("{s}_"))).expect("a side's device");
-        let net = if d == &device(side, None) { format!("{side}_top") } else { d.clone() };
-        below.push((net, vec![x]));
-    }
-
-    // Each segment's gate from its plate to its side's top port
     let gate_nets: Vec<[String; 4]> = gate_order(plan)
         .iter()
         .map(|&(i, k)| {
@@ -379,9 +399,30 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
             [device(side, Some(k)), format!("{side}_top"), on.clone(), on_b.clone()]
         })
         .collect();
+    let tap_nets: Vec<String> = trunks
+        .iter()
+        .map(|(d, _)| match plan.sides.iter().find(|s| d == &device(s, None)) {
+            Some(s) => format!("{s}_top"),
+            None => d.clone(),
+        })
+        .collect();
+    let (place, pin_xs) = row_place(plan, &frame, channel_names(&gate_nets, &tap_nets).len(), &[])?;
+    let mut free = columns(&cell, (lowest, channel_y0), &[MET4], &frame, &pin_xs).into_iter();
+    let mut below = Vec::new();
+    for ((_, trunk), net) in trunks.iter().zip(&tap_nets) {
+        let x = free
+            .next()
+            .ok_or_else(|| cell_error(plan.name, "no free column is left above the array for a top-plate tap"))?;
+        let (a, b) = (snap(x - WIRE / 2), snap(x - WIRE / 2) + WIRE);
+        cell.rect(MET4, Rect::new(a, trunk.y0, b, channel_y0));
+        via_stack(&mut cell, Rect::new(a, trunk.y0, b, trunk.y1), 3, 4);
+        below.push((net.clone(), vec![x]));
+    }
+
+    // Each segment's gate from its plate to its side's top port
     let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_top")).collect();
     ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
-    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports)?;
+    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
 
     // Bottom plates of each side joined by a met2 strap across their met1 trunks
     let mut bottoms = Vec::new();
@@ -498,7 +539,10 @@ pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
         .collect();
     let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_n")).collect();
     ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
-    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports)?;
+    let fixed: Vec<i64> = below.iter().flat_map(|(_, xs)| xs.clone()).collect();
+    let names = channel_names(&gate_nets, &below.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>());
+    let (place, _) = row_place(plan, &frame, names.len(), &fixed)?;
+    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
 
     // Netlist: each string's ends and joints
     let rename = |net: &str| -> String {

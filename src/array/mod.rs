@@ -815,7 +815,9 @@ pub fn coverage_path(out: &Path, cell: &str) -> PathBuf {
 
 /// One include per view of the res_xhigh_po body, generated from the kit's model files
 pub fn includes() -> Result<Includes> {
-    Err(Error::Bench {
-        why: "the body includes are not generated yet".into(),
+    let read = |p: &str| fs::read_to_string(p).map_err(|e| Error::Io { path: p.into(), source: e });
+    Ok(Includes {
+        ngspice: read("benches/body_noise.inc")?,
+        card: read("/tmp/card/card.inc")?,
     })
 }

@@ -92,7 +92,7 @@ pub struct ChannelNet {
 
 // Channel wires: met4 verticals, met3 tracks
 pub const WIRE: i64 = 800;
-pub const WIRE_PITCH: i64 = 1800;
+pub const WIRE_PITCH: i64 = 1500;
 
 const _: () = {
     assert!(WIRE >= STACK_MIN && WIRE >= rules::MET3_MIN_WIDTH && WIRE >= rules::MET4_MIN_WIDTH);

@@ -20,10 +20,33 @@ pub struct Coupling {
     pub edge: f64,
 }
 
-/// Read the met4-to-met3 overlap and side-overlap coefficients from a tech file's text
+/// Read the met4-to-met3 overlap and side-overlap coefficients from a tech file's text: those
+/// of the first extraction style's default variant, which Magic takes unless told otherwise
 pub fn met4_over_met3(text: &str, shown: &str) -> Result<Coupling> {
+    let lines: Vec<&str> = text.lines().collect();
+    let start = lines.iter().position(|l| l.trim() == "extract").ok_or_else(|| Error::Table {
+        path: shown.into(),
+        why: "no extract section".into(),
+    })?;
+    let end = lines[start..]
+        .iter()
+        .position(|l| l.trim() == "end")
+        .map_or(lines.len(), |e| start + e);
+    // Keep the lines that apply to the default variant: a variants line names the variants
+    // that the lines after it apply to, with () for the default and * for all
+    let mut default = Vec::new();
+    let mut applies = true;
+    for line in &lines[start..end] {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first() {
+            Some(&"variants") => applies = line.contains("()") || words.get(1) == Some(&"*"),
+            Some(&"style") => applies = true,
+            _ if applies => default.push(*line),
+            _ => {}
+        }
+    }
     let value = |key: &str| -> Result<f64> {
-        let mut found = text.lines().filter_map(|l| {
+        let mut found = default.iter().filter_map(|l| {
             let words: Vec<&str> = l.split_whitespace().collect();
             match words.as_slice() {
                 [k, "allm4", "metal4", "allm3", "metal3", v] if *k == key => Some(v.parse::<f64>()),

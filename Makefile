@@ -51,6 +51,13 @@ gmid: $(GMID_RUNS)
 $(GMID_RUNS):
 	@sizing/gmid/run.sh run $@
 
+# Body views of res_xhigh_po from the kit's model files, benches/body_ngspice.inc and benches/body_card.inc
+.PHONY: includes
+
+includes:
+	$(CARGO) build --release --locked
+	$(TERAC) includes
+
 # Model bins of the kit's MOS devices, which the transistor generator checks sizes against
 mos_bins:
 	src/tech/mos_bins.sh > src/tech/mos_bins.tsv

@@ -1,7 +1,8 @@
 TERAC int1 resistor noise floor: input-referred noise at 10 kHz with an ideal OTA
 
 * The deck that runs this bench supplies the models, the temperature, vdd, the cells
-* res_int1_strings and res_rcmin, and the body noise of res_xhigh_po.
+* res_int1_strings and res_rcmin, and the body noise of res_xhigh_po from
+* benches/body_ngspice.inc ahead of the models.
 * Chopper held in one phase: the resistors meet the virtual grounds vgp and vgn directly.
 .param gain = 1e6
 

@@ -45,6 +45,12 @@ enum Command {
         #[arg(long, default_value = "build/size")]
         run: PathBuf,
     },
+    /// Write the ngspice and card views of the res_xhigh_po body from the kit's model files
+    Includes {
+        /// Output folder
+        #[arg(long, default_value = "benches")]
+        out: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -105,6 +111,23 @@ fn main() -> ExitCode {
                 }
                 Err(e) => {
                     eprintln!("terac size: {e}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
+        Command::Includes { out } => {
+            // Read the whole card before writing either view
+            let written = terac::tech::body::read_kit()
+                .and_then(|card| terac::tech::body::write(&card, &out));
+            match written {
+                Ok(paths) => {
+                    for p in paths {
+                        println!("wrote {}", p.display());
+                    }
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("terac includes: {e}");
                     ExitCode::FAILURE
                 }
             }

@@ -12,7 +12,7 @@ const BOLTZMANN: f64 = 1.380649e-23;
 /// Least floor that still holds the body noise of the resistors, nV/sqrt(Hz)
 const FLOOR_LEAST: f64 = 30.0;
 
-/// Where the wrapper deck puts benches/body_noise.inc
+/// Where the wrapper deck puts benches/body_ngspice.inc
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum BodyNoise {
     Without,
@@ -27,7 +27,7 @@ enum Corner {
 }
 
 fn body_noise_include() -> PathBuf {
-    let path = common::root().join("benches/body_noise.inc");
+    let path = common::root().join("benches/body_ngspice.inc");
     assert!(path.is_file(), "{} is missing", path.display());
     path
 }

@@ -2,6 +2,7 @@
 
 use crate::error::{Error, Result};
 
+pub mod body;
 pub mod corner;
 pub mod mos;
 pub mod rules;

@@ -188,6 +188,18 @@ pub fn ngspice_over(dir: &Path, deck: &str, over: &[String]) -> Result<String> {
     Ok(text)
 }
 
+/// Names of the subcircuits that an include defines
+pub fn defined(include: &str) -> Vec<String> {
+    include
+        .lines()
+        .filter_map(|l| {
+            let mut words = l.split_whitespace();
+            (words.next()?.eq_ignore_ascii_case(".subckt")).then(|| words.next())?
+        })
+        .map(str::to_string)
+        .collect()
+}
+
 /// Every value printed as `name = number`, in order; an unparsed value is an error
 pub fn figures(log: &str, name: &str) -> Result<Vec<f64>> {
     let prefix = format!("{name} = ");

@@ -211,7 +211,7 @@ fn measure(
     println!("running {name}");
     let corner = corner(res, temp);
     let views: Vec<View> = view.into_iter().collect();
-    let log = sim::ngspice(&root.join(&name), &deck(card, &views, &corner))
+    let log = sim::ngspice_over(&root.join(&name), &deck(card, &views, &corner), &wrappers(card))
         .map_err(|e| format!("{name}: {e}"))?;
     let figure = |n: &str| sim::figure(&log, n).map_err(|e| format!("{name}: {e}"));
     let drift = |part: &str| -> Result<Drift, String> {
@@ -368,7 +368,7 @@ fn a_deck_with_one_view_passes_the_runner() {
     for view in View::ALL {
         println!("running {} alone", view.name());
         let deck = deck(&card, &[view], &corner(Spread::Typical, REFERENCE));
-        if let Err(e) = sim::ngspice(&root.join(view.name()), &deck) {
+        if let Err(e) = sim::ngspice_over(&root.join(view.name()), &deck, &wrappers(&card)) {
             panic!("one view ahead of the kit fails the runner: {e}");
         }
     }
@@ -382,7 +382,7 @@ fn a_deck_with_both_views_fails_on_the_redefinition() {
         println!("running {} then {}", order[0].name(), order[1].name());
         let dir = root.join(order[0].name());
         let deck = deck(&card, &order, &corner(Spread::Typical, REFERENCE));
-        let run = sim::ngspice(&dir, &deck);
+        let run = sim::ngspice_over(&dir, &deck, &wrappers(&card));
         println!(
             "runner: {:?}",
             run.as_ref().map(|_| "passed").map_err(|e| e.to_string())
@@ -761,4 +761,9 @@ fn a_model_file_without_a_piece_of_the_card_fails_and_names_the_file() {
             path.display()
         );
     }
+}
+
+/// The kit's width wrappers, which a view placed ahead of the kit hides once each
+fn wrappers(card: &Card) -> Vec<String> {
+    card.wrappers.iter().map(|w| w.name.clone()).collect()
 }

@@ -806,32 +806,3 @@ fn sizing_modules_import_in_one_direction() {
     assert!(circle(&through_mod).is_some());
 }
 
-#[test]
-fn floor_deck_renames_the_body_noise_wrappers_by_whole_word() {
-    use terac::sizing::bench::{body_noise_wrappers, has_token, rename_wrappers};
-
-    // Read the wrappers of the project's include
-    let include = std::fs::read_to_string(common::root().join("benches/body_noise.inc")).unwrap();
-    let wrappers = body_noise_wrappers(&include);
-    println!("wrappers: {wrappers:?}");
-    assert_eq!(wrappers.len(), 5);
-    assert!(wrappers.contains(&"sky130_fd_pr__res_xhigh_po_1p41".to_string()));
-
-    // Rename the wrapper and its end, but not the device, a parameter or a longer name
-    let text = "XR0 a b sub sky130_fd_pr__res_xhigh_po_1p41 l=3.35\n\
-                x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=1.41\n\
-                + body = {sw_sky130_fd_pr__res_xhigh_po_rs*l}\n\
-                XR1 a b sub sky130_fd_pr__res_xhigh_po_1p41x l=1\n\
-                .ends sky130_fd_pr__res_xhigh_po_1p41\n";
-    let renamed = rename_wrappers(text, &wrappers);
-    println!("{renamed}");
-    assert!(renamed.contains("XR0 a b sub body_noise_sky130_fd_pr__res_xhigh_po_1p41 l=3.35"));
-    assert!(renamed.contains(".ends body_noise_sky130_fd_pr__res_xhigh_po_1p41\n"));
-    assert!(renamed.contains("x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l"));
-    assert!(renamed.contains("{sw_sky130_fd_pr__res_xhigh_po_rs*l}"));
-    assert!(renamed.contains(" sky130_fd_pr__res_xhigh_po_1p41x "));
-    assert!(!has_token(&renamed, "sky130_fd_pr__res_xhigh_po_1p41"));
-
-    // An include without wrappers gives none, which the floor check refuses
-    assert!(body_noise_wrappers("* nothing here\n.subckt other a b\n.ends\n").is_empty());
-}

@@ -815,9 +815,10 @@ pub fn coverage_path(out: &Path, cell: &str) -> PathBuf {
 
 /// One include per view of the res_xhigh_po body, generated from the kit's model files
 pub fn includes() -> Result<Includes> {
-    let read = |p: &str| fs::read_to_string(p).map_err(|e| Error::Io { path: p.into(), source: e });
+    use crate::tech::body;
+    let card = body::read_kit()?;
     Ok(Includes {
-        ngspice: read("benches/body_noise.inc")?,
-        card: read("/tmp/card/card.inc")?,
+        ngspice: body::include(&card, body::View::Ngspice),
+        card: body::include(&card, body::View::Card),
     })
 }

@@ -8,25 +8,7 @@ use crate::sim;
 use crate::tech::ResWidth;
 use crate::tech::corner::Corner;
 
-/// How the res_xhigh_po body is simulated
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-pub enum View {
-    /// As ngspice computes the kit's body, with its noise restored
-    Ngspice,
-    /// With the model card's temperature coefficient of the body as well
-    Card,
-}
-
-impl View {
-    pub const ALL: [View; 2] = [View::Ngspice, View::Card];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            View::Ngspice => "ngspice",
-            View::Card => "card",
-        }
-    }
-}
+pub use crate::tech::body::View;
 
 /// One include per view that redefines the kit's res_xhigh_po width wrappers
 #[derive(Debug, Clone)]
@@ -42,18 +24,6 @@ impl Includes {
             View::Card => &self.card,
         }
     }
-}
-
-/// Names of the subcircuits that an include defines
-pub fn defined(include: &str) -> Vec<String> {
-    include
-        .lines()
-        .filter_map(|l| {
-            let mut words = l.split_whitespace();
-            (words.next()?.eq_ignore_ascii_case(".subckt")).then(|| words.next())?
-        })
-        .map(str::to_string)
-        .collect()
 }
 
 /// The elements whose spread a description needs
@@ -143,7 +113,7 @@ pub fn measure(corners: &[Corner], probe: &Probe<'_>, includes: &Includes, run: 
                 scope.spawn(move || -> Result<Measured> {
                     let include = includes.text(*view);
                     let dir = run.join(format!("{}_{}", corner.name, view.name()));
-                    let log = sim::ngspice_over(&dir, &deck(probe, corner, include)?, &defined(include))?;
+                    let log = sim::ngspice_over(&dir, &deck(probe, corner, include)?, &sim::defined(include))?;
                     Ok(Measured {
                         corner: corner.clone(),
                         view: *view,

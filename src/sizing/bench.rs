@@ -334,111 +334,36 @@ pub fn floor_check(root: &Path, run: &Path, tt: &Corner) -> Result<(f64, f64)> {
         source: e,
     })?;
 
-    // Rename the body-noise wrappers, so that they stand beside the kit's own
-    let include = root.join("benches/body_noise.inc");
+    // Body noise restored by the ngspice view's include, ahead of the kit's models
+    let include = root.join("benches/body_ngspice.inc");
     let body_noise = fs::read_to_string(&include).map_err(|e| Error::Io {
         path: include.display().to_string(),
         source: e,
     })?;
-    let wrappers = body_noise_wrappers(&body_noise);
-    if wrappers.is_empty() {
-        return Err(bench_error(format!(
-            "{} defines no res_xhigh_po width wrapper",
-            include.display()
-        )));
-    }
-    let body_noise_path = run.join("body_noise.inc");
-    fs::write(&body_noise_path, rename_wrappers(&body_noise, &wrappers)).map_err(|e| {
-        Error::Io {
-            path: body_noise_path.display().to_string(),
-            source: e,
-        }
-    })?;
     let mut deck = format!(
-        "* TERAC resistor floor at {}\n.lib {} {}\n.include {}\n.temp {}\n.param vdd={}\n",
+        "* TERAC resistor floor at {}\n.include {}\n.lib {} {}\n.temp {}\n.param vdd={}\n",
         tt.name,
+        include.display(),
         kit_models()?.display(),
         tt.process,
-        body_noise_path.display(),
         tt.temp,
         tt.vdd
     );
-
-    // Write the cells on the renamed wrappers
     for name in ["res_int1_strings", "res_rcmin"] {
         let cell = cells
             .iter()
             .find(|c| c.netlist.name == name)
             .ok_or_else(|| bench_error(format!("the library has no cell {name}")))?;
-        let text = cell.netlist.to_spice();
-        if !wrappers.iter().any(|w| has_token(&text, w)) {
-            return Err(bench_error(format!(
-                "the cell {name} uses no res_xhigh_po width wrapper of {}",
-                include.display()
-            )));
-        }
         let path = run.join(format!("{name}.spice"));
-        fs::write(&path, rename_wrappers(&text, &wrappers)).map_err(|e| Error::Io {
+        fs::write(&path, cell.netlist.to_spice()).map_err(|e| Error::Io {
             path: path.display().to_string(),
             source: e,
         })?;
         deck += &format!(".include {}\n", path.display());
     }
     deck += &bench_body(root, "noise_floor.sp")?;
-    let log = ngspice(&run.join("bench"), &deck)?;
+    let log = crate::sim::ngspice_over(&run.join("bench"), &deck, &crate::sim::defined(&body_noise))?;
     let simulated = figure(&log, "vn_10k")? * 1e-9;
     Ok((simulated, noise::resistor_floor(tt.kelvin(), 1.0)))
 }
 
-/// Prefix of the body-noise wrappers in the floor deck
-pub const BODY_NOISE_PREFIX: &str = "body_noise_";
-
-/// Names of the kit's res_xhigh_po width wrappers that a body-noise include redefines
-pub fn body_noise_wrappers(text: &str) -> Vec<String> {
-    text.lines()
-        .filter_map(|l| {
-            let mut words = l.split_whitespace();
-            let keyword = words.next()?;
-            let name = words.next()?;
-            (keyword.eq_ignore_ascii_case(".subckt")
-                && name.starts_with("sky130_fd_pr__res_xhigh_po_"))
-            .then(|| name.to_string())
-        })
-        .collect()
-}
-
-fn is_name_char(c: char) -> bool {
-    c.is_ascii_alphanumeric() || c == '_'
-}
-
-/// Whether a name stands in the text as a whole word
-pub fn has_token(text: &str, name: &str) -> bool {
-    text.split(|c: char| !is_name_char(c)).any(|w| w == name)
-}
-
-fn rename_token(text: &str, name: &str, new: &str) -> String {
-    let mut out = String::with_capacity(text.len());
-    let mut rest = text;
-    while let Some(at) = rest.find(name) {
-        let before = rest[..at].chars().next_back();
-        let after = rest[at + name.len()..].chars().next();
-        out += &rest[..at];
-        if before.is_some_and(is_name_char) || after.is_some_and(is_name_char) {
-            out += name;
-        } else {
-            out += new;
-        }
-        rest = &rest[at + name.len()..];
-    }
-    out + rest
-}
-
-/// Give every wrapper, where it stands as a whole word, the body-noise prefix
-///
-/// ngspice keeps the first definition of a subcircuit, so a wrapper under the kit's
-/// own name would depend on the include order; under its own name it does not.
-pub fn rename_wrappers(text: &str, wrappers: &[String]) -> String {
-    wrappers.iter().fold(text.to_string(), |t, w| {
-        rename_token(&t, w, &format!("{BODY_NOISE_PREFIX}{w}"))
-    })
-}

@@ -741,7 +741,7 @@ pub fn markdown(sizing: &Sizing, tables: &Tables, checks: &Checks) -> String {
     if let Some((sim, hand)) = checks.floor {
         let _ = writeln!(
             o,
-            "The resistor floor was simulated with benches/noise_floor.sp at tt: the project's res_int1_strings and res_rcmin cells with an ideal OTA and the body noise restored by benches/body_noise.inc. It reads {:.1} nV/√Hz against {:.1} nV/√Hz here.\n",
+            "The resistor floor was simulated with benches/noise_floor.sp at tt: the project's res_int1_strings and res_rcmin cells with an ideal OTA and the body noise restored by the ngspice view of the body, benches/body_ngspice.inc. It reads {:.1} nV/√Hz against {:.1} nV/√Hz here.\n",
             sim * 1e9,
             hand * 1e9
         );

@@ -187,5 +187,5 @@ The sigma of CHIN and CHFB is checked by a Monte Carlo run at tt with the kit's 
 | CHIN | 100 | 7.55 | 0.026 | 0.027 | +4 % | met |
 | CHFB | 100 | 9.70 | 0.036 | 0.038 | +6 % | met |
 
-The resistor floor was simulated with benches/noise_floor.sp at tt: the project's res_int1_strings and res_rcmin cells with an ideal OTA and the body noise restored by benches/body_noise.inc. It reads 36.1 nV/√Hz against 36.1 nV/√Hz here.
+The resistor floor was simulated with benches/noise_floor.sp at tt: the project's res_int1_strings and res_rcmin cells with an ideal OTA and the body noise restored by the ngspice view of the body, benches/body_ngspice.inc. It reads 36.1 nV/√Hz against 36.1 nV/√Hz here.
 

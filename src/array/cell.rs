@@ -173,10 +173,12 @@ fn channel_bottom(frame: &Rect) -> i64 {
 }
 
 /// Columns at least a wire pitch from each other and from `taken`, in the free columns of a
-/// band of the cell on the given layers
-fn columns(cell: &Cell, band: (i64, i64), layers: &[crate::tech::Layer], frame: &Rect, taken: &[i64]) -> Vec<i64> {
+/// band of the cell on the given layers, within the x span of every shape in `over`
+fn columns(cell: &Cell, band: (i64, i64), layers: &[crate::tech::Layer], over: &[Rect], taken: &[i64]) -> Vec<i64> {
+    let left = over.iter().map(|r| r.x0).max().unwrap_or(0);
+    let right = over.iter().map(|r| r.x1).min().unwrap_or(0);
     let mut out: Vec<i64> = Vec::new();
-    for (a, b) in route::free_columns(cell, band, layers, BAND_SPACE, frame.x0, frame.x1) {
+    for (a, b) in route::free_columns(cell, band, layers, BAND_SPACE, left, right) {
         let mut x = a + WIRE / 2;
         while x + WIRE / 2 <= b {
             if taken.iter().chain(out.iter()).all(|t| (t - x).abs() >= WIRE_PITCH) {
@@ -407,7 +409,8 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
         })
         .collect();
     let (place, pin_xs) = row_place(plan, &frame, channel_names(&gate_nets, &tap_nets).len(), &[])?;
-    let mut free = columns(&cell, (lowest, channel_y0), &[MET4], &frame, &pin_xs).into_iter();
+    let spans: Vec<Rect> = trunks.iter().map(|(_, t)| *t).collect();
+    let mut free = columns(&cell, (lowest, channel_y0), &[MET4], &spans, &pin_xs).into_iter();
     let mut below = Vec::new();
     for ((_, trunk), net) in trunks.iter().zip(&tap_nets) {
         let x = free
@@ -435,7 +438,8 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     }
     let low = bottoms.iter().flatten().map(|r| r.y0).min().unwrap_or(frame.y0);
     let high = bottoms.iter().flatten().map(|r| r.y1).max().unwrap_or(frame.y0);
-    let mut straps = columns(&cell, (low, high), &[MET2], &frame, &[]).into_iter();
+    let spans: Vec<Rect> = bottoms.iter().flatten().copied().collect();
+    let mut straps = columns(&cell, (low, high), &[MET2], &spans, &[]).into_iter();
     for (i, side) in plan.sides.iter().enumerate() {
         let x = straps
             .next()

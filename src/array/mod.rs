@@ -538,6 +538,8 @@ pub struct Compiled {
     pub built: crate::primitives::Built,
     pub trim: Option<Trim>,
     pub coverage: Option<String>,
+    /// Device of every unit position, dummies aside; a strip array is one row
+    pub placement: crate::primitives::placement::Placement,
 }
 
 /// Unit devices of every side: the base and each segment, scaled by the side's multiple
@@ -628,6 +630,7 @@ pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled>
                 built,
                 trim: Some(t),
                 coverage: Some(coverage),
+                placement: array.placement.clone(),
             })
         }
         Kind::Res => {
@@ -661,6 +664,7 @@ pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled>
                 built,
                 trim: Some(t),
                 coverage: Some(coverage),
+                placement: strip_placement(&array)?,
             })
         }
     }
@@ -686,38 +690,39 @@ fn untrimmed(desc: &Description, path: &Path) -> Result<Compiled> {
         })
         .collect();
     let total: usize = counts.iter().sum();
-    let built = match desc.kind {
+    let (built, placement) = match desc.kind {
         Kind::Mim => {
             let (cols, rows) = grid(total).ok_or_else(|| refused(path, format!("{total} units fill no grid")))?;
-            crate::primitives::mim_array::MimArray::new(
+            let array = crate::primitives::mim_array::MimArray::new(
                 &desc.name,
                 desc.unit.w.unwrap_or_default(),
                 desc.unit.l.unwrap_or_default(),
                 devices,
                 cols,
                 rows,
-            )?
-            .build()?
+            )?;
+            (array.build()?, array.placement.clone())
         }
         Kind::Res => {
             let placement = crate::primitives::placement::Placement::common_centroid(total, 1, &counts)
                 .map_err(|e| refused(path, e.to_string()))?;
             let k: Vec<char> = devices.iter().map(|d| d.key).collect();
             let pattern = placement.to_rows(&k).concat();
-            crate::primitives::res_strip::StripArray::new(
+            let array = crate::primitives::res_strip::StripArray::new(
                 &desc.name,
                 desc.unit.width.unwrap_or_default(),
                 desc.unit.length.unwrap_or_default(),
                 devices,
                 &pattern,
-            )?
-            .build()?
+            )?;
+            (array.build()?, strip_placement(&array)?)
         }
     };
     Ok(Compiled {
         built,
         trim: None,
         coverage: None,
+        placement,
     })
 }
 
@@ -745,6 +750,26 @@ fn excess_at(coupling: &[f64], unit_c: f64, sides: &[String], trim: &Option<Trim
         *value = sum / sides.len() as f64;
     }
     out
+}
+
+/// The units of a strip array as a placement of one row
+fn strip_placement(array: &crate::primitives::res_strip::StripArray) -> Result<crate::primitives::placement::Placement> {
+    crate::primitives::placement::Placement::new(
+        array.pattern.len(),
+        1,
+        array.pattern.iter().map(|&d| Some(d)).collect(),
+    )
+}
+
+/// Points that no code brings within the tolerance, with the error of the code picked
+pub fn misses(points: &[Point], levels: &[f64; 4], tolerance: f64) -> Vec<(Point, usize, f64)> {
+    points
+        .iter()
+        .filter_map(|p| {
+            let (code, error) = p.pick(levels);
+            (error.abs() > tolerance).then(|| (p.clone(), code, error))
+        })
+        .collect()
 }
 
 /// Relative excess of a resistor array at each code from the closed gates across the segments

@@ -1,0 +1,354 @@
+//! Array compiler: compiled cells, coverage and second simulations
+
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+use terac::array::spread::{Includes, View};
+use terac::array::{self, Compiled};
+use terac::sim;
+use terac::tech::corner::{self, Corner};
+
+const TOLERANCE: f64 = 0.12;
+
+fn includes() -> &'static Includes {
+    static INCLUDES: OnceLock<Includes> = OnceLock::new();
+    INCLUDES.get_or_init(|| array::includes().expect("the body includes come from the kit"))
+}
+
+fn description(name: &str) -> PathBuf {
+    common::root().join("arrays").join(format!("{name}.toml"))
+}
+
+/// Compile a description in a run folder of the calling test's own
+fn compile(tag: &str, name: &str) -> Compiled {
+    let run = common::scratch(&format!("array_{tag}_{name}"));
+    array::compile(&description(name), includes(), &run).unwrap_or_else(|e| panic!("{name}: {e}"))
+}
+
+fn c1() -> &'static Compiled {
+    static C1: OnceLock<Compiled> = OnceLock::new();
+    C1.get_or_init(|| compile("shared", "c1_trim"))
+}
+
+/// Every description of the arrays folder but the library's
+fn compiled_names() -> Vec<String> {
+    let folder = common::root().join("arrays");
+    array::descriptions(&folder, &folder.join("library.toml"))
+        .expect("the arrays folder reads")
+        .iter()
+        .map(|p| p.file_stem().unwrap().to_string_lossy().to_string())
+        .collect()
+}
+
+#[test]
+fn every_compiled_placement_is_common_centroid_and_a_moved_unit_is_not() {
+    let names = compiled_names();
+    assert!(names.len() >= 7, "compiled descriptions: {names:?}");
+    for name in names {
+        let compiled = compile("placement", &name);
+        let p = &compiled.placement;
+        println!("{name}: {} x {} units", p.cols, p.rows);
+        p.check_common_centroid().unwrap_or_else(|e| panic!("{name}: {e}"));
+
+        // Swap the first unit of device 0 with the last unit of another device
+        let mut cells: Vec<Option<usize>> = (0..p.rows)
+            .flat_map(|r| (0..p.cols).map(move |c| (c, r)))
+            .map(|(c, r)| p.at(c, r))
+            .collect();
+        let first = cells.iter().position(|&d| d == Some(0)).unwrap();
+        let last = cells.iter().rposition(|&d| d.is_some_and(|d| d != 0)).unwrap();
+        cells.swap(first, last);
+        let moved = terac::primitives::placement::Placement::new(p.cols, p.rows, cells).unwrap();
+        assert!(moved.check_common_centroid().is_err(), "{name}: a moved unit passed");
+    }
+}
+
+#[test]
+fn ratio_one_eight_and_a_quarter_compiles_to_four_thirty_two_and_five_units() {
+    let path = common::root().join("tests/cases/array/ratio_of_one_eight_and_a_quarter.toml");
+    let compiled = array::compile(&path, includes(), &common::scratch("array_ratio")).unwrap();
+    let counts = compiled.placement.counts();
+    println!("units {counts:?}");
+    assert_eq!(counts, vec![4, 32, 5]);
+}
+
+/// The coverage table's header and rows
+struct Table {
+    margin: f64,
+    form: String,
+    rows: Vec<Vec<String>>,
+}
+
+fn read_table(text: &str) -> Table {
+    let header = text.lines().nth(1).expect("a header line");
+    let field = |key: &str| -> String {
+        header
+            .split("; ")
+            .find_map(|p| p.trim_start_matches("# ").strip_prefix(key))
+            .unwrap_or_else(|| panic!("no {key} in {header}"))
+            .trim()
+            .to_string()
+    };
+    let margin = field("margin ").split_whitespace().next().unwrap().parse().unwrap();
+    let rows = text
+        .lines()
+        .skip(3)
+        .map(|l| l.split('\t').map(str::to_string).collect())
+        .collect();
+    Table {
+        margin,
+        form: field("form "),
+        rows,
+    }
+}
+
+#[test]
+fn c1_trim_covers_the_union_with_its_printed_margin() {
+    let compiled = c1();
+    let trim = compiled.trim.as_ref().unwrap();
+    let table = read_table(compiled.coverage.as_ref().unwrap());
+    println!("{}", compiled.coverage.as_ref().unwrap());
+    assert_eq!(table.form, "thermometer");
+    assert!((table.margin - trim.margin()).abs() < 1e-4);
+    assert!(trim.margin() >= 0.005, "margin {:.4}", trim.margin());
+
+    // Seven corners, both views, both netlists; every picked error within the tolerance less the margin
+    assert_eq!(table.rows.len(), 7 * 2 * 2);
+    let worst = table
+        .rows
+        .iter()
+        .map(|r| r[9].parse::<f64>().unwrap().abs())
+        .fold(0.0, f64::max);
+    println!("worst picked error {worst:.4}, margin {:.4}", table.margin);
+    assert!(worst <= TOLERANCE - table.margin + 1e-4);
+
+    // The levels come out near the plan's equal-ratio levels
+    for (level, near) in trim.design.levels.iter().zip([0.69, 0.85, 1.06, 1.32]) {
+        assert!((level - near).abs() < 0.04, "level {level} against {near}");
+    }
+}
+
+#[test]
+fn c1_trim_without_its_code_three_segment_misses_at_the_ff_corners() {
+    let trim = c1().trim.as_ref().unwrap();
+    let mut levels = trim.design.levels;
+    levels[3] = levels[2];
+    let misses = array::misses(&trim.points, &levels, TOLERANCE);
+    for (p, code, error) in &misses {
+        println!("miss at {} ({}, {}): code {code}, {:+.1} %", p.corner, p.view, p.netlist, error * 100.0);
+    }
+    for corner in ["ff_cold", "ff_hot"] {
+        assert!(
+            misses.iter().any(|(p, _, e)| p.corner == corner && *e < -TOLERANCE),
+            "no miss beyond -12 % at {corner}"
+        );
+    }
+    assert!(array::misses(&trim.points, &trim.design.levels, TOLERANCE).is_empty());
+}
+
+/// Control levels of the c1_trim segments at a code, thermometer form
+fn controls(code: usize) -> String {
+    (1..=3)
+        .map(|j| if j <= code { "ph 0" } else { "0 ph" })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// The time constant of each code in an integrator with an ideal OTA: rin_pair's a string
+/// from the input to the virtual ground, C1's p side from the virtual ground to the output
+fn tau_deck(corner: &Corner, view: View, netlists: &str) -> String {
+    let mut deck = format!("TERAC time constant at {} in the {} view\n", corner.name, view.name());
+    deck += includes().text(view);
+    deck += "\n";
+    deck += &sim::header(corner).unwrap();
+    deck += netlists;
+    deck += "Vin in 0 dc 1.1 ac 1\nVref ref 0 1.1\nVph ph 0 {vdd}\n";
+    for code in 0..4 {
+        deck += &format!(
+            "Xr{code} in vg{code} rb{code} rb{code} 0 rin_pair\n\
+             Xc{code} vg{code} out{code} 0 0 {} 0 ph c1_trim\n\
+             E{code} out{code} 0 ref vg{code} 1e6\n",
+            controls(code)
+        );
+    }
+    deck += ".control\nac lin 1 100k 100k\n";
+    for code in 0..4 {
+        deck += &format!(
+            "let t = 1e9 / (2 * pi * 100k * mag(v(out{code}) / v(in)))\necho \"tau{code}_ns = $&t\"\n"
+        );
+    }
+    deck += ".endc\n.end\n";
+    deck
+}
+
+fn corners() -> Vec<Corner> {
+    corner::read(&common::root().join("signoff/int1.limits.toml")).unwrap()
+}
+
+fn taus(dir: &Path, deck: &str) -> [f64; 4] {
+    let log = sim::ngspice_over(dir, deck, &sim::defined(includes().ngspice.as_str())).unwrap_or_else(|e| panic!("{e}"));
+    [0, 1, 2, 3].map(|k| sim::figure(&log, &format!("tau{k}_ns")).unwrap())
+}
+
+#[test]
+fn the_time_constant_of_every_code_agrees_with_the_coverage_table() {
+    let compiled = c1();
+    let trim = compiled.trim.as_ref().unwrap();
+    let rin = compile("tau", "rin_pair");
+    let netlists = format!("{}{}", rin.built.netlist.to_spice(), compiled.built.netlist.to_spice());
+    let run = common::scratch("array_tau");
+    let all = corners();
+    for name in ["ff_hot", "tt", "ss_cold"] {
+        let corner = all.iter().find(|c| c.name == name).unwrap();
+        for view in View::ALL {
+            let measured = taus(&run.join(format!("{name}_{}", view.name())), &tau_deck(corner, view, &netlists));
+            let point = trim
+                .points
+                .iter()
+                .find(|p| p.corner == name && p.view == view.name() && p.netlist == "schematic")
+                .unwrap();
+            for k in 0..4 {
+                let predicted = point.factor * trim.design.levels[k];
+                let simulated = measured[k] / 400.0;
+                let error = simulated / predicted - 1.0;
+                println!(
+                    "{name} {} code {k}: simulated {simulated:.4}, coverage table {predicted:.4} ({:+.2} %)",
+                    view.name(),
+                    error * 100.0
+                );
+                assert!(error.abs() <= 0.02);
+            }
+        }
+    }
+}
+
+/// Extract a built cell with the sign-off's extraction and return its netlist
+fn extract(cell: &str, compiled: &Compiled, dir: &Path) -> String {
+    array::write(compiled, dir).unwrap();
+    let config = dir.join("extract.toml");
+    std::fs::write(
+        &config,
+        format!(
+            "include = \"signoff/library.limits.toml\"\nname = \"array_extract\"\n\n[library]\ncells = [\"{cell}\"]\n\
+             layout = \"{0}/gds/{{cell}}.gds\"\nschematic = \"{0}/spice/{{cell}}.spice\"\nlef = [\"{0}/lef/{{cell}}.lef\"]\n\
+             row = false\nparasitics = \"rc\"\nbench = \"arrays\"\nreason = \"a MiM array has no logic\"\n\n\
+             [[bench]]\nname = \"arrays\"\ndeck = \"benches/arrays.sp\"\n",
+            dir.display()
+        ),
+    )
+    .unwrap();
+    let out = Command::new("signoff")
+        .arg("extract")
+        .arg(&config)
+        .arg(cell)
+        .arg("--to")
+        .arg(dir.join("extracted"))
+        .arg("--out")
+        .arg(dir.join("log"))
+        .current_dir(common::root())
+        .output()
+        .expect("signoff runs");
+    assert!(
+        out.status.success(),
+        "signoff extract failed: {}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
+    std::fs::read_to_string(dir.join("extracted").join(format!("{cell}.spice"))).expect("an extracted netlist")
+}
+
+#[test]
+fn the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column() {
+    let compiled = c1();
+    let trim = compiled.trim.as_ref().unwrap();
+    let rin = compile("extracted", "rin_pair");
+    let run = common::scratch("array_extracted");
+    let extracted = extract("c1_trim", compiled, &run.join("views"));
+    let corner = corners().into_iter().find(|c| c.name == "tt").unwrap();
+    let rin_netlist = rin.built.netlist.to_spice();
+    let schematic = taus(
+        &run.join("schematic"),
+        &tau_deck(&corner, View::Ngspice, &format!("{rin_netlist}{}", compiled.built.netlist.to_spice())),
+    );
+    let layout = taus(&run.join("extracted"), &tau_deck(&corner, View::Ngspice, &format!("{rin_netlist}{extracted}")));
+    let point = |netlist: &str| {
+        trim.points
+            .iter()
+            .find(|p| p.corner == "tt" && p.view == "ngspice" && p.netlist == netlist)
+            .unwrap()
+            .values(&trim.design.levels)
+    };
+    let (sch, ext) = (point("schematic"), point("extracted"));
+    for k in 0..4 {
+        let simulated = layout[k] / schematic[k];
+        let predicted = ext[k] / sch[k];
+        println!(
+            "code {k}: extracted over schematic {simulated:.4} simulated, {predicted:.4} in the coverage table"
+        );
+        assert!((simulated - predicted).abs() <= 0.01);
+    }
+}
+
+/// Run terac array on a case and return (success, stderr, files written)
+fn array_command(case: &Path, out: &Path) -> (bool, String, usize) {
+    let output = Command::new(env!("CARGO_BIN_EXE_terac"))
+        .arg("array")
+        .arg(case)
+        .arg("--out")
+        .arg(out)
+        .current_dir(common::root())
+        .output()
+        .expect("terac runs");
+    let written = ["gds", "spice", "lef"]
+        .iter()
+        .filter_map(|d| std::fs::read_dir(out.join(d)).ok())
+        .map(|e| e.count())
+        .sum();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned(), written)
+}
+
+#[test]
+fn a_missing_garbled_or_refused_description_fails_and_writes_no_view() {
+    let cases = common::root().join("tests/cases/array");
+    let expected = [
+        ("missing.toml", "No such file"),
+        ("garbled.toml", "garbled.toml"),
+        ("unknown_key.toml", "unknown field `colour`"),
+        ("bits_three.toml", "2-bit trims only"),
+        ("rc_without_resistor.toml", "\"rc\" with its resistor"),
+        ("margin_past_tolerance.toml", "the margin between 0 and the tolerance"),
+        ("unit_of_a_resistor.toml", "a MiM unit gives w and l"),
+        ("switch_nokit.toml", "switch = \"NOKIT\" names no switch"),
+        ("untrimmed_without_units.toml", "gives nominal_units"),
+        ("ratio_past_budget.toml", "needs 41 units, more than the budget of 40"),
+        ("spread_past_reach.toml", "the spread asked is"),
+    ];
+    for (case, says) in expected {
+        let out = common::scratch(&format!("array_bad_{case}"));
+        let (ok, stderr, written) = array_command(&cases.join(case), &out);
+        println!("{case}: {}", stderr.trim());
+        assert!(!ok, "{case} passed");
+        assert!(stderr.contains(says), "{case}: {stderr}");
+        assert_eq!(written, 0, "{case} wrote views");
+    }
+}
+
+#[test]
+fn the_arrays_bench_divides_by_the_unit_counts_of_cap_trim_small() {
+    let compiled = compile("bench", "cap_trim_small");
+    let counts = &compiled.trim.as_ref().unwrap().counts;
+    let bench = std::fs::read_to_string(common::root().join("benches/arrays.sp")).unwrap();
+    let base = counts.base;
+    for (code, units) in [
+        (1, base + counts.segments[0]),
+        (2, base + counts.segments[1]),
+        (3, base + counts.segments[0] + counts.segments[1]),
+    ] {
+        let line = format!("mag(i(vcs{code}_b)) / c0 / ({units} / {base})");
+        println!("code {code}: {line}");
+        assert!(bench.contains(&line), "the arrays bench lacks {line}");
+    }
+}

@@ -1,0 +1,2 @@
+name = "garbled"
+kind = "mim

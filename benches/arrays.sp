@@ -172,111 +172,69 @@ Vtg1 tg1_b tg_lo 0
 Xtg2 tg2_a tg_hi ph 0 0 ph tgate_trim
 Vtg2 tg2_a tg_lo 0
 
-* Compiled MiM arrays. Each side is measured at each code in its own copy of the cell: 1 V AC on
-* its top plate, its bottom plate held at 0 V by a source that reads the current, the other side at
-* ground. c1_trim takes its three segments in thermometer form, the others two in binary form.
-Xc10p c10p_t c10p_b 0 0 0 ph 0 ph 0 ph 0 ph c1_trim
-Vc10p_t c10p_t 0 dc 0 ac 1
-Vc10p_b c10p_b 0 dc 0
-Xc10n 0 0 c10n_t c10n_b 0 ph 0 ph 0 ph 0 ph c1_trim
-Vc10n_t c10n_t 0 dc 0 ac 1
-Vc10n_b c10n_b 0 dc 0
-Xc11p c11p_t c11p_b 0 0 ph 0 0 ph 0 ph 0 ph c1_trim
-Vc11p_t c11p_t 0 dc 0 ac 1
-Vc11p_b c11p_b 0 dc 0
-Xc11n 0 0 c11n_t c11n_b ph 0 0 ph 0 ph 0 ph c1_trim
-Vc11n_t c11n_t 0 dc 0 ac 1
-Vc11n_b c11n_b 0 dc 0
-Xc12p c12p_t c12p_b 0 0 ph 0 ph 0 0 ph 0 ph c1_trim
-Vc12p_t c12p_t 0 dc 0 ac 1
-Vc12p_b c12p_b 0 dc 0
-Xc12n 0 0 c12n_t c12n_b ph 0 ph 0 0 ph 0 ph c1_trim
-Vc12n_t c12n_t 0 dc 0 ac 1
-Vc12n_b c12n_b 0 dc 0
-Xc13p c13p_t c13p_b 0 0 ph 0 ph 0 ph 0 0 ph c1_trim
-Vc13p_t c13p_t 0 dc 0 ac 1
-Vc13p_b c13p_b 0 dc 0
-Xc13n 0 0 c13n_t c13n_b ph 0 ph 0 ph 0 0 ph c1_trim
-Vc13n_t c13n_t 0 dc 0 ac 1
-Vc13n_b c13n_b 0 dc 0
-Xcm0a cm0a_t cm0a_b 0 0 0 ph 0 ph 0 ph cap_trim_medium
-Vcm0a_t cm0a_t 0 dc 0 ac 1
-Vcm0a_b cm0a_b 0 dc 0
-Xcm0b 0 0 cm0b_t cm0b_b 0 ph 0 ph 0 ph cap_trim_medium
-Vcm0b_t cm0b_t 0 dc 0 ac 1
-Vcm0b_b cm0b_b 0 dc 0
-Xcm1a cm1a_t cm1a_b 0 0 ph 0 0 ph 0 ph cap_trim_medium
-Vcm1a_t cm1a_t 0 dc 0 ac 1
-Vcm1a_b cm1a_b 0 dc 0
-Xcm1b 0 0 cm1b_t cm1b_b ph 0 0 ph 0 ph cap_trim_medium
-Vcm1b_t cm1b_t 0 dc 0 ac 1
-Vcm1b_b cm1b_b 0 dc 0
-Xcm2a cm2a_t cm2a_b 0 0 0 ph ph 0 0 ph cap_trim_medium
-Vcm2a_t cm2a_t 0 dc 0 ac 1
-Vcm2a_b cm2a_b 0 dc 0
-Xcm2b 0 0 cm2b_t cm2b_b 0 ph ph 0 0 ph cap_trim_medium
-Vcm2b_t cm2b_t 0 dc 0 ac 1
-Vcm2b_b cm2b_b 0 dc 0
-Xcm3a cm3a_t cm3a_b 0 0 ph 0 ph 0 0 ph cap_trim_medium
-Vcm3a_t cm3a_t 0 dc 0 ac 1
-Vcm3a_b cm3a_b 0 dc 0
-Xcm3b 0 0 cm3b_t cm3b_b ph 0 ph 0 0 ph cap_trim_medium
-Vcm3b_t cm3b_t 0 dc 0 ac 1
-Vcm3b_b cm3b_b 0 dc 0
-
-* cap_trim_small has one trimmed device of 6 units and segments of 2 and 4 units: each code
-* is measured against code 0, as the unit counts of the coverage table give it (8, 10 and 12 over 6)
-Xcs0 cs0_t cs0_b 0 ph 0 ph 0 ph cap_trim_small
-Vcs0_t cs0_t 0 dc 0 ac 1
-Vcs0_b cs0_b 0 dc 0
-Xcs1 cs1_t cs1_b ph 0 0 ph 0 ph cap_trim_small
-Vcs1_t cs1_t 0 dc 0 ac 1
-Vcs1_b cs1_b 0 dc 0
-Xcs2 cs2_t cs2_b 0 ph ph 0 0 ph cap_trim_small
-Vcs2_t cs2_t 0 dc 0 ac 1
-Vcs2_b cs2_b 0 dc 0
-Xcs3 cs3_t cs3_b ph 0 ph 0 0 ph cap_trim_small
-Vcs3_t cs3_t 0 dc 0 ac 1
-Vcs3_b cs3_b 0 dc 0
-
-* Compiled resistor arrays, two trimmed strings each: both fed the test current at their p ends
-* at each code, their n ends and the substrate grounded
-Xrs0 rs0_a 0 rs0_b 0 0 ph 0 ph 0 ph res_trim_small
-Irs0_a 0 rs0_a {itest}
-Irs0_b 0 rs0_b {itest}
-Xrs1 rs1_a 0 rs1_b 0 ph 0 0 ph 0 ph res_trim_small
-Irs1_a 0 rs1_a {itest}
-Irs1_b 0 rs1_b {itest}
-Xrs2 rs2_a 0 rs2_b 0 0 ph ph 0 0 ph res_trim_small
-Irs2_a 0 rs2_a {itest}
-Irs2_b 0 rs2_b {itest}
-Xrs3 rs3_a 0 rs3_b 0 ph 0 ph 0 0 ph res_trim_small
-Irs3_a 0 rs3_a {itest}
-Irs3_b 0 rs3_b {itest}
-Xrm0 rm0_a 0 rm0_b 0 0 ph 0 ph 0 ph res_trim_medium
-Irm0_a 0 rm0_a {itest}
-Irm0_b 0 rm0_b {itest}
-Xrm1 rm1_a 0 rm1_b 0 ph 0 0 ph 0 ph res_trim_medium
-Irm1_a 0 rm1_a {itest}
-Irm1_b 0 rm1_b {itest}
-Xrm2 rm2_a 0 rm2_b 0 0 ph ph 0 0 ph res_trim_medium
-Irm2_a 0 rm2_a {itest}
-Irm2_b 0 rm2_b {itest}
-Xrm3 rm3_a 0 rm3_b 0 ph 0 ph 0 0 ph res_trim_medium
-Irm3_a 0 rm3_a {itest}
-Irm3_b 0 rm3_b {itest}
-Xrl0 rl0_a 0 rl0_b 0 0 ph 0 ph 0 ph res_trim_large
-Irl0_a 0 rl0_a {itest}
-Irl0_b 0 rl0_b {itest}
-Xrl1 rl1_a 0 rl1_b 0 ph 0 0 ph 0 ph res_trim_large
-Irl1_a 0 rl1_a {itest}
-Irl1_b 0 rl1_b {itest}
-Xrl2 rl2_a 0 rl2_b 0 0 ph ph 0 0 ph res_trim_large
-Irl2_a 0 rl2_a {itest}
-Irl2_b 0 rl2_b {itest}
-Xrl3 rl3_a 0 rl3_b 0 ph 0 ph 0 0 ph res_trim_large
-Irl3_a 0 rl3_a {itest}
-Irl3_b 0 rl3_b {itest}
+* Compiled arrays, one copy of each. Their segment controls are set for each code in turn in
+* the control section. A MiM array has 1 V AC on the top plate of both sides and each bottom plate
+* held at 0 V by a source that reads its current; the plates of the segments that a code leaves
+* out are held at ground. A resistor array takes the test current into the p end of both strings.
+Xc1 c1_pt c1_pb c1_nt c1_nb 0 c1s1 c1s1b c1s2 c1s2b c1s3 c1s3b 0 ph c1_trim
+Vc1_pt c1_pt 0 dc 0 ac 1
+Vc1_pb c1_pb 0 dc 0
+Vc1_nt c1_nt 0 dc 0 ac 1
+Vc1_nb c1_nb 0 dc 0
+Vc1s1 c1s1 0 0
+Vc1s1b c1s1b 0 0
+Vc1s2 c1s2 0 0
+Vc1s2b c1s2b 0 0
+Vc1s3 c1s3 0 0
+Vc1s3b c1s3b 0 0
+Xcs cs_at cs_ab cs_bt cs_bb 0 css1 css1b css2 css2b 0 ph cap_trim_small
+Vcs_at cs_at 0 dc 0 ac 1
+Vcs_ab cs_ab 0 dc 0
+Vcs_bt cs_bt 0 dc 0 ac 1
+Vcs_bb cs_bb 0 dc 0
+Vcss1 css1 0 0
+Vcss1b css1b 0 0
+Vcss2 css2 0 0
+Vcss2b css2b 0 0
+Xcm cm_at cm_ab cm_bt cm_bb 0 cms1 cms1b cms2 cms2b 0 ph cap_trim_medium
+Vcm_at cm_at 0 dc 0 ac 1
+Vcm_ab cm_ab 0 dc 0
+Vcm_bt cm_bt 0 dc 0 ac 1
+Vcm_bb cm_bb 0 dc 0
+Vcms1 cms1 0 0
+Vcms1b cms1b 0 0
+Vcms2 cms2 0 0
+Vcms2b cms2b 0 0
+Xcl cl_at cl_ab cl_bt cl_bb 0 cls1 cls1b cls2 cls2b 0 ph cap_trim_large
+Vcl_at cl_at 0 dc 0 ac 1
+Vcl_ab cl_ab 0 dc 0
+Vcl_bt cl_bt 0 dc 0 ac 1
+Vcl_bb cl_bb 0 dc 0
+Vcls1 cls1 0 0
+Vcls1b cls1b 0 0
+Vcls2 cls2 0 0
+Vcls2b cls2b 0 0
+Xrs rs_a 0 rs_b 0 rss1 rss1b rss2 rss2b 0 ph res_trim_small
+Irs_a 0 rs_a {itest}
+Irs_b 0 rs_b {itest}
+Vrss1 rss1 0 0
+Vrss1b rss1b 0 0
+Vrss2 rss2 0 0
+Vrss2b rss2b 0 0
+Xrm rm_a 0 rm_b 0 rms1 rms1b rms2 rms2b 0 ph res_trim_medium
+Irm_a 0 rm_a {itest}
+Irm_b 0 rm_b {itest}
+Vrms1 rms1 0 0
+Vrms1b rms1b 0 0
+Vrms2 rms2 0 0
+Vrms2b rms2b 0 0
+Xrl rl_a 0 rl_b 0 rls1 rls1b rls2 rls2b 0 ph res_trim_large
+Irl_a 0 rl_a {itest}
+Irl_b 0 rl_b {itest}
+Vrls1 rls1 0 0
+Vrls1b rls1b 0 0
+Vrls2 rls2 0 0
+Vrls2b rls2b 0 0
 
 * rin_pair: two RIN strings of 4 units without trim, ratio 1
 Xrp rp_a 0 rp_b 0 0 rin_pair
@@ -287,6 +245,8 @@ Vsupply vdd 0 {vdd}
 
 .control
 op
+let high = v(ph)
+set high = "$&high"
 let itest = @iab_a[dc]
 
 * Ratio error of each device against the cell's reference, in percent
@@ -341,11 +301,9 @@ echo "tgate_trim_ron_ohm = $&ron"
 let e = 100 * (i(vtg1) / i(vtg2) - 1)
 echo "tgate_trim_swap_pct = $&e"
 
-* Compiled resistor arrays: side b against side a at each code, and rin_pair b against a
-foreach v rs0 rs1 rs2 rs3 rm0 rm1 rm2 rm3 rl0 rl1 rl2 rl3 rp
-  let e = 100 * (v({$v}_b) / v({$v}_a) - 1)
-  echo "ratio_err_pct = $&e"
-end
+* rin_pair: b against a
+let e = 100 * (v(rp_b) / v(rp_a) - 1)
+echo "ratio_err_pct = $&e"
 
 * Reference values
 let r = v(ab_a_p) / itest
@@ -368,31 +326,190 @@ let e = 100 * (cb / ca - 1)
 echo "ratio_err_pct = $&e"
 let cf = ca * 1e15
 echo "cap_pair_16_a_ff = $&cf"
-* Compiled MiM arrays: the second side against the first at each code
-foreach c c10 c11 c12 c13
-  let ca = mag(i(v{$c}p_b)) / w
-  let cb = mag(i(v{$c}n_b)) / w
-  let e = 100 * (cb / ca - 1)
+* Compiled arrays at each code: the second side against the first
+* Code 0
+alter @vc1s1[dc] = 0
+alter @vc1s1b[dc] = $high
+alter @vc1s2[dc] = 0
+alter @vc1s2b[dc] = $high
+alter @vc1s3[dc] = 0
+alter @vc1s3b[dc] = $high
+alter @vcss1[dc] = 0
+alter @vcss1b[dc] = $high
+alter @vcss2[dc] = 0
+alter @vcss2b[dc] = $high
+alter @vcms1[dc] = 0
+alter @vcms1b[dc] = $high
+alter @vcms2[dc] = 0
+alter @vcms2b[dc] = $high
+alter @vcls1[dc] = 0
+alter @vcls1b[dc] = $high
+alter @vcls2[dc] = 0
+alter @vcls2b[dc] = $high
+alter @vrss1[dc] = 0
+alter @vrss1b[dc] = $high
+alter @vrss2[dc] = 0
+alter @vrss2b[dc] = $high
+alter @vrms1[dc] = 0
+alter @vrms1b[dc] = $high
+alter @vrms2[dc] = 0
+alter @vrms2b[dc] = $high
+alter @vrls1[dc] = 0
+alter @vrls1b[dc] = $high
+alter @vrls2[dc] = 0
+alter @vrls2b[dc] = $high
+op
+foreach r rs rm rl
+  let e = 100 * (v({$r}_b) / v({$r}_a) - 1)
   echo "ratio_err_pct = $&e"
 end
-foreach c cm0 cm1 cm2 cm3
-  let ca = mag(i(v{$c}a_b)) / w
-  let cb = mag(i(v{$c}b_b)) / w
-  let e = 100 * (cb / ca - 1)
+ac lin 1 125k 125k
+let w = 2 * pi * 125k
+let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
+echo "ratio_err_pct = $&e"
+foreach c cs cm cl
+  let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
   echo "ratio_err_pct = $&e"
 end
-let cf = 1e15 * mag(i(vc10p_b)) / w
+let cf = 1e15 * mag(i(vc1_pb)) / w
 echo "c1_trim_code0_ff = $&cf"
-let cf = 1e15 * mag(i(vc13p_b)) / w
+* Code 1
+alter @vc1s1[dc] = $high
+alter @vc1s1b[dc] = 0
+alter @vc1s2[dc] = 0
+alter @vc1s2b[dc] = $high
+alter @vc1s3[dc] = 0
+alter @vc1s3b[dc] = $high
+alter @vcss1[dc] = $high
+alter @vcss1b[dc] = 0
+alter @vcss2[dc] = 0
+alter @vcss2b[dc] = $high
+alter @vcms1[dc] = $high
+alter @vcms1b[dc] = 0
+alter @vcms2[dc] = 0
+alter @vcms2b[dc] = $high
+alter @vcls1[dc] = $high
+alter @vcls1b[dc] = 0
+alter @vcls2[dc] = 0
+alter @vcls2b[dc] = $high
+alter @vrss1[dc] = $high
+alter @vrss1b[dc] = 0
+alter @vrss2[dc] = 0
+alter @vrss2b[dc] = $high
+alter @vrms1[dc] = $high
+alter @vrms1b[dc] = 0
+alter @vrms2[dc] = 0
+alter @vrms2b[dc] = $high
+alter @vrls1[dc] = $high
+alter @vrls1b[dc] = 0
+alter @vrls2[dc] = 0
+alter @vrls2b[dc] = $high
+op
+foreach r rs rm rl
+  let e = 100 * (v({$r}_b) / v({$r}_a) - 1)
+  echo "ratio_err_pct = $&e"
+end
+ac lin 1 125k 125k
+let w = 2 * pi * 125k
+let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
+echo "ratio_err_pct = $&e"
+foreach c cs cm cl
+  let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
+  echo "ratio_err_pct = $&e"
+end
+let cf = 1e15 * mag(i(vc1_pb)) / w
+echo "c1_trim_code1_ff = $&cf"
+* Code 2
+alter @vc1s1[dc] = $high
+alter @vc1s1b[dc] = 0
+alter @vc1s2[dc] = $high
+alter @vc1s2b[dc] = 0
+alter @vc1s3[dc] = 0
+alter @vc1s3b[dc] = $high
+alter @vcss1[dc] = 0
+alter @vcss1b[dc] = $high
+alter @vcss2[dc] = $high
+alter @vcss2b[dc] = 0
+alter @vcms1[dc] = 0
+alter @vcms1b[dc] = $high
+alter @vcms2[dc] = $high
+alter @vcms2b[dc] = 0
+alter @vcls1[dc] = 0
+alter @vcls1b[dc] = $high
+alter @vcls2[dc] = $high
+alter @vcls2b[dc] = 0
+alter @vrss1[dc] = 0
+alter @vrss1b[dc] = $high
+alter @vrss2[dc] = $high
+alter @vrss2b[dc] = 0
+alter @vrms1[dc] = 0
+alter @vrms1b[dc] = $high
+alter @vrms2[dc] = $high
+alter @vrms2b[dc] = 0
+alter @vrls1[dc] = 0
+alter @vrls1b[dc] = $high
+alter @vrls2[dc] = $high
+alter @vrls2b[dc] = 0
+op
+foreach r rs rm rl
+  let e = 100 * (v({$r}_b) / v({$r}_a) - 1)
+  echo "ratio_err_pct = $&e"
+end
+ac lin 1 125k 125k
+let w = 2 * pi * 125k
+let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
+echo "ratio_err_pct = $&e"
+foreach c cs cm cl
+  let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
+  echo "ratio_err_pct = $&e"
+end
+let cf = 1e15 * mag(i(vc1_pb)) / w
+echo "c1_trim_code2_ff = $&cf"
+* Code 3
+alter @vc1s1[dc] = $high
+alter @vc1s1b[dc] = 0
+alter @vc1s2[dc] = $high
+alter @vc1s2b[dc] = 0
+alter @vc1s3[dc] = $high
+alter @vc1s3b[dc] = 0
+alter @vcss1[dc] = $high
+alter @vcss1b[dc] = 0
+alter @vcss2[dc] = $high
+alter @vcss2b[dc] = 0
+alter @vcms1[dc] = $high
+alter @vcms1b[dc] = 0
+alter @vcms2[dc] = $high
+alter @vcms2b[dc] = 0
+alter @vcls1[dc] = $high
+alter @vcls1b[dc] = 0
+alter @vcls2[dc] = $high
+alter @vcls2b[dc] = 0
+alter @vrss1[dc] = $high
+alter @vrss1b[dc] = 0
+alter @vrss2[dc] = $high
+alter @vrss2b[dc] = 0
+alter @vrms1[dc] = $high
+alter @vrms1b[dc] = 0
+alter @vrms2[dc] = $high
+alter @vrms2b[dc] = 0
+alter @vrls1[dc] = $high
+alter @vrls1b[dc] = 0
+alter @vrls2[dc] = $high
+alter @vrls2b[dc] = 0
+op
+foreach r rs rm rl
+  let e = 100 * (v({$r}_b) / v({$r}_a) - 1)
+  echo "ratio_err_pct = $&e"
+end
+ac lin 1 125k 125k
+let w = 2 * pi * 125k
+let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
+echo "ratio_err_pct = $&e"
+foreach c cs cm cl
+  let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
+  echo "ratio_err_pct = $&e"
+end
+let cf = 1e15 * mag(i(vc1_pb)) / w
 echo "c1_trim_code3_ff = $&cf"
-
-* cap_trim_small: each code against code 0, over the ratio of unit counts
-let c0 = mag(i(vcs0_b))
-let e = 100 * (mag(i(vcs1_b)) / c0 / (8 / 6) - 1)
-echo "ratio_err_pct = $&e"
-let e = 100 * (mag(i(vcs2_b)) / c0 / (10 / 6) - 1)
-echo "ratio_err_pct = $&e"
-let e = 100 * (mag(i(vcs3_b)) / c0 / (12 / 6) - 1)
-echo "ratio_err_pct = $&e"
 .endc
 .end

@@ -225,48 +225,15 @@ fn the_time_constant_of_every_code_agrees_with_the_coverage_table() {
     }
 }
 
-/// Extract a built cell with the sign-off's extraction and return its netlist
-fn extract(cell: &str, compiled: &Compiled, dir: &Path) -> String {
-    array::write(compiled, dir).unwrap();
-    let config = dir.join("extract.toml");
-    std::fs::write(
-        &config,
-        format!(
-            "include = \"signoff/library.limits.toml\"\nname = \"array_extract\"\n\n[library]\ncells = [\"{cell}\"]\n\
-             layout = \"{0}/gds/{{cell}}.gds\"\nschematic = \"{0}/spice/{{cell}}.spice\"\nlef = [\"{0}/lef/{{cell}}.lef\"]\n\
-             row = false\nparasitics = \"rc\"\nbench = \"arrays\"\nreason = \"a MiM array has no logic\"\n\n\
-             [[bench]]\nname = \"arrays\"\ndeck = \"benches/arrays.sp\"\n",
-            dir.display()
-        ),
-    )
-    .unwrap();
-    let out = Command::new("signoff")
-        .arg("extract")
-        .arg(&config)
-        .arg(cell)
-        .arg("--to")
-        .arg(dir.join("extracted"))
-        .arg("--out")
-        .arg(dir.join("log"))
-        .current_dir(common::root())
-        .output()
-        .expect("signoff runs");
-    assert!(
-        out.status.success(),
-        "signoff extract failed: {}{}",
-        String::from_utf8_lossy(&out.stdout),
-        String::from_utf8_lossy(&out.stderr)
-    );
-    std::fs::read_to_string(dir.join("extracted").join(format!("{cell}.spice"))).expect("an extracted netlist")
-}
-
 #[test]
 fn the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column() {
     let compiled = c1();
     let trim = compiled.trim.as_ref().unwrap();
     let rin = compile("extracted", "rin_pair");
     let run = common::scratch("array_extracted");
-    let extracted = extract("c1_trim", compiled, &run.join("views"));
+    let views = run.join("views");
+    array::write(compiled, &views).unwrap();
+    let extracted = common::extract("c1_trim", &views);
     let corner = corners().into_iter().find(|c| c.name == "tt").unwrap();
     let rin_netlist = rin.built.netlist.to_spice();
     let schematic = taus(
@@ -333,22 +300,5 @@ fn a_missing_garbled_or_refused_description_fails_and_writes_no_view() {
         assert!(!ok, "{case} passed");
         assert!(stderr.contains(says), "{case}: {stderr}");
         assert_eq!(written, 0, "{case} wrote views");
-    }
-}
-
-#[test]
-fn the_arrays_bench_divides_by_the_unit_counts_of_cap_trim_small() {
-    let compiled = compile("bench", "cap_trim_small");
-    let counts = &compiled.trim.as_ref().unwrap().counts;
-    let bench = std::fs::read_to_string(common::root().join("benches/arrays.sp")).unwrap();
-    let base = counts.base;
-    for (code, units) in [
-        (1, base + counts.segments[0]),
-        (2, base + counts.segments[1]),
-        (3, base + counts.segments[0] + counts.segments[1]),
-    ] {
-        let line = format!("mag(i(vcs{code}_b)) / c0 / ({units} / {base})");
-        println!("code {code}: {line}");
-        assert!(bench.contains(&line), "the arrays bench lacks {line}");
     }
 }

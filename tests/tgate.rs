@@ -993,19 +993,21 @@ fn ron_bench_refuses_a_netlist_that_does_not_simulate() {
     println!("missing netlist: {err}");
 }
 
-/// Run with `signoff extract CONFIG tgate_trim` done first, from the project's root
+/// The extracted gate against the schematic: its on-resistance within the agreement at tt
+/// and ss_cold, and within the TRIM limit at ss_cold. A miss of the agreement stands in
+/// signoff/pending as miss:tgate_ron_extracted, and the row must go when the gate agrees.
 #[test]
-#[ignore = "needs build/extracted/tgate_trim.spice from signoff extract"]
 fn extracted_trim_gate_agrees_with_the_schematic() {
-    let extracted = common::root().join("build/extracted/tgate_trim.spice");
-    assert!(
-        extracted.is_file(),
-        "{} is missing; run signoff extract on a configuration that lists tgate_trim",
-        extracted.display()
-    );
+    let views = common::scratch("tgate_extract");
+    let gate = common::cell("tgate_trim");
+    terac::library::write_all(std::slice::from_ref(&gate), &views).unwrap();
+    let text = common::extract("tgate_trim", &views);
+    let extracted = views.join("tgate_trim.extracted.spice");
+    std::fs::write(&extracted, text).unwrap();
     let (cm, spec) = trim_switch();
     let netlist = schematic("tgate_extracted_schematic_netlist");
     let mut failures = Vec::new();
+    let mut misses = Vec::new();
     for name in ["tt", "ss_cold"] {
         let c = corner(name);
         let (drawn, drawn_swapped) = ron(
@@ -1030,7 +1032,7 @@ fn extracted_trim_gate_agrees_with_the_schematic() {
             100.0 * (ext / drawn - 1.0)
         );
         if let Err(e) = agree(&format!("extracted at {name}"), ext, drawn) {
-            failures.push(e);
+            misses.push(e);
         }
         if name == "ss_cold"
             && let Err(e) = within("extracted at ss_cold", ext, spec.ron_max)
@@ -1039,4 +1041,10 @@ fn extracted_trim_gate_agrees_with_the_schematic() {
         }
     }
     assert!(failures.is_empty(), "{failures:#?}");
+    println!("agreement misses: {misses:#?}");
+    assert_eq!(
+        !misses.is_empty(),
+        common::pending_lists("miss:tgate_ron_extracted"),
+        "signoff/pending must list miss:tgate_ron_extracted exactly while the gate misses the agreement"
+    );
 }

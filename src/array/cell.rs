@@ -40,6 +40,9 @@ fn cell_error(name: &str, why: impl Into<String>) -> Error {
     }
 }
 
+/// Port that holds the top plates of the segments that the code leaves out of a MiM array
+pub const HOLD_NET: &str = "hold";
+
 // Clearances of the gate row and the channel
 const ROW_GAP: i64 = 2000;
 const GATE_SPACE: i64 = 2000;
@@ -212,12 +215,12 @@ fn channel_names(gate_nets: &[[String; 4]], below: &[String]) -> Vec<String> {
 
 /// The gate row's place above a channel of `nets` nets: its left end is moved right, up to the
 /// array's width, until no gate pin comes within a wire pitch of a fixed tap of the array
-fn row_place(plan: &Plan, frame: &Rect, nets: usize, fixed: &[i64]) -> Result<(RowPlace, Vec<i64>)> {
+fn row_place(plan: &Plan, frame: &Rect, nets: usize, gates: usize, fixed: &[i64]) -> Result<(RowPlace, Vec<i64>)> {
     let gate = plan.gate.build()?;
     let pins = GatePins::of(&gate)?;
     let width = pins.outline.width();
     let y0 = channel_bottom(frame) + (nets as i64 + 2) * WIRE_PITCH;
-    let count = plan.form.segments() * plan.sides.len();
+    let count = gates;
     for shift in (0..(width + GATE_SPACE).max(frame.width())).step_by(50) {
         let x0 = frame.x0 + 4 * WIRE + shift;
         let xs: Vec<i64> = (0..count)
@@ -393,12 +396,17 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     }
     let lowest = trunks.iter().map(|(_, t)| t.y0).min().unwrap_or(frame.y1);
     let channel_y0 = channel_bottom(&frame);
+    // Each segment's plate reaches its side's top port through one gate while the code takes
+    // the segment in, and the hold port through a second gate while it does not
     let gate_nets: Vec<[String; 4]> = gate_order(plan)
         .iter()
-        .map(|&(i, k)| {
+        .flat_map(|&(i, k)| {
             let side = &plan.sides[i];
             let (on, on_b) = &control_names[k - 1];
-            [device(side, Some(k)), format!("{side}_top"), on.clone(), on_b.clone()]
+            [
+                [device(side, Some(k)), format!("{side}_top"), on.clone(), on_b.clone()],
+                [device(side, Some(k)), HOLD_NET.to_string(), on_b.clone(), on.clone()],
+            ]
         })
         .collect();
     let tap_nets: Vec<String> = trunks
@@ -408,7 +416,7 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
             None => d.clone(),
         })
         .collect();
-    let (place, pin_xs) = row_place(plan, &frame, channel_names(&gate_nets, &tap_nets).len(), &[])?;
+    let (place, pin_xs) = row_place(plan, &frame, channel_names(&gate_nets, &tap_nets).len(), gate_nets.len(), &[])?;
     let spans: Vec<Rect> = trunks.iter().map(|(_, t)| *t).collect();
     let mut free = columns(&cell, (lowest, channel_y0), &[MET4], &spans, &pin_xs).into_iter();
     let mut below = Vec::new();
@@ -422,8 +430,8 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
         below.push((net.clone(), vec![x]));
     }
 
-    // Each segment's gate from its plate to its side's top port
     let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_top")).collect();
+    ports.push(HOLD_NET.into());
     ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
     let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
 
@@ -479,7 +487,8 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     };
     let mut devices = array_devices(&built, &rename);
     devices.extend(gate_devices(&gate, &gate_nets));
-    let ports: Vec<String> = plan.sides.iter().flat_map(|s| [format!("{s}_top"), format!("{s}_bot")]).collect();
+    let mut ports: Vec<String> = plan.sides.iter().flat_map(|s| [format!("{s}_top"), format!("{s}_bot")]).collect();
+    ports.push(HOLD_NET.into());
     Ok(finish(plan, cell, ports, devices))
 }
 
@@ -545,7 +554,7 @@ pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
     ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
     let fixed: Vec<i64> = below.iter().flat_map(|(_, xs)| xs.clone()).collect();
     let names = channel_names(&gate_nets, &below.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>());
-    let (place, _) = row_place(plan, &frame, names.len(), &fixed)?;
+    let (place, _) = row_place(plan, &frame, names.len(), gate_nets.len(), &fixed)?;
     let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
 
     // Netlist: each string's ends and joints

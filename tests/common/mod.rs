@@ -128,3 +128,48 @@ pub fn ngspice_status(dir: &Path, deck: &str) -> (bool, String) {
 pub fn figures(log: &str, name: &str) -> Vec<f64> {
     terac::sizing::bench::figures(log, name).unwrap_or_else(|e| panic!("{e}"))
 }
+
+/// Extract a cell whose views lie under `dir` (gds, spice and lef folders) with the
+/// sign-off's extraction, and return the extracted netlist
+pub fn extract(cell: &str, dir: &Path) -> String {
+    let config = dir.join("extract.toml");
+    std::fs::write(
+        &config,
+        format!(
+            "include = \"signoff/library.limits.toml\"\nname = \"extract_{cell}\"\n\n[library]\ncells = [\"{cell}\"]\n\
+             layout = \"{0}/gds/{{cell}}.gds\"\nschematic = \"{0}/spice/{{cell}}.spice\"\nlef = [\"{0}/lef/{{cell}}.lef\"]\n\
+             row = false\nparasitics = \"rc\"\nbench = \"arrays\"\nreason = \"a cell without logic\"\n\n\
+             [[bench]]\nname = \"arrays\"\ndeck = \"benches/arrays.sp\"\n",
+            dir.display()
+        ),
+    )
+    .expect("the extraction configuration is written");
+    println!("extracting {cell}");
+    let out = Command::new("signoff")
+        .arg("extract")
+        .arg(&config)
+        .arg(cell)
+        .arg("--to")
+        .arg(dir.join("extracted"))
+        .arg("--out")
+        .arg(dir.join("extract_log"))
+        .current_dir(root())
+        .output()
+        .expect("signoff runs");
+    assert!(
+        out.status.success(),
+        "signoff extract failed: {}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
+    std::fs::read_to_string(dir.join("extracted").join(format!("{cell}.spice")))
+        .expect("an extracted netlist")
+}
+
+/// Whether signoff/pending lists a row of this key
+pub fn pending_lists(key: &str) -> bool {
+    std::fs::read_to_string(root().join("signoff/pending"))
+        .expect("signoff/pending reads")
+        .lines()
+        .any(|l| l.split_whitespace().next() == Some(key))
+}

@@ -187,33 +187,33 @@ Vc1s2 c1s2 0 0
 Vc1s2b c1s2b 0 0
 Vc1s3 c1s3 0 0
 Vc1s3b c1s3b 0 0
-Xcs cs_at cs_ab cs_bt cs_bb 0 css1 css1b css2 css2b 0 ph cap_trim_small
-Vcs_at cs_at 0 dc 0 ac 1
-Vcs_ab cs_ab 0 dc 0
-Vcs_bt cs_bt 0 dc 0 ac 1
-Vcs_bb cs_bb 0 dc 0
-Vcss1 css1 0 0
-Vcss1b css1b 0 0
-Vcss2 css2 0 0
-Vcss2b css2b 0 0
-Xcm cm_at cm_ab cm_bt cm_bb 0 cms1 cms1b cms2 cms2b 0 ph cap_trim_medium
-Vcm_at cm_at 0 dc 0 ac 1
-Vcm_ab cm_ab 0 dc 0
-Vcm_bt cm_bt 0 dc 0 ac 1
-Vcm_bb cm_bb 0 dc 0
-Vcms1 cms1 0 0
-Vcms1b cms1b 0 0
-Vcms2 cms2 0 0
-Vcms2b cms2b 0 0
-Xcl cl_at cl_ab cl_bt cl_bb 0 cls1 cls1b cls2 cls2b 0 ph cap_trim_large
-Vcl_at cl_at 0 dc 0 ac 1
-Vcl_ab cl_ab 0 dc 0
-Vcl_bt cl_bt 0 dc 0 ac 1
-Vcl_bb cl_bb 0 dc 0
-Vcls1 cls1 0 0
-Vcls1b cls1b 0 0
-Vcls2 cls2 0 0
-Vcls2b cls2b 0 0
+Xcsm csm_at csm_ab csm_bt csm_bb 0 csms1 csms1b csms2 csms2b 0 ph cap_trim_small
+Vcsm_at csm_at 0 dc 0 ac 1
+Vcsm_ab csm_ab 0 dc 0
+Vcsm_bt csm_bt 0 dc 0 ac 1
+Vcsm_bb csm_bb 0 dc 0
+Vcsms1 csms1 0 0
+Vcsms1b csms1b 0 0
+Vcsms2 csms2 0 0
+Vcsms2b csms2b 0 0
+Xcmd cmd_at cmd_ab cmd_bt cmd_bb 0 cmds1 cmds1b cmds2 cmds2b 0 ph cap_trim_medium
+Vcmd_at cmd_at 0 dc 0 ac 1
+Vcmd_ab cmd_ab 0 dc 0
+Vcmd_bt cmd_bt 0 dc 0 ac 1
+Vcmd_bb cmd_bb 0 dc 0
+Vcmds1 cmds1 0 0
+Vcmds1b cmds1b 0 0
+Vcmds2 cmds2 0 0
+Vcmds2b cmds2b 0 0
+Xclg clg_at clg_ab clg_bt clg_bb 0 clgs1 clgs1b clgs2 clgs2b 0 ph cap_trim_large
+Vclg_at clg_at 0 dc 0 ac 1
+Vclg_ab clg_ab 0 dc 0
+Vclg_bt clg_bt 0 dc 0 ac 1
+Vclg_bb clg_bb 0 dc 0
+Vclgs1 clgs1 0 0
+Vclgs1b clgs1b 0 0
+Vclgs2 clgs2 0 0
+Vclgs2b clgs2b 0 0
 Xrs rs_a 0 rs_b 0 rss1 rss1b rss2 rss2b 0 ph res_trim_small
 Irs_a 0 rs_a {itest}
 Irs_b 0 rs_b {itest}
@@ -334,18 +334,18 @@ alter @vc1s2[dc] = 0
 alter @vc1s2b[dc] = $high
 alter @vc1s3[dc] = 0
 alter @vc1s3b[dc] = $high
-alter @vcss1[dc] = 0
-alter @vcss1b[dc] = $high
-alter @vcss2[dc] = 0
-alter @vcss2b[dc] = $high
-alter @vcms1[dc] = 0
-alter @vcms1b[dc] = $high
-alter @vcms2[dc] = 0
-alter @vcms2b[dc] = $high
-alter @vcls1[dc] = 0
-alter @vcls1b[dc] = $high
-alter @vcls2[dc] = 0
-alter @vcls2b[dc] = $high
+alter @vcsms1[dc] = 0
+alter @vcsms1b[dc] = $high
+alter @vcsms2[dc] = 0
+alter @vcsms2b[dc] = $high
+alter @vcmds1[dc] = 0
+alter @vcmds1b[dc] = $high
+alter @vcmds2[dc] = 0
+alter @vcmds2b[dc] = $high
+alter @vclgs1[dc] = 0
+alter @vclgs1b[dc] = $high
+alter @vclgs2[dc] = 0
+alter @vclgs2b[dc] = $high
 alter @vrss1[dc] = 0
 alter @vrss1b[dc] = $high
 alter @vrss2[dc] = 0
@@ -367,7 +367,7 @@ ac lin 1 125k 125k
 let w = 2 * pi * 125k
 let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
 echo "ratio_err_pct = $&e"
-foreach c cs cm cl
+foreach c csm cmd clg
   let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
   echo "ratio_err_pct = $&e"
 end
@@ -380,18 +380,18 @@ alter @vc1s2[dc] = 0
 alter @vc1s2b[dc] = $high
 alter @vc1s3[dc] = 0
 alter @vc1s3b[dc] = $high
-alter @vcss1[dc] = $high
-alter @vcss1b[dc] = 0
-alter @vcss2[dc] = 0
-alter @vcss2b[dc] = $high
-alter @vcms1[dc] = $high
-alter @vcms1b[dc] = 0
-alter @vcms2[dc] = 0
-alter @vcms2b[dc] = $high
-alter @vcls1[dc] = $high
-alter @vcls1b[dc] = 0
-alter @vcls2[dc] = 0
-alter @vcls2b[dc] = $high
+alter @vcsms1[dc] = $high
+alter @vcsms1b[dc] = 0
+alter @vcsms2[dc] = 0
+alter @vcsms2b[dc] = $high
+alter @vcmds1[dc] = $high
+alter @vcmds1b[dc] = 0
+alter @vcmds2[dc] = 0
+alter @vcmds2b[dc] = $high
+alter @vclgs1[dc] = $high
+alter @vclgs1b[dc] = 0
+alter @vclgs2[dc] = 0
+alter @vclgs2b[dc] = $high
 alter @vrss1[dc] = $high
 alter @vrss1b[dc] = 0
 alter @vrss2[dc] = 0
@@ -413,7 +413,7 @@ ac lin 1 125k 125k
 let w = 2 * pi * 125k
 let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
 echo "ratio_err_pct = $&e"
-foreach c cs cm cl
+foreach c csm cmd clg
   let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
   echo "ratio_err_pct = $&e"
 end
@@ -426,18 +426,18 @@ alter @vc1s2[dc] = $high
 alter @vc1s2b[dc] = 0
 alter @vc1s3[dc] = 0
 alter @vc1s3b[dc] = $high
-alter @vcss1[dc] = 0
-alter @vcss1b[dc] = $high
-alter @vcss2[dc] = $high
-alter @vcss2b[dc] = 0
-alter @vcms1[dc] = 0
-alter @vcms1b[dc] = $high
-alter @vcms2[dc] = $high
-alter @vcms2b[dc] = 0
-alter @vcls1[dc] = 0
-alter @vcls1b[dc] = $high
-alter @vcls2[dc] = $high
-alter @vcls2b[dc] = 0
+alter @vcsms1[dc] = 0
+alter @vcsms1b[dc] = $high
+alter @vcsms2[dc] = $high
+alter @vcsms2b[dc] = 0
+alter @vcmds1[dc] = 0
+alter @vcmds1b[dc] = $high
+alter @vcmds2[dc] = $high
+alter @vcmds2b[dc] = 0
+alter @vclgs1[dc] = 0
+alter @vclgs1b[dc] = $high
+alter @vclgs2[dc] = $high
+alter @vclgs2b[dc] = 0
 alter @vrss1[dc] = 0
 alter @vrss1b[dc] = $high
 alter @vrss2[dc] = $high
@@ -459,7 +459,7 @@ ac lin 1 125k 125k
 let w = 2 * pi * 125k
 let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
 echo "ratio_err_pct = $&e"
-foreach c cs cm cl
+foreach c csm cmd clg
   let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
   echo "ratio_err_pct = $&e"
 end
@@ -472,18 +472,18 @@ alter @vc1s2[dc] = $high
 alter @vc1s2b[dc] = 0
 alter @vc1s3[dc] = $high
 alter @vc1s3b[dc] = 0
-alter @vcss1[dc] = $high
-alter @vcss1b[dc] = 0
-alter @vcss2[dc] = $high
-alter @vcss2b[dc] = 0
-alter @vcms1[dc] = $high
-alter @vcms1b[dc] = 0
-alter @vcms2[dc] = $high
-alter @vcms2b[dc] = 0
-alter @vcls1[dc] = $high
-alter @vcls1b[dc] = 0
-alter @vcls2[dc] = $high
-alter @vcls2b[dc] = 0
+alter @vcsms1[dc] = $high
+alter @vcsms1b[dc] = 0
+alter @vcsms2[dc] = $high
+alter @vcsms2b[dc] = 0
+alter @vcmds1[dc] = $high
+alter @vcmds1b[dc] = 0
+alter @vcmds2[dc] = $high
+alter @vcmds2b[dc] = 0
+alter @vclgs1[dc] = $high
+alter @vclgs1b[dc] = 0
+alter @vclgs2[dc] = $high
+alter @vclgs2b[dc] = 0
 alter @vrss1[dc] = $high
 alter @vrss1b[dc] = 0
 alter @vrss2[dc] = $high
@@ -505,7 +505,7 @@ ac lin 1 125k 125k
 let w = 2 * pi * 125k
 let e = 100 * (mag(i(vc1_nb)) / mag(i(vc1_pb)) - 1)
 echo "ratio_err_pct = $&e"
-foreach c cs cm cl
+foreach c csm cmd clg
   let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
   echo "ratio_err_pct = $&e"
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, and rows 19 to 21 while the MOS primitives were built. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, rows 19 to 21 while the MOS primitives were built, and rows 22 to 27 while the array compiler was built: rows 22 to 26 carry the findings of the third review of the plan (Design review of the TERAC plan, third review and its second look, findings 14, 19, 20, 22 and 23), and row 27 was found in the compiler's own sign-off. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -18,7 +18,7 @@ Where the covering test is not written yet, the row says so and names the step o
      - ngspice gives the res_xhigh_po body no thermal noise, because the kit models it as a voltage-dependent resistor. A 20 kΩ strip shows 1.5 nV/√Hz where 18.2 nV/√Hz is expected, so noise_10k would pass falsely.
      - high
      - The noise bench adds, across every body, an ideal resistor of the body's value at the corner in parallel with a noiseless VCCS of −1/R.
-     - ``benches/body_noise.inc`` restores the body noise; it must come before the kit's ``.lib`` line, because ngspice keeps the first definition of a subcircuit. The test ``noise_floor`` runs ``benches/noise_floor.sp`` on the project's string cells with an ideal OTA: 36.1 nV/√Hz ±5 % at tt, about 42 at ss_hot, and the same bench without the include reads below 30 nV/√Hz and fails. The int1 noise bench comes with step 6.
+     - ``benches/body_ngspice.inc`` and ``benches/body_card.inc``, generated from the kit's model file (row 26), restore the body noise with a resistor of the nominal body in series with the kit's device and a current-controlled source of minus that body. The test ``noise_floor`` runs ``benches/noise_floor.sp`` on the project's string cells with an ideal OTA: 36.1 nV/√Hz ±5 % at tt, about 42 at ss_hot, and the same bench without the include reads below 30 nV/√Hz and fails. ``body_includes`` holds one strip's noise to 4kT/R within 5 % in both views. The int1 noise bench comes with step 6.
    * - 2
      - With C1p from vgp to outn the integrator is non-inverting, so the straight bench loop is positive and latches, while the AC magnitudes look plausible.
      - high
@@ -47,13 +47,13 @@ Where the covering test is not written yet, the row says so and names the step o
    * - 7
      - The first trim levels were centred on the element spread only, so the margin at ss_hot was 1.6 % or less, and the array description could not have produced them.
      - medium
-     - Levels 0.77, 0.91, 1.05 and 1.19 of 20 pF, with the description carrying the R·C spread and the block's overhead.
-     - Not written yet. Step 5 brings the compiler coverage test; steps 7 and 8 run rc_trim at ss_hot and ff_cold on the extracted netlist.
+     - The description carries the R·C spread and the block's overhead, and the compiler derives the levels (row 22 superseded the levels 0.77 to 1.19).
+     - ``tests/array_compiler.rs`` (``c1_trim_covers_the_union_with_its_printed_margin``). Steps 7 and 8 run rc_trim at ss_hot and ff_cold on the extracted netlist.
    * - 8
      - Opening the bit-0 segment of one side leaves levels that still cover every corner, so that planted fault would never be caught.
      - medium
-     - The planted patch opens the bit-1 segment on both sides.
-     - Not written yet. Step 7: the trim bench on the patched netlist at ff_cold and tt, and a compiler test with one segment removed.
+     - The planted patch opens, on both sides, the segment that only code 3 switches in (row 23).
+     - ``tests/array_compiler.rs`` (``c1_trim_without_its_code_three_segment_misses_at_the_ff_corners``: −17.2 % at ff_cold and −16.3 % at ff_hot as ngspice computes the body, −26.8 % at ff_hot with the card's coefficient). Step 7 brings the trim bench on the patched netlist.
    * - 9
      - In a cells configuration a cell counts as a row cell unless told otherwise, so abutment, routing and the LEF site check would fail on every primitive, and the logic check needs a binding row for a cell with no logic.
      - medium
@@ -103,7 +103,7 @@ Where the covering test is not written yet, the row says so and names the step o
      - Magic keeps capm on a plane of its own and charges a MiM unit's met4 plate against its met3 plate straight through the capm, at 84.03 aF/µm². A 10 µm unit then carries 9.8 fF of parasitic capacitance between its own plates, on top of the kit's 206.0 fF, and the library cells read 4.96 % (cap_pair_2) and 5.03 % (cap_pair_16) above the kit's expression on the extracted netlists at tt. In silicon the capm top plate shields that overlap. Sized on the extracted value, C1 would get about 93 units where the kit's model asks for 97, about 4 % short.
      - medium
      - No change to the unit: the met4 plate over the capm is how the top plate is contacted, and every unit carries the same term, so no ratio moves. The figure is written down (library figures, section MiM arrays) with a study of one unit in three variants, and the array compiler and the int1 benches must state which value they size and judge C1 on.
-     - ``tests/simulation.rs`` (``mim_values_equal_unit_count_times_the_hand_unit_value``: the arrays bench on the schematic equals the kit's expression) and ``signoff run signoff/library.toml`` (the extracted values). Not written yet for C1: step 5 (the compiler) and step 6 (the trim bench).
+     - ``tests/simulation.rs`` (``mim_values_equal_unit_count_times_the_hand_unit_value``: the arrays bench on the schematic equals the kit's expression) and ``signoff run signoff/library.toml`` (the extracted values). Row 24 removes most of the excess at its source.
    * - 19
      - The input pair has 722 fingers per device. Two fingers that share a drain must belong to one device, so with sources at both ends of every row each device is made of two-finger units, 361 of them, and no full grid of 722 such units has both devices' mean positions on its centre in x and y (every factorisation leaves an odd coordinate sum for one axis).
      - medium
@@ -119,3 +119,33 @@ Where the covering test is not written yet, the row says so and names the step o
      - low
      - No fix within the layout: the contacts are as dense as the rules allow, and buses of 2, 4 and 8 µm read 10.64, 9.72 and 9.41 Ω. The gates are built with 4 µm buses and the case stands as a miss. The sizing's 10 % share of each limit for the wiring holds at ss_cold.
      - ``tests/mos_simulation.rs`` (the two benches agree on the schematic) and the pending row ``miss:chin_ron_extracted`` with the library figures, section MOS cells.
+   * - 22
+     - The kit's model card gives the res_xhigh_po body tc1 = −1.47e-3 − 5e-7·rs and tc2 = 2.7e-6 about 25 °C, but the body is a behavioural resistor, so ngspice applies neither. With the card's coefficient at each corner's own temperature R·C spans 0.649 (ff_hot) to 1.551 (ss_cold) instead of 0.742 to 1.306, and levels from the narrower spread (0.77 to 1.19) leave silicon about 20 % off at ss_cold while the sign-off passes.
+     - high
+     - Two views of every resistor figure: the compiler's spread is the union of the ngspice view and the card view at every corner's temperature, on the schematic and the extracted netlist. c1_trim's levels come out at 0.692, 0.865, 1.072 and 1.349 of 20 pF.
+     - ``tests/body_includes.rs`` (R(85 °C)/R(27 °C) and R(−40 °C)/R(27 °C) of one strip against the card's expression within 0.5 % in the card view, within 0.1 % of 1 in the ngspice view, at three resistor corners); ``tests/array_compiler.rs`` (the coverage table holds both views at the seven corners, and the time constant of every code agrees with it within 2 % at ff_hot, tt and ss_cold in both views).
+   * - 23
+     - Two binary-weighted segments give levels whose first and last steps are equal, so four ±12 % windows reach at most 2.41 times; the union of both views is about 2.34 times with the overhead, which binary segments cover with 0.6 % of margin at best.
+     - high
+     - Three segments switched in by a thermometer decoding of the 2-bit code (up to 2.62 times). The compiler keeps two binary segments where they cover with the margin asked and refuses a spread that neither form covers, naming the spread asked, the reach of each form and the margin reached. The planted open segment becomes the one that only code 3 switches in.
+     - ``tests/trim.rs`` (a spread just inside and just past 2.41 and 2.62 times, the margin asked moving the choice, the corners in either order, the join error against (s − 1)/(s + 1) by hand); ``tests/array_compiler.rs`` (``spread_past_reach.toml`` is refused with its figures).
+   * - 24
+     - The extracted netlists read every MiM unit about 5 % high, because Magic charges the met4 over the capm against the met3 below it. The trim bench runs both resistor views on the extracted netlist, so the excess takes ss_cold in the card view past code 0.
+     - high
+     - The top plate's met4 covers the capm only as a 0.405 µm strap over one column of via3 cuts, which takes cap_pair_2 from 4.96 % to 0.86 % over the schematic. The compiler predicts what remains from the drawn met4 over met3 and Magic's coefficients, and its levels cover the extracted points as well.
+     - ``tests/mim_array.rs`` (the overlap figures of one unit against a hand figure); ``tests/array_compiler.rs`` (``the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column``: the sign-off's extraction of c1_trim against the coverage table's extracted column within 1 % at every code).
+   * - 25
+     - Asking every point to lie within the tolerance less the margin (±10 %) lets four windows cover only 2.23 times, so c1_trim would be refused; and the bandwidth overhead grows as C1 shrinks (4.1 % at code 0 at ss_cold against 2.9 % at 20 pF), which a single overhead figure misses.
+     - medium
+     - The margin is the distance of the worst error over the union from the tolerance: every point at the code that the search picks, and every join between neighbouring codes. ``terac size`` writes the overhead per corner against the level of C1 (``sizing/overhead.toml``), and the compiler takes it at each level.
+     - ``tests/array_compiler.rs`` (``c1_trim_covers_the_union_with_its_printed_margin``: 0.57 points against 0.5 asked); ``tests/sizing.rs`` and ``tests/sizing_report.rs`` (the overhead file and its hand figure).
+   * - 26
+     - A plain deck's own copies of kit subcircuits are dropped by the sign-off, and two includes that both redefine the res_xhigh_po wrappers leave one ignored with only a warning, so the card view could print the ngspice view twice, or the noise bench could lose the body noise.
+     - high
+     - One include per view, generated from the kit's model file by ``terac includes``, defines the wrappers once; the project's ngspice runner lets each kit subcircuit be hidden once and fails on a second redefinition. The int1 trim and noise benches are command benches that include one view ahead of the sign-off's header (step 6).
+     - ``tests/body_includes.rs`` (the committed includes equal what the kit generates, a model file without the body's tc1 fails naming the file, and a deck that loads both views fails on the ignored redefinition).
+   * - 27
+     - A segment that the code leaves out of a MiM array floats behind its open gate. The sign-off's operating point of the compiled arrays fell into gmin stepping at ff_cold, and the floating plate couples to its side through its wiring: a small array read up to 5.8 % off its unit ratio on the extracted netlist.
+     - medium
+     - A second gate holds every left-out segment's top plate at the ``hold`` port, which the block ties to a fixed level; the arrays bench measures side against side at each code.
+     - ``signoff run signoff/library.toml`` (the arrays bench at tt, ss_hot and ff_cold on the extracted compiled arrays).

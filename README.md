@@ -85,8 +85,8 @@ The MiM cells:
 Each MiM device is a set of equal units in parallel, with the ports `NAME_top` (the capm top plate) and `NAME_bot` (the met3 bottom plate); `sub` is the guard ring, the substrate and the dummy units. The netlist names the top plate first. The layout of a MiM array is as follows:
 
 - The placement comes from the placement module (`src/primitives/placement.rs`), a grid of device indices. It fills the lower half of the grid along a snake and turns it by 180 degrees for the upper half, so each device's units lie in pairs about the centre and each device's mean position is the centre in x and in y. Two devices of equal count form a checkerboard.
-- Every unit, dummies included, is a capm over its own met3 plate, 0.6 µm larger on each side, with a via3 array up to a met4 plate over the capm and a column of via2 cuts down to a met2 bar in one margin. A dummy also ties its met4 plate to its met3 plate with a row of via3 cuts.
-- Between columns runs a channel of four tracks: two met4 tracks for top plates and two met2 tracks for bottom plates. A unit of device a takes its top plate out to the right and its bottom plate out to the left; a unit of device b is the mirror image. In a checkerboard, b's units and wiring are then the mirror image of a's about the vertical centre line. The generator refuses a placement that would put two devices on one track.
+- Every unit, dummies included, is a capm over its own met3 plate, 0.6 µm larger on each side, with a column of via2 cuts down to a met2 bar in one margin. An active unit reaches its top plate through one column of via3 cuts under a met4 strap 0.405 µm wide along the capm edge that faces its channel, because Magic charges every µm² of met4 over the plate against the met3 below it, which silicon does not (see `doc/library.md`). A dummy keeps a met4 plate over the whole capm and ties it to its met3 plate with a row of via3 cuts.
+- Between columns runs a channel with one track for each device and plate that its two columns feed into it: met4 tracks for top plates and met2 tracks for bottom plates. A unit of an even-numbered device takes its top plate out to the right and its bottom plate out to the left; a unit of an odd-numbered device is the mirror image. In a checkerboard of two devices the wiring of b is the mirror image of a's about the vertical centre line. A stub that would cross a nearer track of its group passes under it (top plates on met3, bottom plates on met1). Every channel takes the width of the widest, so the grid stays regular. The generator refuses a placement whose channel would need a gap wider than 40 µm, naming the channel and its devices.
 - Top-plate tracks run up to one met3 trunk per device above the array, and bottom-plate tracks down to one met1 trunk per device below it. Each trunk has its pin at the left end for a and at the right end for b.
 - The dummies are joined by met2 along the top row and met4 along the bottom row and both side columns, and each dummy of the side columns is tied to the p-tap guard ring with met2 and a via.
 
@@ -119,6 +119,7 @@ p_fingers = 3
 | `[[matched_pair]]` | two devices of `fingers` fingers each, interleaved ABBA finger by finger in one row | `a_d`, `a_g`, `b_d`, `b_g`, then `s` with `common_source = true` or else `a_s` and `b_s`, and the body |
 | `[[cross_quad]]` | two devices with a common source in rows of ABBA over BAAB, alternating, common-centroid about both axes | `a_d`, `a_g`, `b_d`, `b_g`, `s` and the body |
 | `[[chopper_quad]]` | four transmission gates of an nfet_01v8_lvt and a pfet_01v8_lvt each: ax and by pass on phase 1, ay and bx on phase 2 | `a`, `b`, `x`, `y`, `p1`, `p1_b`, `p2`, `p2_b`, `sub` and `vnw` |
+| `[[transmission_gate]]` | one gate of an nfet_01v8_lvt (gate `on`) beside a pfet_01v8_lvt (gate `on_b`), sizes as a chopper quad's | `a`, `b`, `on`, `on_b`, `sub` and `vnw`; a, on_b, on and b as met3 pins on the top edge |
 
 The body is `sub` for n devices (the p-tap ring and the substrate) and `vnw` for p devices (the n-tap ring and its n-well). A pair and a quad need an even finger count, and a quad needs a count that splits into at least two rows of whole ABBA groups. `terac build` refuses an unknown flavour, a width below 0.42 µm, a length below 0.15 µm (0.35 µm for pfet_01v8_lvt), a size that no model bin of the kit serves, a size off the 5 nm grid, zero fingers, an odd finger count in a pair or quad, a `sizing` key that names no device or switch of the sizes file, and an entry that gives both `sizing` and a size. Each error names the parameter and what is allowed. The model bins are read from the kit by `make mos_bins`, which writes `src/tech/mos_bins.tsv`; a test fails when that table differs from what the kit gives.
 
@@ -133,6 +134,7 @@ The body is `sub` for n devices (the p-tap ring and the substrate) and `vnw` for
 | ota_input_pair | cross-coupled quad | nfet_01v8 | 5 × 4 | 722 each | 19 rows of ABBA × 19, the input pair of the OTA |
 | chop_small | chopper quad | nfet_01v8_lvt, pfet_01v8_lvt | 1 × 0.15, 1 × 0.35 | 2 n, 3 p per gate | |
 | chin, chfb, chvg, cha, chb | chopper quads of int1 | nfet_01v8_lvt, pfet_01v8_lvt | 5 × 0.15, 5 × 0.35 | as the switch table of `doc/sizing.md` | |
+| tgate_trim | transmission gate, the TRIM switch | nfet_01v8_lvt, pfet_01v8_lvt | 5 × 0.15, 5 × 0.35 | 1 n, 9 p | the trim gate of the compiled arrays |
 
 The netlist gives each device once, with `mult` and `m` equal to its finger count, and the dummies as devices of their own. LVS merges the fingers of each device to that size. The layout of a MOS cell is as follows:
 
@@ -145,6 +147,73 @@ The netlist gives each device once, with `mult` and `m` equal to its finger coun
 
 
 
+## Compiled arrays
+
+Every other description in `arrays/` is an array that the compiler sizes, places and trims. You give the unit, the ratio of the devices, the nominal value and a trim table; the compiler reads the kit's spread, sizes the segments, places the units in common centroid with their dummies and guard ring, adds a trim gate to every segment and writes the three views and a coverage table. This is C1 of int1:
+
+```toml
+name = "c1_trim"
+kind = "mim"
+unit = { w = 13.0, l = 13.0 }
+ratio = [1, 1]
+names = ["p", "n"]
+nominal = 20e-12
+
+[trim]
+bits = 2
+tolerance = 0.12
+margin = 0.005
+spread = "rc"
+corners = "../signoff/int1.limits.toml"
+overhead = "../sizing/overhead.toml"
+resistor = { width = 1.41, length = 3.35, units = 4, value = 20e3 }
+switch = "TRIM"
+sizes = "../sizing/sizes.toml"
+```
+
+| Key | Meaning |
+|---|---|
+| `kind` | `mim` (cap_mim_m3_1 units, `unit = { w, l }` in µm) or `res` (res_xhigh_po units, `unit = { width, length }`) |
+| `ratio`, `names` | the devices (for a trimmed array, the sides), each a whole multiple of the first; names default to a, b, c |
+| `nominal` or `nominal_units` | the first device's value at nominal in F or Ω, or the units that give it; an array without `[trim]` takes `nominal_units` |
+| `budget` | the most units the ratio may take (512 unless given) |
+| `trim.spread` | `cap` or `res` for the element alone, `rc` for the R·C product with the partner element named by `resistor` (or `capacitor`) and its nominal value |
+| `trim.corners` | the limits file whose corners the trim covers, each at its own process, R and C setting and temperature |
+| `trim.overhead` | the block's own lengthening of the time constant: `[least, greatest]` at every corner and code, or a table per corner against the level as `terac size` writes it in `sizing/overhead.toml` |
+| `trim.tolerance`, `trim.margin` | the window of every code and the least distance that the worst error must keep from it |
+| `trim.switch`, `trim.sizes` | the switch of the sizes file that sizes the trim gates |
+| `trim.common_mode` | for a resistor array, the voltage at which its gates work |
+
+`terac array arrays/NAME.toml --out DIR` compiles one description, and `terac build` compiles every one in `arrays/` after the library cells. The compiler works in four steps:
+
+1. It converts the ratio into whole unit counts (1 : 8 : 1.25 gives 4, 32 and 5 units) and refuses a ratio that the budget cannot meet.
+2. It simulates one strip and one MiM unit at every corner in both views of the resistor body (as ngspice computes it, and with the model card's temperature coefficient), from the includes that `terac includes` (`make includes`) generates from the kit's model file into `benches/body_ngspice.inc` and `benches/body_card.inc`. Every corner, view and netlist (schematic, and extracted with the MiM excess predicted from the drawn met4 over met3 and Magic's coupling coefficients) is a point to cover, times the overhead at each level. It then picks the levels: two binary-weighted segments (levels base, base + b0, base + b1, base + b0 + b1, at most about 2.41 times at ±12 %) where they cover the points with the margin, else three segments switched in by a thermometer decoding of the code (at most about 2.62 times). The worst error counts every point at the code that the search picks and every join between neighbouring codes, so the whole range between the corners is covered. It rounds the levels to even unit counts that fill a grid of aspect 1.5 or less and keeps the counts with the least worst error. A description that neither form covers is refused with the spread asked, the spread each form reaches and the margin reached.
+3. It places the units of every side's base and segments in common centroid: on a grid inside a dummy ring for a MiM array, in one row between end dummies for a strip array.
+4. It draws a row of trim gates (`tgate_trim`, an nfet_01v8_lvt beside a pfet_01v8_lvt) above the array, wires them through a channel of met3 tracks and met4 verticals, and writes the netlist, GDS, LEF and the coverage table `NAME.coverage.tsv` beside the netlist.
+
+A MiM array's gates sit on the top-plate side, which is the virtual ground in int1: each segment's top plate reaches its side's `SIDE_top` port through one gate while the code takes the segment in, and the `hold` port through a second gate while it does not, so no plate floats. The bottom plates of a side are joined to `SIDE_bot`. A resistor array's sides are strings of the base and the segments from `SIDE_p` to `SIDE_n`, with a gate across every segment that shorts it while the code leaves it out. The controls are `segK` and `segK_b`, asserted when segment K is part of the level; the block that uses the array decodes the 2-bit code into them (code 1 takes segment 1, code 2 segments 1 and 2, code 3 all three in thermometer form; bit 0 and bit 1 in binary form). `sub` is the guard rings and `vnw` the gates' n-wells.
+
+The coverage table gives, for every corner, view and netlist, the element factor, the predicted time constant over nominal at each code (overhead included), the code that the search picks and its error. The int1 benches read it, never a copy of its numbers. The first lines of the table of c1_trim, as `terac build` writes it:
+
+```
+# form thermometer; tolerance 0.12; margin 0.0057 against 0.0050 asked; levels 0.6917 0.8646 1.0721 1.3488; units base 40 segments 10 12 16
+corner	view	netlist	factor	code0	code1	code2	code3	code	error
+tt	ngspice	schematic	0.99938	...
+```
+
+| Cell | Kind | Spread, corners | Sides × units at code 3 | Form | Levels |
+|---|---|---|---|---|---|
+| c1_trim | MiM 13 × 13 µm, 20 pF nominal | R·C with RIN, int1 (7 corners) | 2 × 78 | thermometer | 0.692, 0.865, 1.072, 1.349 |
+| cap_trim_small | MiM 6 × 6 µm, 0.8 pF | MiM, library (3 corners) | 2 × 12 | binary | 0.567, 0.756, 0.946, 1.135 |
+| cap_trim_medium | MiM 10 × 10 µm, 8 pF | MiM, library | 2 × 44 | binary | 0.876, 0.979, 1.030, 1.133 |
+| cap_trim_large | MiM 10 × 10 µm, 24 pF | MiM, library | 2 × 128 | binary | 0.893, 0.962, 1.030, 1.099 |
+| res_trim_small | strips 1.41 × 0.815 µm, 16 kΩ | res_xhigh_po, library | 2 × 14 | binary | 0.626, 0.783, 0.939, 1.096 |
+| res_trim_medium | strips 1.41 × 0.815 µm, 60 kΩ | res_xhigh_po, library | 2 × 54 | binary | 0.877, 0.960, 1.044, 1.127 |
+| res_trim_large | strips 1.41 × 0.815 µm, 200 kΩ | res_xhigh_po, library | 2 × 180 | binary | 0.902, 0.977, 1.052, 1.127 |
+| rin_pair | strips 1.41 × 3.35 µm, no trim | | 2 × 4 | | |
+
+`terac array` refuses, and writes no view for, a missing or garbled description, an unknown key, a trim of other than 2 bits, an `rc` spread without its partner element, a margin outside 0 to the tolerance, a unit of the other kind, a switch that the sizes file lacks, an untrimmed array without `nominal_units`, a ratio past the budget and a spread that neither form covers. A resistor array's gates add their on-resistance to every segment that a code leaves out, and the compiler counts it at every corner from the gate's simulated on-resistance.
+
 ## Sizing
 
 `terac size` (or `make size`) sizes the two-stage Miller OTA of int1 and its chopper and trim switches, checks the budgets of the integrator at every corner of `signoff/int1.limits.toml`, and writes three kinds of file:
@@ -154,8 +223,9 @@ The netlist gives each device once, with `mult` and `m` equal to its finger coun
 | `doc/sizing.md` | the sizing report: budgets with their verdicts, devices, headroom, noise at every corner, current, loop and time constant, switches, and the second simulations |
 | `sizing/sizes.toml` | the device sizes that the OTA and switch generators read |
 | `sizing/ota.spice`, `sizing/switches.spice` | the sized OTA and the transmission gates as subcircuits, for the benches |
+| `sizing/overhead.toml` | the time-constant overhead of int1 at every corner against the level of C1, which the array compiler reads |
 
-All four are generated and say so. The test `sizing_report_is_current` fails when a committed copy differs from what `terac size` writes. Commit a new copy only when a change of the tables, the corners or the design values explains every change in it, because a fault in the sizing code would otherwise become the new expected output.
+All five are generated and say so. The test `sizing_report_is_current` fails when a committed copy differs from what `terac size` writes. Commit a new copy only when a change of the tables, the corners or the design values explains every change in it, because a fault in the sizing code would otherwise become the new expected output.
 
 The sizing reads device tables from `sizing/gmid/`, which `make gmid` writes with the ngspice decks beside them (gmid.sp, ron.sp, mismatch.sp and spread.sp, one run folder each under `build/gmid/`, one thread per run). They hold gm/ID, ID/W, gm·ro, fT, the gate capacitance, the saturation voltage and the input noise at 10 kHz of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every corner of the specification, the conductance of the low-threshold switch devices, their mismatch from 200 Monte Carlo runs, and the kit's resistor and capacitor spread. The run that wrote the committed tables took 4 min 10 s as `make -j6 gmid` on an eight-core machine that was busy with other work; it wrote every table byte for byte as before but for the new header keys of `rc_spread.tsv`. Run it when the kit changes, then run `terac size` and commit both.
 
@@ -178,7 +248,7 @@ The sizing reads device tables from `sizing/gmid/`, which `make gmid` writes wit
 | a Monte Carlo deck written by the sizing | the on-resistance sigma of CHIN and CHFB from 100 mismatch samples at tt, against the sizing |
 | `benches/noise_floor.sp` | the resistor floor of RIN, RFB, RCMout and RCMin with an ideal OTA at tt, against 8kT·RIN times the noise gain |
 
-The kit's res_xhigh_po body makes no thermal noise in ngspice, because the kit writes it as a voltage-dependent resistor. `benches/body_noise.inc` restores it: it redefines the five width subcircuits of the kit so that each adds, across its terminals, a resistor that carries the body's thermal noise and a noiseless source that cancels its conductance. ngspice keeps the first definition of a subcircuit, so a deck must include this file before the kit's `.lib` line, or it has no effect. The test `noise_floor` holds the floor at 36.1 nV/√Hz ±5 % at tt and fails a bench that reads below 30 nV/√Hz.
+The kit's res_xhigh_po body makes no thermal noise in ngspice, because the kit writes it as a voltage-dependent resistor, and ngspice drops the temperature coefficient of its model card for the same reason. `make includes` (`terac includes`) generates one include per view from the kit's model files: `benches/body_ngspice.inc` restores the body's noise and `benches/body_card.inc` applies the card's tc1 and tc2 to the body as well. Each redefines the kit's five width subcircuits: the kit's device is kept whole, and in series with it stand a resistor of the nominal body, which carries its thermal noise (and in the card view the card's temperature coefficient), and a current-controlled source of minus the nominal body. ngspice keeps the first definition of a subcircuit, so a deck includes one view ahead of the kit's models. The project's ngspice runner allows each kit subcircuit to be hidden once and fails on a second redefinition, so a deck that loads both views fails. The test `noise_floor` holds the floor at 36.1 nV/√Hz ±5 % at tt and fails a bench that reads below 30 nV/√Hz, and `body_includes` holds each view against the card's expression and against 4kT/R.
 
 ## Dependencies
 
@@ -188,13 +258,15 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 
 | Folder | Contents |
 |---|---|
-| `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`) and the design rules the generators respect |
+| `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`), the design rules the generators respect, the corners of a limits file, the body includes and Magic's met4-to-met3 coupling |
+| `src/array/` | the array compiler: the spread runs, trim sizing, unit counts, the cell with its gates and channel, and the coverage table |
+| `src/sim.rs` | the ngspice runner and the sign-off's model includes for a corner |
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |
-| `src/primitives/` | the resistor strip array, the MiM unit array, the MOS finger rows with the transistor, matched pair and cross-coupled quad (`mos.rs`), the chopper quad, the placement module and the guard ring |
+| `src/primitives/` | the resistor strip array, the MiM unit array, the MOS finger rows with the transistor, matched pair and cross-coupled quad (`mos.rs`), the chopper quad, the transmission gate (`tgate.rs`), the placement module and the guard ring |
 | `src/sizing/` | in layers, each module using only those before it: the design values and corners (`design`), the device table reader (`table`), the loop model (`circuit`), the switch sizing, the noise budget, the OTA sizing, the whole-block budgets (`budget`), the second simulations (`bench`) and the report |
-| `sizing/` | the sizes and sized netlists that `terac size` writes, and in `sizing/gmid/` the device table decks and their tables |
-| `arrays/` | cell descriptions |
+| `sizing/` | the sizes, sized netlists and time-constant overhead that `terac size` writes, and in `sizing/gmid/` the device table decks and their tables |
+| `arrays/` | the library description and the compiled array descriptions |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits copies and the pending list |
 | `doc/` | the design review table, the library figures, the sizing report and the int1 description |

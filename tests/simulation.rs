@@ -17,12 +17,13 @@ fn arrays_bench() -> String {
     common::bench_body("arrays.sp")
 }
 
-/// The ratio figures of the library: one for every device but each cell's reference device
+/// The ratio figures of the bench: one for every device but each cell's reference device
 /// (a strip device has a `_p` port and a MiM device a `_top` port), one for a pair or quad
-/// (`a_d b_d`), three for a chopper quad (`p1 p2`) and none for a single transistor (`d g s`) or
-/// a single transmission gate (`on on_b`)
+/// (`a_d b_d`), three for a chopper quad (`p1 p2`), none for a single transistor (`d g s`) or
+/// a single transmission gate (`on on_b`), and for a trimmed array (`seg1`) one for every side
+/// but the first at each of the four codes
 fn figure_count() -> usize {
-    common::library()
+    common::bench_cells()
         .iter()
         .map(|c| {
             let ports = &c.netlist.ports;
@@ -31,7 +32,9 @@ fn figure_count() -> usize {
                 .iter()
                 .filter(|p| p.ends_with("_p") || p.ends_with("_top"))
                 .count();
-            if has("p1") && has("p2") {
+            if has("seg1") {
+                4 * (ends - 1)
+            } else if has("p1") && has("p2") {
                 3
             } else if has("a_d") && has("b_d") {
                 1
@@ -48,6 +51,9 @@ fn figure_count() -> usize {
         })
         .sum()
 }
+
+/// Ratio figures that the bench prints after cap_pair_16's
+const AFTER_CAP_PAIR_16: usize = 2 + 4 * 4;
 
 /// The one figure of a name in a log against its hand value, within a relative tolerance
 fn near_hand(log: &str, name: &str, hand: f64, tolerance: f64) {
@@ -68,7 +74,7 @@ fn near_hand(log: &str, name: &str, hand: f64, tolerance: f64) {
 
 /// The library with one cell changed
 fn library_with(name: &str, change: impl Fn(Built) -> Built) -> Vec<Built> {
-    common::library()
+    common::bench_cells()
         .into_iter()
         .map(|c| if c.netlist.name == name { change(c) } else { c })
         .collect()
@@ -127,7 +133,7 @@ echo \"rfb_ohm = $&rfb\"
 #[test]
 fn arrays_bench_reads_near_zero_on_the_schematic() {
     let dir = common::scratch("arrays_bench");
-    let log = common::ngspice(&dir, &deck(&dir, &common::library(), &arrays_bench()));
+    let log = common::ngspice(&dir, &deck(&dir, &common::bench_cells(), &arrays_bench()));
     let errs = common::figures(&log, "ratio_err_pct");
     println!("ratio_err_pct: {errs:?}");
     assert_eq!(
@@ -187,7 +193,7 @@ fn arrays_bench_sees_a_long_device_with_the_right_sign_and_size() {
 #[test]
 fn arrays_bench_prints_no_ratio_without_one_of_its_cells() {
     let dir = common::scratch("arrays_bench_missing_cell");
-    let cells: Vec<Built> = common::library()
+    let cells: Vec<Built> = common::bench_cells()
         .into_iter()
         .filter(|c| c.netlist.name != "res_pair_2p85")
         .collect();
@@ -206,7 +212,7 @@ fn arrays_bench_prints_no_ratio_without_one_of_its_cells() {
 #[test]
 fn mim_values_equal_unit_count_times_the_hand_unit_value() {
     let dir = common::scratch("mim_by_hand");
-    let log = common::ngspice(&dir, &deck(&dir, &common::library(), &arrays_bench()));
+    let log = common::ngspice(&dir, &deck(&dir, &common::bench_cells(), &arrays_bench()));
 
     // A 10 um x 10 um unit: 2.0 fF/um2 over 10.15 um x 10.15 um
     let unit = cap_mim_m3_1_typical_ff(10.0, 10.0);
@@ -232,8 +238,9 @@ fn arrays_bench_sees_a_wide_mim_device_with_the_right_sign_and_size() {
         println!("{device} wide: ratio_err_pct {errs:?}");
         assert_eq!(errs.len(), figure_count());
 
-        // cap_pair_2 is untouched; cap_pair_16 is the last figure
-        let n = errs.len();
+        // cap_pair_2 is untouched; cap_pair_16 follows it, and after it come cap_ratio_144's
+        // two figures and the compiled MiM arrays. four at each of four codes
+        let n = errs.len() - AFTER_CAP_PAIR_16;
         assert!(errs[n - 2].abs() < 0.01, "cap_pair_2 {}", errs[n - 2]);
         assert!(
             (errs[n - 1] - expect).abs() < 0.01,

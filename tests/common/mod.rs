@@ -24,6 +24,35 @@ pub fn library() -> Vec<Built> {
     terac::library::build_all(&root().join("arrays/library.toml")).expect("library builds")
 }
 
+/// The compiled arrays of the arrays folder, compiled once per test binary
+pub fn compiled() -> Vec<Built> {
+    static COMPILED: std::sync::OnceLock<Vec<Built>> = std::sync::OnceLock::new();
+    COMPILED
+        .get_or_init(|| {
+            let folder = root().join("arrays");
+            let includes = terac::array::includes().expect("the body includes come from the kit");
+            let run = scratch(&format!("compiled_{}", std::process::id()));
+            terac::array::descriptions(&folder, &folder.join("library.toml"))
+                .expect("the arrays folder reads")
+                .iter()
+                .map(|d| {
+                    let name = d.file_stem().unwrap().to_string_lossy().to_string();
+                    terac::array::compile(d, &includes, &run.join(&name))
+                        .unwrap_or_else(|e| panic!("{name}: {e}"))
+                        .built
+                })
+                .collect()
+        })
+        .clone()
+}
+
+/// Every cell that the arrays bench instantiates: the library and the compiled arrays
+pub fn bench_cells() -> Vec<Built> {
+    let mut cells = library();
+    cells.extend(compiled());
+    cells
+}
+
 /// The cells of the library whose every device uses a model that the test accepts
 fn cells_where(model: impl Fn(&str) -> bool) -> Vec<Built> {
     library()

@@ -1,4 +1,6 @@
 TERAC library arrays: device ratios at a fixed test current or bias, and at one frequency for MiM devices
+* The compiled arrays are measured at code 0 here and at codes 1 to 3 by benches/compiled_arrays.sp,
+* which benches/compiled_arrays.sh runs after this deck on the same models and extracted cells
 
 * KLU solves the extracted wiring of the large MOS cells some forty times faster than the
 * default solver, with the same figures
@@ -183,126 +185,41 @@ Vtg1 tg1_b tg_lo 0
 Xtg2 tg2_a tg_hi ph 0 0 ph tgate_trim
 Vtg2 tg2_a tg_lo 0
 
-* Compiled arrays, one copy of each at each code, its segment controls tied for that code. A MiM
-* array has 1 V AC on the top plate of both sides and each bottom plate held at 0 V by a source that
-* reads its current; the plates of the segments that the code leaves out are held at ground. A
-* resistor array takes the test current into the p end of both strings.
+
+* Compiled arrays at code 0, their segment controls tied for it; benches/compiled_arrays.sp
+* measures codes 1 to 3 after this deck. A MiM array has 1 V AC on the top plate of both sides
+* and each bottom plate held at 0 V by a source that reads its current; the plates of the
+* segments that code 0 leaves out are held at ground. A resistor array takes the test current
+* into the p end of both strings.
 Xc10 c10_pt c10_pb c10_nt c10_nb 0 0 ph 0 ph 0 ph 0 ph c1_trim
 Vc10_pt c10_pt 0 dc 0 ac 1
 Vc10_pb c10_pb 0 dc 0
 Vc10_nt c10_nt 0 dc 0 ac 1
 Vc10_nb c10_nb 0 dc 0
-Xc11 c11_pt c11_pb c11_nt c11_nb 0 ph 0 0 ph 0 ph 0 ph c1_trim
-Vc11_pt c11_pt 0 dc 0 ac 1
-Vc11_pb c11_pb 0 dc 0
-Vc11_nt c11_nt 0 dc 0 ac 1
-Vc11_nb c11_nb 0 dc 0
-Xc12 c12_pt c12_pb c12_nt c12_nb 0 ph 0 ph 0 0 ph 0 ph c1_trim
-Vc12_pt c12_pt 0 dc 0 ac 1
-Vc12_pb c12_pb 0 dc 0
-Vc12_nt c12_nt 0 dc 0 ac 1
-Vc12_nb c12_nb 0 dc 0
-Xc13 c13_pt c13_pb c13_nt c13_nb 0 ph 0 ph 0 ph 0 0 ph c1_trim
-Vc13_pt c13_pt 0 dc 0 ac 1
-Vc13_pb c13_pb 0 dc 0
-Vc13_nt c13_nt 0 dc 0 ac 1
-Vc13_nb c13_nb 0 dc 0
 Xcsm0 csm0_at csm0_ab csm0_bt csm0_bb 0 0 ph 0 ph 0 ph cap_trim_small
 Vcsm0_at csm0_at 0 dc 0 ac 1
 Vcsm0_ab csm0_ab 0 dc 0
 Vcsm0_bt csm0_bt 0 dc 0 ac 1
 Vcsm0_bb csm0_bb 0 dc 0
-Xcsm1 csm1_at csm1_ab csm1_bt csm1_bb 0 ph 0 0 ph 0 ph cap_trim_small
-Vcsm1_at csm1_at 0 dc 0 ac 1
-Vcsm1_ab csm1_ab 0 dc 0
-Vcsm1_bt csm1_bt 0 dc 0 ac 1
-Vcsm1_bb csm1_bb 0 dc 0
-Xcsm2 csm2_at csm2_ab csm2_bt csm2_bb 0 0 ph ph 0 0 ph cap_trim_small
-Vcsm2_at csm2_at 0 dc 0 ac 1
-Vcsm2_ab csm2_ab 0 dc 0
-Vcsm2_bt csm2_bt 0 dc 0 ac 1
-Vcsm2_bb csm2_bb 0 dc 0
-Xcsm3 csm3_at csm3_ab csm3_bt csm3_bb 0 ph 0 ph 0 0 ph cap_trim_small
-Vcsm3_at csm3_at 0 dc 0 ac 1
-Vcsm3_ab csm3_ab 0 dc 0
-Vcsm3_bt csm3_bt 0 dc 0 ac 1
-Vcsm3_bb csm3_bb 0 dc 0
 Xcmd0 cmd0_at cmd0_ab cmd0_bt cmd0_bb 0 0 ph 0 ph 0 ph cap_trim_medium
 Vcmd0_at cmd0_at 0 dc 0 ac 1
 Vcmd0_ab cmd0_ab 0 dc 0
 Vcmd0_bt cmd0_bt 0 dc 0 ac 1
 Vcmd0_bb cmd0_bb 0 dc 0
-Xcmd1 cmd1_at cmd1_ab cmd1_bt cmd1_bb 0 ph 0 0 ph 0 ph cap_trim_medium
-Vcmd1_at cmd1_at 0 dc 0 ac 1
-Vcmd1_ab cmd1_ab 0 dc 0
-Vcmd1_bt cmd1_bt 0 dc 0 ac 1
-Vcmd1_bb cmd1_bb 0 dc 0
-Xcmd2 cmd2_at cmd2_ab cmd2_bt cmd2_bb 0 0 ph ph 0 0 ph cap_trim_medium
-Vcmd2_at cmd2_at 0 dc 0 ac 1
-Vcmd2_ab cmd2_ab 0 dc 0
-Vcmd2_bt cmd2_bt 0 dc 0 ac 1
-Vcmd2_bb cmd2_bb 0 dc 0
-Xcmd3 cmd3_at cmd3_ab cmd3_bt cmd3_bb 0 ph 0 ph 0 0 ph cap_trim_medium
-Vcmd3_at cmd3_at 0 dc 0 ac 1
-Vcmd3_ab cmd3_ab 0 dc 0
-Vcmd3_bt cmd3_bt 0 dc 0 ac 1
-Vcmd3_bb cmd3_bb 0 dc 0
 Xclg0 clg0_at clg0_ab clg0_bt clg0_bb 0 0 ph 0 ph 0 ph cap_trim_large
 Vclg0_at clg0_at 0 dc 0 ac 1
 Vclg0_ab clg0_ab 0 dc 0
 Vclg0_bt clg0_bt 0 dc 0 ac 1
 Vclg0_bb clg0_bb 0 dc 0
-Xclg1 clg1_at clg1_ab clg1_bt clg1_bb 0 ph 0 0 ph 0 ph cap_trim_large
-Vclg1_at clg1_at 0 dc 0 ac 1
-Vclg1_ab clg1_ab 0 dc 0
-Vclg1_bt clg1_bt 0 dc 0 ac 1
-Vclg1_bb clg1_bb 0 dc 0
-Xclg2 clg2_at clg2_ab clg2_bt clg2_bb 0 0 ph ph 0 0 ph cap_trim_large
-Vclg2_at clg2_at 0 dc 0 ac 1
-Vclg2_ab clg2_ab 0 dc 0
-Vclg2_bt clg2_bt 0 dc 0 ac 1
-Vclg2_bb clg2_bb 0 dc 0
-Xclg3 clg3_at clg3_ab clg3_bt clg3_bb 0 ph 0 ph 0 0 ph cap_trim_large
-Vclg3_at clg3_at 0 dc 0 ac 1
-Vclg3_ab clg3_ab 0 dc 0
-Vclg3_bt clg3_bt 0 dc 0 ac 1
-Vclg3_bb clg3_bb 0 dc 0
 Xrs0 rs0_a 0 rs0_b 0 0 ph 0 ph 0 ph res_trim_small
 Irs0_a 0 rs0_a {itest}
 Irs0_b 0 rs0_b {itest}
-Xrs1 rs1_a 0 rs1_b 0 ph 0 0 ph 0 ph res_trim_small
-Irs1_a 0 rs1_a {itest}
-Irs1_b 0 rs1_b {itest}
-Xrs2 rs2_a 0 rs2_b 0 0 ph ph 0 0 ph res_trim_small
-Irs2_a 0 rs2_a {itest}
-Irs2_b 0 rs2_b {itest}
-Xrs3 rs3_a 0 rs3_b 0 ph 0 ph 0 0 ph res_trim_small
-Irs3_a 0 rs3_a {itest}
-Irs3_b 0 rs3_b {itest}
 Xrm0 rm0_a 0 rm0_b 0 0 ph 0 ph 0 ph res_trim_medium
 Irm0_a 0 rm0_a {itest}
 Irm0_b 0 rm0_b {itest}
-Xrm1 rm1_a 0 rm1_b 0 ph 0 0 ph 0 ph res_trim_medium
-Irm1_a 0 rm1_a {itest}
-Irm1_b 0 rm1_b {itest}
-Xrm2 rm2_a 0 rm2_b 0 0 ph ph 0 0 ph res_trim_medium
-Irm2_a 0 rm2_a {itest}
-Irm2_b 0 rm2_b {itest}
-Xrm3 rm3_a 0 rm3_b 0 ph 0 ph 0 0 ph res_trim_medium
-Irm3_a 0 rm3_a {itest}
-Irm3_b 0 rm3_b {itest}
 Xrl0 rl0_a 0 rl0_b 0 0 ph 0 ph 0 ph res_trim_large
 Irl0_a 0 rl0_a {itest}
 Irl0_b 0 rl0_b {itest}
-Xrl1 rl1_a 0 rl1_b 0 ph 0 0 ph 0 ph res_trim_large
-Irl1_a 0 rl1_a {itest}
-Irl1_b 0 rl1_b {itest}
-Xrl2 rl2_a 0 rl2_b 0 0 ph ph 0 0 ph res_trim_large
-Irl2_a 0 rl2_a {itest}
-Irl2_b 0 rl2_b {itest}
-Xrl3 rl3_a 0 rl3_b 0 ph 0 ph 0 0 ph res_trim_large
-Irl3_a 0 rl3_a {itest}
-Irl3_b 0 rl3_b {itest}
 
 * rin_pair: two RIN strings of 4 units without trim, ratio 1
 Xrp rp_a 0 rp_b 0 0 rin_pair
@@ -367,8 +284,9 @@ echo "tgate_trim_ron_ohm = $&ron"
 let e = 100 * (i(vtg1) / i(vtg2) - 1)
 echo "tgate_trim_swap_pct = $&e"
 
-* Compiled resistor arrays: side b against side a at each code
-foreach r rs0 rs1 rs2 rs3 rm0 rm1 rm2 rm3 rl0 rl1 rl2 rl3
+
+* Compiled resistor arrays at code 0: side b against side a
+foreach r rs0 rm0 rl0
   let e = 100 * (v({$r}_b) / v({$r}_a) - 1)
   echo "ratio_err_pct = $&e"
 end
@@ -403,18 +321,14 @@ let e = 100 * (mag(i(vr3b_b)) / ca / 4 - 1)
 echo "ratio_err_pct = $&e"
 let e = 100 * (mag(i(vr3c_b)) / ca / 4 - 1)
 echo "ratio_err_pct = $&e"
-* Compiled MiM arrays: the second side against the first at each code
-foreach c c10 c11 c12 c13
-  let e = 100 * (mag(i(v{$c}_nb)) / mag(i(v{$c}_pb)) - 1)
-  echo "ratio_err_pct = $&e"
-end
-foreach c csm0 csm1 csm2 csm3 cmd0 cmd1 cmd2 cmd3 clg0 clg1 clg2 clg3
+* Compiled MiM arrays at code 0: the second side against the first
+let e = 100 * (mag(i(vc10_nb)) / mag(i(vc10_pb)) - 1)
+echo "ratio_err_pct = $&e"
+foreach c csm0 cmd0 clg0
   let e = 100 * (mag(i(v{$c}_bb)) / mag(i(v{$c}_ab)) - 1)
   echo "ratio_err_pct = $&e"
 end
 let cf = 1e15 * mag(i(vc10_pb)) / w
 echo "c1_trim_code0_ff = $&cf"
-let cf = 1e15 * mag(i(vc13_pb)) / w
-echo "c1_trim_code3_ff = $&cf"
 .endc
 .end

@@ -55,17 +55,16 @@ The values include the wiring. On the schematic at tt, the test `string_values_e
 
 Both cells use 10 µm × 10 µm units on a pitch of 14.8 µm in x and y, with a full ring of dummy units (12 in cap_pair_2, 28 in cap_pair_16) and the p-tap guard ring around all.
 
-On the schematic at tt, the test `mim_values_equal_unit_count_times_the_hand_unit_value` in `tests/simulation.rs` read 412.090 fF for a of cap_pair_2 and 3296.720 fF for a of cap_pair_16, equal to 2 and 16 times the kit's typical expression (2.0 fF/µm² over 10.15 µm × 10.15 µm, 206.045 fF). The extracted values are 4.96 % and 5.03 % higher at tt: 20.4 fF of cap_pair_2's a and 165.8 fF of cap_pair_16's a, 10.2 fF and 10.4 fF per unit, is capacitance that Magic extracts between the top-plate and the bottom-plate wiring of the same device. The extracted netlist of cap_pair_2 at tt holds 20.44 fF of parasitic capacitance between a_top and a_bot, and the same between b_top and b_bot. Most of it is how Magic charges the plates. Magic was run on one 10 µm unit drawn the same way, alone, in three variants (Magic 8.3.629 with the kit's tech file, on GDS written for the study outside the repository):
+On the schematic at tt, the test `mim_values_equal_unit_count_times_the_hand_unit_value` in `tests/simulation.rs` read 412.090 fF for a of cap_pair_2 and 3296.720 fF for a of cap_pair_16, equal to 2 and 16 times the kit's typical expression (2.0 fF/µm² over 10.15 µm × 10.15 µm, 206.045 fF). The table above is from the run on commit 4b10d63, when every unit carried a met4 plate over its whole capm. Those values were 4.96 % and 5.03 % above the schematic at tt, about 10 fF per unit, because Magic keeps capm on a plane of its own and charges the met4 plate against the met3 plate straight through it (84.03 aF/µm² of overlap and 70.52 aF/µm of fringe in the kit's tech file). In silicon the capm top plate lies between the two and is the same net as the met4, so that capacitance is not there.
 
-| Unit | Top-to-bottom parasitic (fF) | By hand from the kit's Magic coefficients (fF) |
-|---|---|---|
-| as in the library | 9.821 | 8.403 area (100 µm² of met4 over met3 at 84.03 aF/µm²) + 1.418 fringe (40 µm of met4 edge over the 0.6 µm met3 margin) |
-| met3 margin of 0.14 µm | 8.818 | 8.403 area + 0.415 fringe |
-| the same without capm and via3 | 9.821 | as the first |
+The generator now draws met4 over the capm only as a strap 0.405 µm wide over one column of via3 cuts. Each device was measured at tt with 1 V AC at 125 kHz on its top plate and the current read out of its bottom plate, all other ports at ground, on the schematic and on the netlist of `signoff extract`, with an AC deck written for the study outside the repository (the earlier values on the tree of commit 034e470, the strap on commit ca04b8d):
 
-Magic keeps capm on a plane of its own, so it charges the met4 plate against the met3 plate straight through the capm. In silicon the capm top plate lies between the two and is the same net as the met4 plate, so that 8.4 fF per unit is not there; the kit's model of the device, 206.0 fF, already holds the capacitance of the plates. The sign-off therefore reads every MiM device of this layout about 4 % above what the kit's model and the real fringe give. The library cells differ from the lone unit by another 0.4 fF per unit, from their stubs and bars, which was not broken down further. Ratios do not move, because every unit carries the same term. The absolute value does: at 216 fF per unit, 20 pF is 92.5 units' worth on the extracted netlist, where the kit's model gives 97.1. The array compiler and the int1 benches have to say which of the two they size and judge C1 on.
+| Cell, device | Units | Schematic (fF) | Extracted, full met4 plate (fF) | Extracted, met4 strap (fF) | Excess, plate | Excess, strap |
+|---|---|---|---|---|---|---|
+| cap_pair_2, a and b | 2 | 412.090 | 432.526 | 415.649 | 4.96 % | 0.86 % |
+| cap_pair_16, a and b | 16 | 3296.720 | 3462.560 | 3327.569 | 5.03 % | 0.94 % |
 
-The extraction with wiring resistance and capacitance took 2.0 s for cap_pair_16, the largest MiM cell (60 units with 6000 via3 cuts on its plates), in a run of the pex check alone on that cell (`signoff run --only pex` with a configuration that lists only cap_pair_16, signoff 1.6c, on the tree of commit 4b10d63; 2.5 s of wall time for the whole command), and 3.7 s for all eleven cells in the run above.
+From the drawn geometry, the strap gives 4.35 µm² of met4 over the device's own met3 and 21.5 µm of met4 edge with met3 beyond it per unit, which with Magic's coefficients is 1.88 fF per unit, 0.91 % of the unit. The array compiler takes that prediction for the extracted points of its trim (section Compiled arrays). The strap's 24 via3 cuts per unit have about 0.19 Ω in parallel in Magic's extraction (4.5 Ω per cut), and the extracted path from the top-plate pin to each unit of cap_pair_2 reads 6.71 Ω and 6.02 Ω.
 
 ## MOS cells
 

@@ -21,7 +21,8 @@ fn arrays_bench() -> String {
 /// (a strip device has a `_p` port and a MiM device a `_top` port), one for a pair or quad
 /// (`a_d b_d`), three for a chopper quad (`p1 p2`), none for a single transistor (`d g s`) or
 /// a single transmission gate (`on on_b`), and for a trimmed array (`seg1`) one for every side
-/// but the first at each of the four codes
+/// but the first at code 0, which this bench measures (benches/compiled_arrays.sp takes codes 1
+/// to 3)
 fn figure_count() -> usize {
     common::bench_cells()
         .iter()
@@ -33,7 +34,7 @@ fn figure_count() -> usize {
                 .filter(|p| p.ends_with("_p") || p.ends_with("_top"))
                 .count();
             if has("seg1") {
-                4 * (ends - 1)
+                ends - 1
             } else if has("p1") && has("p2") {
                 3
             } else if has("a_d") && has("b_d") {
@@ -53,7 +54,7 @@ fn figure_count() -> usize {
 }
 
 /// Ratio figures that the bench prints after cap_pair_16's
-const AFTER_CAP_PAIR_16: usize = 2 + 4 * 4;
+const AFTER_CAP_PAIR_16: usize = 2 + 4;
 
 /// The one figure of a name in a log against its hand value, within a relative tolerance
 fn near_hand(log: &str, name: &str, hand: f64, tolerance: f64) {
@@ -239,7 +240,7 @@ fn arrays_bench_sees_a_wide_mim_device_with_the_right_sign_and_size() {
         assert_eq!(errs.len(), figure_count());
 
         // cap_pair_2 is untouched; cap_pair_16 follows it, and after it come cap_ratio_144's
-        // two figures and the compiled MiM arrays. four at each of four codes
+        // two figures and the compiled MiM arrays' four at code 0
         let n = errs.len() - AFTER_CAP_PAIR_16;
         assert!(errs[n - 2].abs() < 0.01, "cap_pair_2 {}", errs[n - 2]);
         assert!(

@@ -187,37 +187,39 @@ Vtg2 tg2_a tg_lo 0
 
 
 * Compiled arrays at code 0, their segment controls tied for it; benches/compiled_arrays.sp
-* measures codes 1 to 3 after this deck. A MiM array has 1 V AC on the top plate of both sides
-* and each bottom plate held at 0 V by a source that reads its current; the plates of the
-* segments that code 0 leaves out are held at ground. A resistor array takes the test current
-* into the p end of both strings.
-Xc10 c10_pt c10_pb c10_nt c10_nb 0 0 ph 0 ph 0 ph 0 ph c1_trim
-Vc10_pt c10_pt 0 dc 0 ac 1
-Vc10_pb c10_pb 0 dc 0
-Vc10_nt c10_nt 0 dc 0 ac 1
-Vc10_nb c10_nb 0 dc 0
-Xcsm0 csm0_at csm0_ab csm0_bt csm0_bb 0 0 ph 0 ph 0 ph cap_trim_small
-Vcsm0_at csm0_at 0 dc 0 ac 1
-Vcsm0_ab csm0_ab 0 dc 0
-Vcsm0_bt csm0_bt 0 dc 0 ac 1
-Vcsm0_bb csm0_bb 0 dc 0
-Xcmd0 cmd0_at cmd0_ab cmd0_bt cmd0_bb 0 0 ph 0 ph 0 ph cap_trim_medium
-Vcmd0_at cmd0_at 0 dc 0 ac 1
-Vcmd0_ab cmd0_ab 0 dc 0
-Vcmd0_bt cmd0_bt 0 dc 0 ac 1
-Vcmd0_bb cmd0_bb 0 dc 0
-Xclg0 clg0_at clg0_ab clg0_bt clg0_bb 0 0 ph 0 ph 0 ph cap_trim_large
-Vclg0_at clg0_at 0 dc 0 ac 1
-Vclg0_ab clg0_ab 0 dc 0
-Vclg0_bt clg0_bt 0 dc 0 ac 1
-Vclg0_bb clg0_bb 0 dc 0
-Xrs0 rs0_a 0 rs0_b 0 0 ph 0 ph 0 ph res_trim_small
+* measures codes 1 to 3 after this deck. Each works at its common mode in int1, where its gates
+* conduct well: a MiM array has its top plates at 1.1 V with 1 V AC on both sides, each bottom
+* plate held at 0.9 V by a source that reads its current, and the plates of the segments that
+* the code leaves out held at 1.1 V; a resistor array takes the test current into the p end of
+* both strings, whose n ends are held at 0.9 V. A gate with no voltage across it at ff_cold
+* leaves ngspice's operating point to gmin stepping.
+Xc10 c10_pt c10_pb c10_nt c10_nb vhold 0 ph 0 ph 0 ph 0 ph c1_trim
+Vc10_pt c10_pt 0 dc 1.1 ac 1
+Vc10_pb c10_pb 0 dc 0.9
+Vc10_nt c10_nt 0 dc 1.1 ac 1
+Vc10_nb c10_nb 0 dc 0.9
+Xcsm0 csm0_at csm0_ab csm0_bt csm0_bb vhold 0 ph 0 ph 0 ph cap_trim_small
+Vcsm0_at csm0_at 0 dc 1.1 ac 1
+Vcsm0_ab csm0_ab 0 dc 0.9
+Vcsm0_bt csm0_bt 0 dc 1.1 ac 1
+Vcsm0_bb csm0_bb 0 dc 0.9
+Xcmd0 cmd0_at cmd0_ab cmd0_bt cmd0_bb vhold 0 ph 0 ph 0 ph cap_trim_medium
+Vcmd0_at cmd0_at 0 dc 1.1 ac 1
+Vcmd0_ab cmd0_ab 0 dc 0.9
+Vcmd0_bt cmd0_bt 0 dc 1.1 ac 1
+Vcmd0_bb cmd0_bb 0 dc 0.9
+Xclg0 clg0_at clg0_ab clg0_bt clg0_bb vhold 0 ph 0 ph 0 ph cap_trim_large
+Vclg0_at clg0_at 0 dc 1.1 ac 1
+Vclg0_ab clg0_ab 0 dc 0.9
+Vclg0_bt clg0_bt 0 dc 1.1 ac 1
+Vclg0_bb clg0_bb 0 dc 0.9
+Xrs0 rs0_a vcm_res rs0_b vcm_res 0 ph 0 ph 0 ph res_trim_small
 Irs0_a 0 rs0_a {itest}
 Irs0_b 0 rs0_b {itest}
-Xrm0 rm0_a 0 rm0_b 0 0 ph 0 ph 0 ph res_trim_medium
+Xrm0 rm0_a vcm_res rm0_b vcm_res 0 ph 0 ph 0 ph res_trim_medium
 Irm0_a 0 rm0_a {itest}
 Irm0_b 0 rm0_b {itest}
-Xrl0 rl0_a 0 rl0_b 0 0 ph 0 ph 0 ph res_trim_large
+Xrl0 rl0_a vcm_res rl0_b vcm_res 0 ph 0 ph 0 ph res_trim_large
 Irl0_a 0 rl0_a {itest}
 Irl0_b 0 rl0_b {itest}
 
@@ -225,6 +227,9 @@ Irl0_b 0 rl0_b {itest}
 Xrp rp_a 0 rp_b 0 0 rin_pair
 Irp_a 0 rp_a {itest}
 Irp_b 0 rp_b {itest}
+
+Vhold vhold 0 1.1
+Vcm_res vcm_res 0 0.9
 
 Vsupply vdd 0 {vdd}
 
@@ -287,7 +292,7 @@ echo "tgate_trim_swap_pct = $&e"
 
 * Compiled resistor arrays at code 0: side b against side a
 foreach r rs0 rm0 rl0
-  let e = 100 * (v({$r}_b) / v({$r}_a) - 1)
+  let e = 100 * ((v({$r}_b) - v(vcm_res)) / (v({$r}_a) - v(vcm_res)) - 1)
   echo "ratio_err_pct = $&e"
 end
 

@@ -158,7 +158,8 @@ fn controls(code: usize) -> String {
 }
 
 /// The time constant of each code in an integrator with an ideal OTA: rin_pair's a string
-/// from the input to the virtual ground, C1's p side from the virtual ground to the output
+/// from the input to the virtual ground, C1's p side from the virtual ground to the output,
+/// the plates of the segments left out held at the virtual ground's level
 fn tau_deck(corner: &Corner, view: View, netlists: &str) -> String {
     let mut deck = format!("TERAC time constant at {} in the {} view\n", corner.name, view.name());
     deck += includes().text(view);
@@ -169,7 +170,7 @@ fn tau_deck(corner: &Corner, view: View, netlists: &str) -> String {
     for code in 0..4 {
         deck += &format!(
             "Xr{code} in vg{code} rb{code} rb{code} 0 rin_pair\n\
-             Xc{code} vg{code} out{code} 0 0 {} 0 ph c1_trim\n\
+             Xc{code} vg{code} out{code} 0 0 ref {} 0 ph c1_trim\n\
              E{code} out{code} 0 ref vg{code} 1e6\n",
             controls(code)
         );

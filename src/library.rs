@@ -66,7 +66,7 @@ struct ChopperEntry {
 
 /// The parts of the sizes file that the library reads
 #[derive(Debug, Deserialize)]
-struct Sizes {
+pub struct Sizes {
     ota: BTreeMap<String, toml::Value>,
     switch: Vec<SwitchSizes>,
 }
@@ -260,7 +260,7 @@ fn described(path: &Path, cell: &str, why: &str) -> Error {
     }
 }
 
-fn read_sizes(path: &Path) -> Result<Sizes> {
+pub fn read_sizes(path: &Path) -> Result<Sizes> {
     let text = fs::read_to_string(path).map_err(|e| Error::Io {
         path: path.display().to_string(),
         source: e,
@@ -325,8 +325,33 @@ fn mos_size(path: &Path, e: &MosEntry, sizes: Option<&Sizes>) -> Result<(MosSize
     }
 }
 
-/// A chopper quad from its entry or a switch of the sizes file
-fn chopper(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<ChopperQuad> {
+/// Sizes of a transmission gate: the nfet and pfet, and their finger counts
+pub type GateSizes = (MosSize, MosSize, usize, usize);
+
+/// The sizes of a switch of the sizes file, for the cell that names it under `field`
+pub fn switch_sizes(path: &Path, cell: &str, sizes: &Sizes, field: &str, key: &str) -> Result<GateSizes> {
+    let s = sizes.switch.iter().find(|s| s.name == key).ok_or_else(|| {
+        let known: Vec<&str> = sizes.switch.iter().map(|s| s.name.as_str()).collect();
+        described(
+            path,
+            cell,
+            &format!(
+                "{field} = \"{key}\" names no switch of the sizes file (allowed: {})",
+                known.join(", ")
+            ),
+        )
+    })?;
+    Ok((
+        MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
+        MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
+        s.n_fingers,
+        s.p_fingers,
+    ))
+}
+
+/// The gate sizes of a chopper quad or transmission gate entry, from the entry or a switch
+/// of the sizes file
+fn gate_sizes(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<GateSizes> {
     let explicit = [
         e.w.is_some(),
         e.ln.is_some(),
@@ -334,102 +359,36 @@ fn chopper(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<Chopp
         e.n_fingers.is_some(),
         e.p_fingers.is_some(),
     ];
-    let (n, p, nf, pf) = match (&e.sizing, explicit) {
+    match (&e.sizing, explicit) {
         (Some(key), [false, false, false, false, false]) => {
-            let sizes = sizes_file(path, &e.name, sizes)?;
-            let s = sizes
-                .switch
-                .iter()
-                .find(|s| &s.name == key)
-                .ok_or_else(|| {
-                    let known: Vec<&str> = sizes.switch.iter().map(|s| s.name.as_str()).collect();
-                    described(
-                        path,
-                        &e.name,
-                        &format!(
-                            "sizing = \"{key}\" names no switch of the sizes file (allowed: {})",
-                            known.join(", ")
-                        ),
-                    )
-                })?;
-            (
-                MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
-                MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
-                s.n_fingers,
-                s.p_fingers,
-            )
+            switch_sizes(path, &e.name, sizes_file(path, &e.name, sizes)?, "sizing", key)
         }
         (None, [true, true, true, true, true]) => {
             let w = e.w.unwrap_or_default();
-            (
+            Ok((
                 MosSize::new(Flavour::NfetLvt, w, e.ln.unwrap_or_default())?,
                 MosSize::new(Flavour::PfetLvt, w, e.lp.unwrap_or_default())?,
                 e.n_fingers.unwrap_or_default(),
                 e.p_fingers.unwrap_or_default(),
-            )
+            ))
         }
-        _ => {
-            return Err(described(
-                path,
-                &e.name,
-                "give either sizing, or all of w, ln, lp, n_fingers and p_fingers",
-            ));
-        }
-    };
+        _ => Err(described(
+            path,
+            &e.name,
+            "give either sizing, or all of w, ln, lp, n_fingers and p_fingers",
+        )),
+    }
+}
+
+/// A chopper quad from its entry or a switch of the sizes file
+fn chopper(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<ChopperQuad> {
+    let (n, p, nf, pf) = gate_sizes(path, e, sizes)?;
     ChopperQuad::new(&e.name, n, p, nf, pf)
 }
 
 /// A transmission gate from its entry or a switch of the sizes file
 fn transmission_gate(path: &Path, e: &ChopperEntry, sizes: Option<&Sizes>) -> Result<TransGate> {
-    let explicit = [
-        e.w.is_some(),
-        e.ln.is_some(),
-        e.lp.is_some(),
-        e.n_fingers.is_some(),
-        e.p_fingers.is_some(),
-    ];
-    let (n, p, nf, pf) = match (&e.sizing, explicit) {
-        (Some(key), [false, false, false, false, false]) => {
-            let sizes = sizes_file(path, &e.name, sizes)?;
-            let s = sizes
-                .switch
-                .iter()
-                .find(|s| &s.name == key)
-                .ok_or_else(|| {
-                    let known: Vec<&str> = sizes.switch.iter().map(|s| s.name.as_str()).collect();
-                    described(
-                        path,
-                        &e.name,
-                        &format!(
-                            "sizing = \"{key}\" names no switch of the sizes file (allowed: {})",
-                            known.join(", ")
-                        ),
-                    )
-                })?;
-            (
-                MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
-                MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
-                s.n_fingers,
-                s.p_fingers,
-            )
-        }
-        (None, [true, true, true, true, true]) => {
-            let w = e.w.unwrap_or_default();
-            (
-                MosSize::new(Flavour::NfetLvt, w, e.ln.unwrap_or_default())?,
-                MosSize::new(Flavour::PfetLvt, w, e.lp.unwrap_or_default())?,
-                e.n_fingers.unwrap_or_default(),
-                e.p_fingers.unwrap_or_default(),
-            )
-        }
-        _ => {
-            return Err(described(
-                path,
-                &e.name,
-                "give either sizing, or all of w, ln, lp, n_fingers and p_fingers",
-            ));
-        }
-    };
+    let (n, p, nf, pf) = gate_sizes(path, e, sizes)?;
     TransGate::new(&e.name, n, p, nf, pf)
 }
 

@@ -157,31 +157,28 @@ fn controls(code: usize) -> String {
         .join(" ")
 }
 
-/// The time constant of each code in an integrator with an ideal OTA: rin_pair's a string
+/// The time constant of one code in an integrator with an ideal OTA: rin_pair's a string
 /// from the input to the virtual ground, C1's p side from the virtual ground to the output,
 /// the plates of the segments left out held at the virtual ground's level
-fn tau_deck(corner: &Corner, view: View, netlists: &str) -> String {
-    let mut deck = format!("TERAC time constant at {} in the {} view\n", corner.name, view.name());
+fn tau_deck(corner: &Corner, view: View, netlists: &str, code: usize) -> String {
+    let mut deck = format!(
+        "TERAC time constant of code {code} at {} in the {} view\n",
+        corner.name,
+        view.name()
+    );
     deck += includes().text(view);
     deck += "\n";
     deck += &sim::header(corner).unwrap();
     deck += netlists;
-    deck += "Vin in 0 dc 1.1 ac 1\nVref ref 0 1.1\nVph ph 0 {vdd}\n";
-    for code in 0..4 {
-        deck += &format!(
-            "Xr{code} in vg{code} rb{code} rb{code} 0 rin_pair\n\
-             Xc{code} vg{code} out{code} 0 0 ref {} 0 ph c1_trim\n\
-             E{code} out{code} 0 ref vg{code} 1e6\n",
-            controls(code)
-        );
-    }
-    deck += ".control\nac lin 1 100k 100k\n";
-    for code in 0..4 {
-        deck += &format!(
-            "let t = 1e9 / (2 * pi * 100k * mag(v(out{code}) / v(in)))\necho \"tau{code}_ns = $&t\"\n"
-        );
-    }
-    deck += ".endc\n.end\n";
+    deck += &format!(
+        "Vin in 0 dc 1.1 ac 1\nVref ref 0 1.1\nVph ph 0 {{vdd}}\n\
+         Xr in vg rb rb 0 rin_pair\n\
+         Xc vg out 0 0 ref {} 0 ph c1_trim\n\
+         E out 0 ref vg 1e6\n\
+         .control\nac lin 1 100k 100k\n\
+         let t = 1e9 / (2 * pi * 100k * mag(v(out) / v(in)))\necho \"tau_ns = $&t\"\n.endc\n.end\n",
+        controls(code)
+    );
     deck
 }
 
@@ -189,9 +186,24 @@ fn corners() -> Vec<Corner> {
     corner::read(&common::root().join("signoff/int1.limits.toml")).unwrap()
 }
 
-fn taus(dir: &Path, deck: &str) -> [f64; 4] {
-    let log = sim::ngspice_over(dir, deck, &sim::defined(includes().ngspice.as_str())).unwrap_or_else(|e| panic!("{e}"));
-    [0, 1, 2, 3].map(|k| sim::figure(&log, &format!("tau{k}_ns")).unwrap())
+/// The time constant of every code, each code in its own run folder, the four on their own threads
+fn taus(dir: &Path, corner: &Corner, view: View, netlists: &str) -> [f64; 4] {
+    let over = sim::defined(includes().ngspice.as_str());
+    std::thread::scope(|scope| {
+        let runs: Vec<_> = (0..4)
+            .map(|code| {
+                let deck = tau_deck(corner, view, netlists, code);
+                let folder = dir.join(format!("code{code}"));
+                let over = &over;
+                scope.spawn(move || {
+                    let log = sim::ngspice_over(&folder, &deck, over).unwrap_or_else(|e| panic!("{e}"));
+                    sim::figure(&log, "tau_ns").unwrap()
+                })
+            })
+            .collect();
+        let values: Vec<f64> = runs.into_iter().map(|r| r.join().expect("a run")).collect();
+        [values[0], values[1], values[2], values[3]]
+    })
 }
 
 #[test]
@@ -205,15 +217,15 @@ fn the_time_constant_of_every_code_agrees_with_the_coverage_table() {
     for name in ["ff_hot", "tt", "ss_cold"] {
         let corner = all.iter().find(|c| c.name == name).unwrap();
         for view in View::ALL {
-            let measured = taus(&run.join(format!("{name}_{}", view.name())), &tau_deck(corner, view, &netlists));
+            let measured = taus(&run.join(format!("{name}_{}", view.name())), corner, view, &netlists);
             let point = trim
                 .points
                 .iter()
                 .find(|p| p.corner == name && p.view == view.name() && p.netlist == "schematic")
                 .unwrap();
-            for k in 0..4 {
+            for (k, tau) in measured.iter().enumerate() {
                 let predicted = point.factor * trim.design.levels[k];
-                let simulated = measured[k] / 400.0;
+                let simulated = tau / 400.0;
                 let error = simulated / predicted - 1.0;
                 println!(
                     "{name} {} code {k}: simulated {simulated:.4}, coverage table {predicted:.4} ({:+.2} %)",
@@ -239,9 +251,11 @@ fn the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column() {
     let rin_netlist = rin.built.netlist.to_spice();
     let schematic = taus(
         &run.join("schematic"),
-        &tau_deck(&corner, View::Ngspice, &format!("{rin_netlist}{}", compiled.built.netlist.to_spice())),
+        &corner,
+        View::Ngspice,
+        &format!("{rin_netlist}{}", compiled.built.netlist.to_spice()),
     );
-    let layout = taus(&run.join("extracted"), &tau_deck(&corner, View::Ngspice, &format!("{rin_netlist}{extracted}")));
+    let layout = taus(&run.join("extracted"), &corner, View::Ngspice, &format!("{rin_netlist}{extracted}"));
     let point = |netlist: &str| {
         trim.points
             .iter()

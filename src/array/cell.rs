@@ -375,14 +375,24 @@ fn gate_order(plan: &Plan) -> Vec<(usize, usize)> {
         .collect()
 }
 
-/// The MiM array with a gate on the top-plate side of every segment: the top plate of each
-/// side's base is the side's top port, and every segment's top plate reaches it through its gate
+/// A compiled cell that starts from the built array's shapes, with the array's outline
+fn start(plan: &Plan, built: &Built) -> Result<(Cell, Rect)> {
+    let mut cell = Cell::new(plan.name);
+    place_stripped(&mut cell, &built.layout, Transform::shift(0, 0));
+    let frame = built
+        .layout
+        .bbox()
+        .ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
+    Ok((cell, frame))
+}
+
+/// The MiM array with two gates on the top-plate side of every segment: the top plate of each
+/// side's base is the side's top port, and every segment's top plate reaches it through one
+/// gate, or the hold port through the other
 pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     let built = array.build()?;
     let source = &built.layout;
-    let mut cell = Cell::new(plan.name);
-    place_stripped(&mut cell, source, Transform::shift(0, 0));
-    let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
+    let (mut cell, frame) = start(plan, &built)?;
     let segments = plan.form.segments();
     let control_names = controls(plan.form);
 
@@ -497,9 +507,7 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
 pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
     let built = array.build()?;
     let source = &built.layout;
-    let mut cell = Cell::new(plan.name);
-    place_stripped(&mut cell, source, Transform::shift(0, 0));
-    let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
+    let (mut cell, frame) = start(plan, &built)?;
     let segments = plan.form.segments();
     let control_names = controls(plan.form);
     let channel_y0 = channel_bottom(&frame);

@@ -159,11 +159,14 @@ pub fn read(path: &Path) -> Result<Description> {
         if t.bits != 2 {
             return Err(refused(path, format!("trim bits = {}; the compiler makes 2-bit trims only", t.bits)));
         }
-        if desc.ratio.iter().any(|r| (r / desc.ratio[0]).fract().abs() > 1e-9) {
+        if desc.ratio.iter().any(|r| {
+            let multiple = r / desc.ratio[0];
+            (multiple - multiple.round()).abs() > 1e-9
+        }) {
             return Err(refused(path, "a trimmed array takes a ratio of whole multiples of its first device"));
         }
         match (desc.kind, t.spread, &t.resistor, &t.capacitor) {
-            (Kind::Mim, trim_spread, None, None) if trim_spread == SpreadKind::Cap => {}
+            (Kind::Mim, SpreadKind::Cap, None, None) => {}
             (Kind::Mim, SpreadKind::Rc, Some(_), None) => {}
             (Kind::Res, SpreadKind::Res, None, None) => {}
             (Kind::Res, SpreadKind::Rc, None, Some(_)) => {}
@@ -435,7 +438,7 @@ pub const GRID_ASPECT: f64 = 1.5;
 /// The squarest grid of columns and rows that a number of units fills exactly
 pub fn grid(total: usize) -> Option<(usize, usize)> {
     (2..=total)
-        .filter(|rows| total % rows == 0)
+        .filter(|rows| total.is_multiple_of(*rows))
         .map(|rows| (total / rows, rows))
         .filter(|&(cols, rows)| cols >= rows && rows >= 2)
         .filter(|&(cols, rows)| cols as f64 / rows as f64 <= GRID_ASPECT)
@@ -480,56 +483,14 @@ pub fn segment_names(form: Form) -> Vec<String> {
     (1..=form.segments()).map(|i| format!("s{i}")).collect()
 }
 
-/// Sizes of a switch of the sizes file
-#[derive(Debug, Deserialize)]
-struct SizesFile {
-    switch: Vec<SwitchEntry>,
-}
-
-#[derive(Debug, Deserialize)]
-struct SwitchEntry {
-    name: String,
-    nfet: String,
-    pfet: String,
-    finger_w: f64,
-    ln: f64,
-    lp: f64,
-    n_fingers: usize,
-    p_fingers: usize,
-}
-
 /// The trim gate of a description, sized from its switch in the sizes file
 pub fn trim_gate(desc: &Description, path: &Path) -> Result<crate::primitives::tgate::TransGate> {
-    use crate::primitives::mos::MosSize;
-    use crate::tech::mos::Flavour;
     let trim = desc.trim.as_ref().ok_or_else(|| refused(path, "the array has no trim"))?;
     let file = relative(path, &trim.sizes);
-    let shown = file.display().to_string();
-    let text = fs::read_to_string(&file).map_err(|e| Error::Io {
-        path: shown.clone(),
-        source: e,
-    })?;
-    let sizes: SizesFile = toml::from_str(&text).map_err(|e| Error::Table {
-        path: shown.clone(),
-        why: e.to_string(),
-    })?;
-    let s = sizes.switch.iter().find(|s| s.name == trim.switch).ok_or_else(|| {
-        refused(
-            path,
-            format!(
-                "switch = \"{}\" names no switch of {shown} (allowed: {})",
-                trim.switch,
-                sizes.switch.iter().map(|s| s.name.as_str()).collect::<Vec<_>>().join(", ")
-            ),
-        )
-    })?;
-    crate::primitives::tgate::TransGate::new(
-        &format!("{}_gate", desc.name),
-        MosSize::new(Flavour::parse(&s.nfet)?, s.finger_w, s.ln)?,
-        MosSize::new(Flavour::parse(&s.pfet)?, s.finger_w, s.lp)?,
-        s.n_fingers,
-        s.p_fingers,
-    )
+    let sizes = crate::library::read_sizes(&file)?;
+    let (n, p, nf, pf) = crate::library::switch_sizes(path, &desc.name, &sizes, "switch", &trim.switch)
+        .map_err(|e| refused(path, e.to_string()))?;
+    crate::primitives::tgate::TransGate::new(&format!("{}_gate", desc.name), n, p, nf, pf)
 }
 
 /// A compiled cell with its trim design and coverage table

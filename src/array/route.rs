@@ -33,8 +33,8 @@ pub const STACK_MIN: i64 = 2 * STACK_MARGIN + rules::VIA2;
 /// Cuts from one metal to another over an area, with a pad of the area on every metal between
 pub fn via_stack(cell: &mut Cell, area: Rect, from: usize, to: usize) {
     let (low, high) = (from.min(to), from.max(to));
-    for k in low..=high {
-        cell.rect(METALS[k].drawn, area);
+    for metal in &METALS[low..=high] {
+        cell.rect(metal.drawn, area);
     }
     for k in low..high {
         let (layer, size, space) = match k {

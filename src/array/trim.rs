@@ -158,14 +158,19 @@ pub fn worst_error(points: &[Point], levels: &[f64; 4]) -> f64 {
     worst
 }
 
+/// Least and greatest value of the points with the overhead at nominal level
+fn extremes(points: &[Point]) -> (f64, f64) {
+    let values = points
+        .iter()
+        .map(|p| p.factor * p.overhead.at(1.0) * (1.0 + p.excess[0]));
+    values.fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), v| {
+        (low.min(v), high.max(v))
+    })
+}
+
 /// Spread of the points with the overhead at nominal level: greatest over least
 pub fn spread(points: &[Point]) -> f64 {
-    let values: Vec<f64> = points
-        .iter()
-        .map(|p| p.factor * p.overhead.at(1.0) * (1.0 + p.excess[0]))
-        .collect();
-    let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    let low = values.iter().cloned().fold(f64::INFINITY, f64::min);
+    let (low, high) = extremes(points);
     high / low
 }
 
@@ -181,12 +186,7 @@ pub struct Design {
 
 /// Centred levels in equal ratio for the spread of the points
 fn equal_ratio(points: &[Point]) -> [f64; 4] {
-    let values: Vec<f64> = points
-        .iter()
-        .map(|p| p.factor * p.overhead.at(1.0) * (1.0 + p.excess[0]))
-        .collect();
-    let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    let low = values.iter().cloned().fold(f64::INFINITY, f64::min);
+    let (low, high) = extremes(points);
     let s = (high / low).powf(0.25);
     let t = (s - 1.0) / (s + 1.0);
     let first = (1.0 + t) / high;
@@ -278,6 +278,9 @@ pub fn design(form: Form, points: &[Point]) -> Result<Design> {
     })
 }
 
+/// Whether whole unit counts fit the array that will hold them
+pub type Fits<'a> = &'a dyn Fn(&Counts) -> bool;
+
 /// Unit counts of a design: the base and each segment
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Counts {
@@ -292,7 +295,7 @@ pub fn round(
     points: &[Point],
     unit: f64,
     step: usize,
-    fits: &dyn Fn(&Counts) -> bool,
+    fits: Fits,
 ) -> Result<(Counts, Design)> {
     if !(unit.is_finite() && unit > 0.0) || step == 0 {
         return Err(Error::Trim {
@@ -367,9 +370,10 @@ pub fn choose(
     points: &[Point],
     tolerance: f64,
     margin: f64,
-    unit: Option<(f64, usize, &dyn Fn(&Counts) -> bool)>,
+    unit: Option<(f64, usize, Fits)>,
 ) -> Result<(Design, Option<Counts>)> {
-    if !(tolerance > 0.0 && tolerance < 1.0) || !(0.0..tolerance).contains(&margin) {
+    let sound = tolerance > 0.0 && tolerance < 1.0 && (0.0..tolerance).contains(&margin);
+    if !sound {
         return Err(Error::Trim {
             why: format!("tolerance {tolerance} and margin {margin}: the tolerance must lie between 0 and 1 and the margin between 0 and the tolerance"),
         });

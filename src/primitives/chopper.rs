@@ -2,7 +2,7 @@
 
 use super::Built;
 use super::mos::{MosDevice, MosSize, NWELL_NET, Row, RowSet, RowShapes, SUB_NET, ring_rows};
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::layout::{Cell, Orient, Rect, Transform, cut_grid};
 use crate::netlist::Subckt;
 use crate::tech::{
@@ -100,20 +100,7 @@ impl ChopperQuad {
         n_fingers: usize,
         p_fingers: usize,
     ) -> Result<ChopperQuad> {
-        if n.flavour.is_p() || !p.flavour.is_p() || !n.flavour.is_lvt() || !p.flavour.is_lvt() {
-            return Err(Error::Cell {
-                cell: name.into(),
-                why: "a chopper gate is an nfet_01v8_lvt beside a pfet_01v8_lvt".into(),
-            });
-        }
-        for (what, f) in [("n_fingers", n_fingers), ("p_fingers", p_fingers)] {
-            if f == 0 {
-                return Err(Error::Cell {
-                    cell: name.into(),
-                    why: format!("{what} = 0; every gate needs at least one finger of each device"),
-                });
-            }
-        }
+        super::tgate::check_gate(name, "chopper gate", n, p, n_fingers, p_fingers)?;
         Ok(ChopperQuad {
             name: name.into(),
             n,

@@ -89,6 +89,32 @@ impl GatePins {
     }
 }
 
+/// Refuse a gate that is not an nfet_01v8_lvt beside a pfet_01v8_lvt, or has no finger of either
+pub(crate) fn check_gate(
+    name: &str,
+    kind: &str,
+    n: MosSize,
+    p: MosSize,
+    n_fingers: usize,
+    p_fingers: usize,
+) -> Result<()> {
+    if n.flavour.is_p() || !p.flavour.is_p() || !n.flavour.is_lvt() || !p.flavour.is_lvt() {
+        return Err(Error::Cell {
+            cell: name.into(),
+            why: format!("a {kind} is an nfet_01v8_lvt beside a pfet_01v8_lvt"),
+        });
+    }
+    for (what, f) in [("n_fingers", n_fingers), ("p_fingers", p_fingers)] {
+        if f == 0 {
+            return Err(Error::Cell {
+                cell: name.into(),
+                why: format!("{what} = 0; a {kind} needs at least one finger of each device"),
+            });
+        }
+    }
+    Ok(())
+}
+
 impl TransGate {
     pub fn new(
         name: &str,
@@ -97,22 +123,7 @@ impl TransGate {
         n_fingers: usize,
         p_fingers: usize,
     ) -> Result<TransGate> {
-        if n.flavour.is_p() || !p.flavour.is_p() || !n.flavour.is_lvt() || !p.flavour.is_lvt() {
-            return Err(Error::Cell {
-                cell: name.into(),
-                why: "a transmission gate is an nfet_01v8_lvt beside a pfet_01v8_lvt".into(),
-            });
-        }
-        for (what, f) in [("n_fingers", n_fingers), ("p_fingers", p_fingers)] {
-            if f == 0 {
-                return Err(Error::Cell {
-                    cell: name.into(),
-                    why: format!(
-                        "{what} = 0; a transmission gate needs at least one finger of each device"
-                    ),
-                });
-            }
-        }
+        check_gate(name, "transmission gate", n, p, n_fingers, p_fingers)?;
         Ok(TransGate {
             name: name.into(),
             n,

@@ -212,6 +212,8 @@ tt	ngspice	schematic	0.99938	...
 | res_trim_large | strips 1.41 × 0.815 µm, 200 kΩ | res_xhigh_po, library | 2 × 180 | binary | 0.902, 0.977, 1.052, 1.127 |
 | rin_pair | strips 1.41 × 3.35 µm, no trim | | 2 × 4 | | |
 
+The arrays bench of the library sign-off measures every compiled array side against side at code 0, and its post script `benches/compiled_arrays.sh` runs `benches/compiled_arrays.sp` for codes 1 to 3 on the same models and extracted cells, so that the bench's one operating point and one AC run do not also carry every code of every compiled array. Both decks hold the arrays at their common modes in int1 (1.1 V on a MiM array's top plates and hold port, 0.9 V on its bottom plates and on a resistor array's strings), where the gates conduct.
+
 `terac array` refuses, and writes no view for, a missing or garbled description, an unknown key, a trim of other than 2 bits, an `rc` spread without its partner element, a margin outside 0 to the tolerance, a unit of the other kind, a switch that the sizes file lacks, an untrimmed array without `nominal_units`, a ratio past the budget and a spread that neither form covers. A resistor array's gates add their on-resistance to every segment that a code leaves out, and the compiler counts it at every corner from the gate's simulated on-resistance.
 
 ## Sizing

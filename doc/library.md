@@ -1,6 +1,6 @@
 # Library figures
 
-The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit 4b10d63, on 2026-12-19. That run ended with SIGNOFF PASS in 6 s of wall time on eight cores. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`). The sections on the MOS cells, on the least body length and on the limits of the generators report other runs, which they name.
+The figures below come from one run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit 4b10d63, on 2026-12-19. That run ended with SIGNOFF PASS in 6 s of wall time on eight cores. The ratios were simulated by the `arrays` bench on the netlists that Magic extracted with wiring resistance and capacitance (`parasitics = "rc"`). The sections on the MOS cells, on the compiled arrays, on the least body length and on the limits of the generators report other runs, which they name.
 
 ## Resistor and MiM ratios
 
@@ -120,6 +120,56 @@ On the schematic the on-resistance that the arrays bench reads equals that of th
 At ss_cold, the corner that sized the gate, the wiring weighs less: chin extracted alone read 60.96 Ω at 0.875 V against 58.51 Ω on its schematic (+4.2 %), inside the 65 Ω of the switch table. The sizing leaves 10 % of each limit to the wiring, and that share held there.
 
 The arrays bench solves the extracted netlists with KLU (`.options klu`). With ngspice's default solver the operating point of ota_input_pair alone, 170,000 resistors after extraction, took 180 s; with KLU it took 4.3 s and gave the same currents to seven digits.
+
+## Compiled arrays
+
+The compiled cells are described in `arrays/` and compiled by `terac build` (README, Compiled arrays). Their levels, forms and unit counts are those of the README's table, as `terac build` compiles them on the tree of commit d604e23.
+
+### Ratios
+
+The figures come from the run of `signoff run signoff/library.toml` (signoff 1.6c) on the tree of commit d604e23, on 2026-12-20, pinned to two cores while the Rust tests ran on two others. It ended with SIGNOFF PASS after 9 min 47 s, with all 35 cells through DRC, LVS, extraction, the LEF check and the arrays bench at tt, ss_hot and ff_cold. Each figure is the second side against the first at one code, less one, in percent, on the netlists extracted with wiring resistance and capacitance; the worst of the four codes is given. The arrays bench measures code 0 and the deck `benches/compiled_arrays.sp`, which the bench's post script runs on the same models and extracted cells, measures codes 1 to 3. A MiM array works at its common modes in int1 (top plates at 1.1 V with 1 V AC at 125 kHz, bottom plates at 0.9 V), and a resistor array takes 2 µA into each string with its n ends at 0.9 V.
+
+| Cell | Sides | tt (%) | ss_hot (%) | ff_cold (%) |
+|---|---|---|---|---|
+| c1_trim | n against p | +0.0058 | +0.0051 | +0.0066 |
+| cap_trim_small | b against a | +0.344 | +0.300 | +0.397 |
+| cap_trim_medium | b against a | −0.026 | −0.023 | −0.029 |
+| cap_trim_large | b against a | −0.079 | −0.070 | −0.091 |
+| res_trim_small | b against a | +0.0072 | +0.0059 | +0.0088 |
+| res_trim_medium | b against a | −0.0068 | −0.0060 | −0.0080 |
+| res_trim_large | b against a | −0.0016 | −0.0014 | −0.0019 |
+| rin_pair (no trim) | b against a | −0.0025 | −0.0022 | −0.0030 |
+
+cap_trim_small is the worst, at code 0 at every corner, and leaves the `ratio` row 0.10 points at ff_cold. Its units are 6 µm, about 76 fF each, so the wiring of its two sides, which is not a mirror image beyond two devices, weighs most there; its code 0 has six units per side. The other MiM arrays keep within 0.1 %. c1_trim read 13932 fF per side at code 0 and 27178 fF at code 3 at tt on the extracted netlist (15746.5 fF and 30716.6 fF at ss_hot, 12233 fF and 23865.3 fF at ff_cold). The library cell cap_ratio_144 (1 : 4 : 4 units on 3 × 3, the router's three-device case) read b against a at +0.148 %, +0.130 % and +0.169 % and c against a at +0.073 %, +0.064 % and +0.083 %. tgate_trim read 214.19 Ω at tt, 260.33 Ω at ss_hot and 135.71 Ω at ff_cold at 1.1 V.
+
+The arrays bench takes about 130 s per corner and the compiled arrays' deck about 32 s, with the operating point and the AC run of the bench each solving the extracted ota_input_pair (170,000 resistors). With the compiled arrays the library sign-off took 9 min 47 s on two cores, past the eight minutes that the CI budget gives it (listed in `signoff/pending` as `miss:library_signoff_time`). An earlier version of the bench held the compiled arrays' gates at 0 V, and at ff_cold every operating point then fell into gmin stepping; that run took 14 min 34 s.
+
+### Time constant against the coverage table
+
+The test `the_time_constant_of_every_code_agrees_with_the_coverage_table` in `tests/array_compiler.rs` puts rin_pair's string a (four 5 kΩ units) and the p side of c1_trim around an ideal integrator (a VCVS of gain 10⁶ at 1.1 V, allowed in a bench) and reads τ from the gain at 100 kHz, at ff_hot, tt and ss_cold in both views of the body, on the schematic. Every code agreed with the factor times the level of the coverage table (the overhead, which the ideal OTA does not have, left out) within 0.07 %, against the 2 % that the test allows:
+
+| Corner | View | Code 0 | Code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|---|
+| ff_hot | ngspice | 0.5145 (−0.06 %) | 0.6431 (−0.06 %) | 0.7975 (−0.06 %) | 1.0033 (−0.06 %) |
+| ff_hot | card | 0.4496 (−0.07 %) | 0.5620 (−0.06 %) | 0.6968 (−0.07 %) | 0.8767 (−0.06 %) |
+| tt | ngspice | 0.6909 (−0.06 %) | 0.8636 (−0.06 %) | 1.0709 (−0.06 %) | 1.3472 (−0.06 %) |
+| tt | card | 0.6876 (−0.06 %) | 0.8594 (−0.06 %) | 1.0657 (−0.06 %) | 1.3407 (−0.06 %) |
+| ss_cold | ngspice | 0.8976 (−0.06 %) | 1.1220 (−0.06 %) | 1.3912 (−0.06 %) | 1.7502 (−0.06 %) |
+| ss_cold | card | 1.0565 (−0.05 %) | 1.3206 (−0.05 %) | 1.6376 (−0.05 %) | 2.0602 (−0.05 %) |
+
+The values are τ over 400 ns. The test `the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column` runs the same bench at tt in the ngspice view on c1_trim as `signoff extract` gives it. The extracted time constant over the schematic one read 1.0063, 1.0065, 1.0064 and 1.0065 at codes 0 to 3, against 1.0070 at every code in the coverage table, which predicts the excess from the drawn met4 over met3 and Magic's coefficients (the test asks 1 %). Before the hold gates, a segment that a code left out floated behind its open gate and coupled to its side through the channel's wiring, and the same test read up to 1.0119 (code 1).
+
+### The two views of the body
+
+`benches/body_ngspice.inc` and `benches/body_card.inc` differ only in the temperature coefficient of the nominal body. The test `body_includes` read one strip of 1.41 µm × 13.6 µm (about 20 kΩ) in both views:
+
+| Resistor corner | Card view, R(85 °C)/R(27 °C) | Card view, R(−40 °C)/R(27 °C) | ngspice view, R(85 °C)/R(27 °C) | ngspice view, R(−40 °C)/R(27 °C) |
+|---|---|---|---|---|
+| typical | 0.866213 | 1.176377 | 0.999515 | 0.999824 |
+| high | 0.857477 | 1.186495 | 0.999526 | 0.999828 |
+| low | 0.874945 | 1.166258 | 0.999501 | 0.999819 |
+
+The card view agrees with the card's expression (heads and body each with their own tc1 and tc2 about 25 °C) within 0.0002 %, and the ngspice view moves by less than 0.05 %, all of it in the heads. Its noise agrees with 4kT/R within 0.003 % in both views at 27 °C and 85 °C (18.27 nV/√Hz at 27 °C as ngspice computes the body, 18.53 nV/√Hz at 85 °C in the card view, where the strip is 17.36 kΩ). Over the seven corners of int1, R·C of RIN and a 13 µm unit spans 0.742 (ff_hot) to 1.304 (ss_cold) as ngspice computes the body and 0.648 (ff_hot) to 1.535 (ss_cold) with the card's coefficient, from the coverage table of c1_trim; the plan's 0.649 and 1.551 are for a 20 kΩ strip, whose heads weigh less.
 
 ## Least body length
 

@@ -42,18 +42,13 @@ fn bench(name: &str) -> String {
     common::bench_body(name)
 }
 
-/// The schematic netlists of every library cell
-fn library_netlists() -> Vec<(String, String)> {
-    common::netlists(&common::library())
-}
-
-/// The log of the arrays bench on the library, run once for every test
+/// The log of the arrays bench on the library and the compiled arrays, run once for every test
 fn arrays_log() -> &'static str {
     static LOG: OnceLock<String> = OnceLock::new();
     LOG.get_or_init(|| {
         let dir = common::scratch("mos_arrays_bench");
         let body = bench("arrays.sp");
-        run(&dir, &deck(&dir, &library_netlists(), &body))
+        run(&dir, &deck(&dir, &common::netlists(&common::bench_cells()), &body))
     })
 }
 

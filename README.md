@@ -9,7 +9,7 @@ Two commands set up and check a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
-| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the chopper phases, the resistor noise floor and the sizing, the common-centroid test of every array in the library and the comparison of every MOS cell's layout with its netlist |
+| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the chopper phases, the resistor noise floor and the sizing, the common-centroid test of every array in the library and of every compiled placement, the comparison of every MOS cell's layout with its netlist, the trim sizing, both views of the resistor body, and the compiler's second simulations (the time constant of every code of c1_trim, and its extraction by `signoff extract`, against the coverage table) |
 
 `make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator (`tests/cases/strip_limits.toml`) and of the MOS generators (`tests/cases/mos_limits.toml`) into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 31 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever a generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 

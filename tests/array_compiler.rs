@@ -125,7 +125,7 @@ fn c1_trim_covers_the_union_with_its_printed_margin() {
     println!("worst picked error {worst:.4}, margin {:.4}", table.margin);
     assert!(worst <= TOLERANCE - table.margin + 1e-4);
 
-    // The levels come out near the plan's equal-ratio levels
+    // The levels come out near equal-ratio levels about 0.69, 0.85, 1.06 and 1.32
     for (level, near) in trim.design.levels.iter().zip([0.69, 0.85, 1.06, 1.32]) {
         assert!((level - near).abs() < 0.04, "level {level} against {near}");
     }

@@ -96,7 +96,7 @@ fn join_error_of_equal_ratio_levels_by_hand() {
             assert!((j - by_hand).abs() < 1e-4);
         }
     }
-    // The plan's figures: 2.34 times gives ±10.6 % and 2.45 times ±11.2 %
+    // By hand: 2.34 times gives ±10.6 % and 2.45 times ±11.2 %
     let at = |spread: f64| trim::design(Form::Thermometer, &ends(spread)).unwrap().worst;
     assert!((at(2.34) - 0.106).abs() < 0.001);
     assert!((at(2.45) - 0.112).abs() < 0.001);

@@ -169,7 +169,7 @@ The values are τ over 400 ns. The test `the_extracted_c1_trim_agrees_with_the_c
 | high | 0.857477 | 1.186495 | 0.999526 | 0.999828 |
 | low | 0.874945 | 1.166258 | 0.999501 | 0.999819 |
 
-The card view agrees with the card's expression (heads and body each with their own tc1 and tc2 about 25 °C) within 0.0002 %, and the ngspice view moves by less than 0.05 %, all of it in the heads. Its noise agrees with 4kT/R within 0.003 % in both views at 27 °C and 85 °C (18.27 nV/√Hz at 27 °C as ngspice computes the body, 18.53 nV/√Hz at 85 °C in the card view, where the strip is 17.36 kΩ). Over the seven corners of int1, R·C of RIN and a 13 µm unit spans 0.742 (ff_hot) to 1.304 (ss_cold) as ngspice computes the body and 0.648 (ff_hot) to 1.535 (ss_cold) with the card's coefficient, from the coverage table of c1_trim; the plan's 0.649 and 1.551 are for a 20 kΩ strip, whose heads weigh less.
+The card view agrees with the card's expression (heads and body each with their own tc1 and tc2 about 25 °C) within 0.0002 %, and the ngspice view moves by less than 0.05 %, all of it in the heads. Its noise agrees with 4kT/R within 0.003 % in both views at 27 °C and 85 °C (18.27 nV/√Hz at 27 °C as ngspice computes the body, 18.53 nV/√Hz at 85 °C in the card view, where the strip is 17.36 kΩ). Over the seven corners of int1, R·C of RIN and a 13 µm unit spans 0.742 (ff_hot) to 1.304 (ss_cold) as ngspice computes the body and 0.648 (ff_hot) to 1.535 (ss_cold) with the card's coefficient, from the coverage table of c1_trim. TERAC architecture (section Devices) gives 0.649 and 1.551 for a 20 kΩ strip, whose heads weigh less.
 
 ## Least body length
 

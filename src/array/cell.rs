@@ -143,8 +143,8 @@ fn join_rings(cell: &mut Cell, gate: &Built, placed: &[GatePins], net: &str, top
 // Met2 straps over the gates' ring sides, which are this wide
 const RING_STRAP: i64 = crate::primitives::guard_ring::RING_WIDTH;
 
-/// Wire a list of (pin, net) gate taps and array taps through a channel, label the nets that
-/// are ports at the cell's left edge, and return the left edge used
+/// Wire the nets' taps through a channel and label the nets that are ports at the cell's left
+/// edge, `left`
 fn wire_channel(cell: &mut Cell, nets: &[ChannelNet], ports: &[String], y0: i64, y1: i64, left: i64) -> Result<()> {
     let tracks = route::channel(cell, nets, y0, y1).map_err(|why| cell_error(&cell.name, why))?;
     for (net, track) in nets.iter().zip(tracks) {

@@ -2,8 +2,7 @@
 
 mod common;
 
-use std::process::Command;
-
+use common::build::build;
 use terac::error::Error;
 use terac::primitives::res_strip::{StripArray, StripDevice};
 use terac::tech::{ResWidth, to_grid};
@@ -99,39 +98,6 @@ fn constructor_refuses_each_bad_input() {
         Err(Error::Pattern { .. })
     ));
     assert!(StripArray::new("c", 1.41, 3.35, vec![], "").is_err());
-}
-
-/// Run terac build on a description and return (success, stderr, files written)
-fn build(case: &str, out: &std::path::Path) -> (bool, String, usize) {
-    let output = Command::new(env!("CARGO_BIN_EXE_terac"))
-        .args(["build", "--cells"])
-        .arg(common::root().join("tests/cases").join(case))
-        .arg("--out")
-        .arg(out)
-        .output()
-        .expect("terac runs");
-    let written = walk(out);
-    (
-        output.status.success(),
-        String::from_utf8_lossy(&output.stderr).into_owned(),
-        written,
-    )
-}
-
-fn walk(dir: &std::path::Path) -> usize {
-    let Ok(entries) = std::fs::read_dir(dir) else {
-        return 0;
-    };
-    entries
-        .flatten()
-        .map(|e| {
-            if e.path().is_dir() {
-                walk(&e.path())
-            } else {
-                1
-            }
-        })
-        .sum()
 }
 
 #[test]
@@ -251,27 +217,7 @@ fn build_fails_cleanly_on_each_bad_mos_description() {
         ("mos_missing.toml", &["No such file"]),
     ];
 
-    // Run every case before judging, so that one report names every failure
-    let mut failures = Vec::new();
-    for (case, says) in cases {
-        let out = common::scratch(&format!("bad_{case}"));
-        let (ok, stderr, written) = build(case, &out);
-        println!("{case}: {}", stderr.trim());
-        if ok {
-            failures.push(format!("{case} must fail"));
-        }
-        for part in says {
-            if !stderr.contains(part) {
-                failures.push(format!("{case} must say '{part}', said: {}", stderr.trim()));
-            }
-        }
-        if written != 0 {
-            failures.push(format!(
-                "{case} wrote {written} files; it must write no view"
-            ));
-        }
-    }
-    assert!(failures.is_empty(), "{failures:#?}");
+    common::build::refuse_each("bad_", &cases);
 }
 
 #[test]

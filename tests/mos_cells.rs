@@ -2,12 +2,13 @@
 
 mod common;
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeSet;
 use std::time::Instant;
 
-use common::nets::{Buckets, Nets, PolyNets, touches};
+use common::mos::{self, Device, Finger, Gate, edit_line, with_param};
+use common::nets::{Nets, PolyNets};
 use terac::layout::{Cell, Rect};
-use terac::library::{Array, arrays};
+use terac::library::Array;
 use terac::primitives::Built;
 use terac::primitives::mos::{
     CrossQuad, MatchedPair, MosSize, NWELL_NET, RowSet, SUB_NET, Transistor,
@@ -15,9 +16,6 @@ use terac::primitives::mos::{
 use terac::primitives::placement::Placement;
 use terac::tech::mos::Flavour;
 use terac::tech::{DIFF, LI1, LVTN, Layer, MET2, NSDM, POLY, PSDM};
-
-/// Side of a bucket square in nm
-const BUCKET: i64 = 4000;
 
 /// What a finger is: model, finger width and length in nm, and the net of its gate; a dummy's
 /// gate is the ring net
@@ -31,6 +29,33 @@ struct Kind {
 }
 
 impl Kind {
+    fn of_gate(g: &Gate) -> Kind {
+        Kind {
+            model: g.flavour.model().into(),
+            w: g.w,
+            l: g.l,
+            dummy: is_dummy(g),
+            gate: g.net.clone(),
+        }
+    }
+}
+
+impl Finger for Kind {
+    /// A line named as a dummy counts apart
+    fn of_device(device: &Device) -> Kind {
+        Kind {
+            model: device.model.into(),
+            w: device.w,
+            l: device.l,
+            dummy: device.name.contains("dummy"),
+            gate: device.nodes[1].into(),
+        }
+    }
+
+    fn of_layout(cell: &Cell) -> Result<Counts, String> {
+        layout_counts(cell)
+    }
+
     fn describe(&self) -> String {
         let what = if self.dummy { "dummy" } else { "device" };
         format!(
@@ -38,179 +63,38 @@ impl Kind {
             self.model, self.w, self.l, self.gate
         )
     }
+
+    /// Both must hold devices and dummies
+    fn complete(counts: &Counts) -> Result<(), String> {
+        for dummy in [false, true] {
+            if !counts.keys().any(|k| k.dummy == dummy) {
+                let what = if dummy { "dummy" } else { "device" };
+                return Err(format!("no {what} in netlist and layout"));
+            }
+        }
+        Ok(())
+    }
 }
 
 /// Fingers of every kind
-type Counts = BTreeMap<Kind, usize>;
+type Counts = mos::Counts<Kind>;
 
-/// A gate finger read from the shapes alone
-#[derive(Debug, Clone)]
-struct Gate {
-    /// Poly over diffusion
-    rect: Rect,
-    /// The poly shape that draws it
-    poly: Rect,
-    /// Index of its diffusion among the cell's diffusion shapes
-    diff: usize,
-    /// Position along the row
-    along: i64,
-    kind: Kind,
+/// Whether a gate is a dummy, gated by a ring net
+fn is_dummy(g: &Gate) -> bool {
+    g.net == SUB_NET || g.net == NWELL_NET
 }
 
-/// How far shapes of one layer cover a rectangle
-#[derive(Debug, Clone, Copy, PartialEq)]
-enum Cover {
-    Nothing,
-    Part,
-    Whole,
-}
-
-/// The shapes of one marker layer, bucketed
-struct Marker {
-    shapes: Vec<Rect>,
-    buckets: Buckets,
-}
-
-impl Marker {
-    fn of(cell: &Cell, layer: Layer) -> Marker {
-        let shapes: Vec<Rect> = cell.on(layer).copied().collect();
-        let mut buckets = Buckets::new(BUCKET);
-        for (i, r) in shapes.iter().enumerate() {
-            buckets.insert(i, r);
-        }
-        Marker { shapes, buckets }
-    }
-
-    fn cover(&self, r: &Rect) -> Cover {
-        let near: Vec<Rect> = self
-            .buckets
-            .near(r)
-            .into_iter()
-            .map(|i| self.shapes[i])
-            .filter(|s| s.overlaps(r))
-            .collect();
-        if near
-            .iter()
-            .any(|s| s.x0 <= r.x0 && s.y0 <= r.y0 && s.x1 >= r.x1 && s.y1 >= r.y1)
-        {
-            Cover::Whole
-        } else if near.is_empty() {
-            Cover::Nothing
-        } else {
-            Cover::Part
-        }
-    }
-}
-
-/// Every gate of a layout: poly over diffusion, measured along and across the finger, its
-/// flavour from the implant and the threshold marker, and its gate net traced through poly
+/// Every gate of a layout
 fn read_gates(cell: &Cell) -> Result<Vec<Gate>, String> {
-    let diffs: Vec<Rect> = cell.on(DIFF).copied().collect();
-    let mut diff_buckets = Buckets::new(BUCKET);
-    for (i, d) in diffs.iter().enumerate() {
-        diff_buckets.insert(i, d);
-    }
-    let nsdm = Marker::of(cell, NSDM);
-    let psdm = Marker::of(cell, PSDM);
-    let lvtn = Marker::of(cell, LVTN);
-    let mut nets = PolyNets::trace(cell);
-    let mut gates = Vec::new();
-    for poly in cell.on(POLY) {
-        for d in diff_buckets.near(poly) {
-            let diff = diffs[d];
-            if !poly.overlaps(&diff) {
-                continue;
-            }
-            let g = Rect::new(
-                poly.x0.max(diff.x0),
-                poly.y0.max(diff.y0),
-                poly.x1.min(diff.x1),
-                poly.y1.min(diff.y1),
-            );
-
-            // Measure: poly past the diffusion at both ends, diffusion past the poly at both sides
-            let vertical = poly.y0 < g.y0 && poly.y1 > g.y1 && diff.x0 < g.x0 && diff.x1 > g.x1;
-            let horizontal = poly.x0 < g.x0 && poly.x1 > g.x1 && diff.y0 < g.y0 && diff.y1 > g.y1;
-            let (w, l, along) = match (vertical, horizontal) {
-                (true, false) => (g.height(), g.width(), g.x0),
-                (false, true) => (g.width(), g.height(), g.y0),
-                _ => return Err(format!("poly {poly:?} does not cross diffusion {diff:?}")),
-            };
-
-            // Flavour from the implant and the threshold marker
-            let p = match (nsdm.cover(&g), psdm.cover(&g)) {
-                (Cover::Whole, Cover::Nothing) => false,
-                (Cover::Nothing, Cover::Whole) => true,
-                (n, p) => return Err(format!("gate {g:?} has nsdm {n:?} and psdm {p:?}")),
-            };
-            let lvt = match lvtn.cover(&g) {
-                Cover::Whole => true,
-                Cover::Nothing => false,
-                Cover::Part => return Err(format!("gate {g:?} is partly under lvtn")),
-            };
-            let flavour = match (p, lvt) {
-                (false, false) => Flavour::Nfet,
-                (true, false) => Flavour::Pfet,
-                (false, true) => Flavour::NfetLvt,
-                (true, true) => Flavour::PfetLvt,
-            };
-
-            // Gate net: the ring net for a dummy, a port for a device
-            let shape = nets.shape_over(POLY, &g).expect("the gate's own poly");
-            let net = nets.name(shape);
-            let dummy = net == SUB_NET || net == NWELL_NET;
-            if !dummy && (net == "?" || net.contains('+')) {
-                return Err(format!("gate {g:?} is wired to net {net}"));
-            }
-            gates.push(Gate {
-                rect: g,
-                poly: *poly,
-                diff: d,
-                along,
-                kind: Kind {
-                    model: flavour.model().into(),
-                    w,
-                    l,
-                    dummy,
-                    gate: net,
-                },
-            });
-        }
-    }
-
-    // Refuse gates that touch, which no finger row draws
-    let mut buckets = Buckets::new(BUCKET);
-    for (i, g) in gates.iter().enumerate() {
-        buckets.insert(i, &g.rect);
-    }
-    for (i, g) in gates.iter().enumerate() {
-        if let Some(j) = buckets
-            .near(&g.rect)
-            .into_iter()
-            .find(|&j| j > i && touches(&g.rect, &gates[j].rect))
-        {
-            return Err(format!("gates {:?} and {:?} touch", g.rect, gates[j].rect));
-        }
-    }
-    Ok(gates)
+    mos::read_gates(cell, &mut PolyNets::trace(cell))
 }
 
 /// Gates of every diffusion in order along it, the diffusions from the bottom up
 fn rows_of(gates: &[Gate], cell: &Cell) -> Vec<Vec<Gate>> {
-    let diffs: Vec<Rect> = cell.on(DIFF).copied().collect();
-    let mut by_diff: BTreeMap<usize, Vec<Gate>> = BTreeMap::new();
-    for g in gates {
-        by_diff.entry(g.diff).or_default().push(g.clone());
-    }
-    let mut rows: Vec<(Rect, Vec<Gate>)> = by_diff
+    mos::rows_of(gates, cell)
         .into_iter()
-        .map(|(d, mut row)| {
-            row.sort_by_key(|g| g.along);
-            (diffs[d], row)
-        })
-        .collect();
-    rows.sort_by_key(|(d, _)| (d.y0, d.x0));
-    rows.into_iter().map(|(_, row)| row).collect()
+        .map(|(_, row)| row)
+        .collect()
 }
 
 /// Fingers of a layout by kind; every row must end in a dummy at both ends
@@ -221,7 +105,7 @@ fn layout_counts(cell: &Cell) -> Result<Counts, String> {
     }
     for row in rows_of(&gates, cell) {
         let (first, last) = (&row[0], &row[row.len() - 1]);
-        if !first.kind.dummy || !last.kind.dummy {
+        if !is_dummy(first) || !is_dummy(last) {
             return Err(format!(
                 "the row of gates from {:?} to {:?} does not end in a dummy at both ends",
                 first.rect, last.rect
@@ -229,138 +113,23 @@ fn layout_counts(cell: &Cell) -> Result<Counts, String> {
         }
     }
     let mut counts = Counts::new();
-    for g in gates {
-        *counts.entry(g.kind).or_default() += 1;
+    for g in &gates {
+        *counts.entry(Kind::of_gate(g)).or_default() += 1;
     }
     Ok(counts)
 }
 
-/// A length in µm as written on a device line, in nm
-fn nm(what: &str, text: &str) -> Result<i64, String> {
-    let um: f64 = text
-        .parse()
-        .map_err(|_| format!("{what}={text} is no number"))?;
-    let nm = um * 1000.0;
-    if !nm.is_finite() || nm <= 0.0 || (nm - nm.round()).abs() > 1e-6 {
-        return Err(format!("{what}={text} is no positive whole number of nm"));
-    }
-    Ok(nm.round() as i64)
-}
-
-/// Fingers of a written netlist by kind, summing m; a line named as a dummy counts apart
-fn netlist_counts(spice: &str) -> Result<Counts, String> {
-    let mut counts = Counts::new();
-    let (mut opened, mut closed) = (false, false);
-    for (n, line) in spice.lines().enumerate() {
-        let line = line.trim();
-        let at = || format!("line {}: {line}", n + 1);
-        if line.is_empty() || line.starts_with('*') {
-            continue;
-        }
-        if line.starts_with(".subckt ") && !opened {
-            opened = true;
-            continue;
-        }
-        if line.starts_with(".ends") && opened && !closed {
-            closed = true;
-            continue;
-        }
-        let Some(rest) = line.strip_prefix('X').filter(|_| opened && !closed) else {
-            return Err(format!("unparsed {}", at()));
-        };
-
-        // Name, four nodes, model, parameters
-        let fields: Vec<&str> = rest.split_whitespace().collect();
-        if fields.len() < 6 {
-            return Err(format!("short device {}", at()));
-        }
-        let (name, gate, model) = (fields[0], fields[2], fields[5]);
-        let flavour = Flavour::parse(model).map_err(|e| format!("{e}; {}", at()))?;
-        if flavour.model() != model {
-            return Err(format!(
-                "model {model} is not the kit's full name; {}",
-                at()
-            ));
-        }
-        let mut params: BTreeMap<&str, &str> = BTreeMap::new();
-        for f in &fields[6..] {
-            let Some((k, v)) = f.split_once('=') else {
-                return Err(format!("parameter {f} unparsed; {}", at()));
-            };
-            if !["w", "l", "mult", "m"].contains(&k) || params.insert(k, v).is_some() {
-                return Err(format!("parameter {k} unknown or repeated; {}", at()));
-            }
-        }
-        let get = |k: &str| {
-            params
-                .get(k)
-                .copied()
-                .ok_or_else(|| format!("no {k}; {}", at()))
-        };
-        let w = nm("w", get("w")?)?;
-        let l = nm("l", get("l")?)?;
-        let m: usize = get("m")?
-            .parse()
-            .map_err(|_| format!("m unparsed; {}", at()))?;
-        let mult: usize = get("mult")?
-            .parse()
-            .map_err(|_| format!("mult unparsed; {}", at()))?;
-        if m == 0 || mult != m {
-            return Err(format!(
-                "m={m} and mult={mult} must be equal and positive; {}",
-                at()
-            ));
-        }
-        let kind = Kind {
-            model: model.into(),
-            w,
-            l,
-            dummy: name.contains("dummy"),
-            gate: gate.into(),
-        };
-        *counts.entry(kind).or_default() += m;
-    }
-    if !closed {
-        return Err("no .subckt closed by .ends".into());
-    }
-    if counts.is_empty() {
-        return Err("the netlist has no device".into());
-    }
-    Ok(counts)
-}
-
-/// Compare the fingers of a written netlist with the gates of a layout, kind by kind; an error
-/// names every kind whose counts differ. Both must hold devices and dummies.
 fn compare(spice: &str, cell: &Cell) -> Result<Counts, String> {
-    let netlist = netlist_counts(spice)?;
-    let layout = layout_counts(cell)?;
-    let kinds: BTreeSet<&Kind> = netlist.keys().chain(layout.keys()).collect();
-    let differ: Vec<String> = kinds
-        .into_iter()
-        .filter_map(|k| {
-            let a = netlist.get(k).copied().unwrap_or(0);
-            let b = layout.get(k).copied().unwrap_or(0);
-            (a != b).then(|| format!("{}: netlist {a}, layout {b}", k.describe()))
-        })
-        .collect();
-    if !differ.is_empty() {
-        return Err(differ.join("; "));
-    }
-    for dummy in [false, true] {
-        if !netlist.keys().any(|k| k.dummy == dummy) {
-            let what = if dummy { "dummy" } else { "device" };
-            return Err(format!("no {what} in netlist and layout"));
-        }
-    }
-    Ok(netlist)
+    mos::compare(spice, cell)
 }
 
-fn library() -> Vec<Array> {
-    arrays(&common::root().join("arrays/library.toml")).expect("library description")
+/// The comparison must refuse a changed input; print why
+fn refused(what: &str, spice: &str, cell: &Cell) -> String {
+    mos::refused::<Kind>(what, spice, cell)
 }
 
 fn mos_arrays() -> Vec<Array> {
-    library()
+    common::library_arrays()
         .into_iter()
         .filter(|a| {
             matches!(
@@ -372,7 +141,7 @@ fn mos_arrays() -> Vec<Array> {
 }
 
 fn pairs() -> Vec<MatchedPair> {
-    library()
+    common::library_arrays()
         .into_iter()
         .filter_map(|a| match a {
             Array::Pair(p) => Some(p),
@@ -382,7 +151,7 @@ fn pairs() -> Vec<MatchedPair> {
 }
 
 fn quads() -> Vec<CrossQuad> {
-    library()
+    common::library_arrays()
         .into_iter()
         .filter_map(|a| match a {
             Array::Quad(q) => Some(q),
@@ -392,7 +161,7 @@ fn quads() -> Vec<CrossQuad> {
 }
 
 fn built(name: &str) -> Built {
-    let a = library()
+    let a = common::library_arrays()
         .into_iter()
         .find(|a| a.name() == name)
         .unwrap_or_else(|| panic!("no cell {name}"));
@@ -429,8 +198,8 @@ fn every_mos_cell_has_the_fingers_of_its_netlist() {
 }
 
 /// Key of a finger in a pair or quad: A, B, '.' for a dummy, '?' for another net
-fn key(kind: &Kind) -> char {
-    match (kind.dummy, kind.gate.as_str()) {
+fn key(g: &Gate) -> char {
+    match (is_dummy(g), g.net.as_str()) {
         (true, _) => '.',
         (false, "a_g") => 'A',
         (false, "b_g") => 'B',
@@ -443,7 +212,7 @@ fn layout_orders(cell: &Cell) -> Vec<String> {
     let gates = read_gates(cell).unwrap_or_else(|e| panic!("{}: {e}", cell.name));
     rows_of(&gates, cell)
         .iter()
-        .map(|row| row.iter().map(|g| key(&g.kind)).collect())
+        .map(|row| row.iter().map(key).collect())
         .collect()
 }
 
@@ -531,11 +300,11 @@ fn layout_placement(cell: &Cell) -> Result<Placement, String> {
                 return Err(format!("two gates at row {r}, column {c}"));
             }
             seen[at] = true;
-            cells[at] = match key(&g.kind) {
+            cells[at] = match key(g) {
                 '.' => None,
                 'A' => Some(0),
                 'B' => Some(1),
-                _ => return Err(format!("gate {:?} on net {}", g.rect, g.kind.gate)),
+                _ => return Err(format!("gate {:?} on net {}", g.rect, g.net)),
             };
         }
     }
@@ -662,26 +431,6 @@ fn every_quad_is_common_centroid_as_drawn_and_refused_with_a_column_moved() {
     }
 }
 
-/// One device line rewritten by a function of its fields
-fn edit_line(spice: &str, device: &str, f: impl Fn(&mut Vec<String>)) -> String {
-    let mut found = false;
-    let lines: Vec<String> = spice
-        .lines()
-        .map(|line| {
-            let mut fields: Vec<String> = line.split_whitespace().map(String::from).collect();
-            if fields.first().map(String::as_str) == Some(device) {
-                found = true;
-                f(&mut fields);
-                fields.join(" ")
-            } else {
-                line.to_string()
-            }
-        })
-        .collect();
-    assert!(found, "no line of {device}");
-    lines.join("\n") + "\n"
-}
-
 /// One device line with its finger count changed in both m and mult
 fn with_fingers(spice: &str, device: &str, delta: i64) -> String {
     edit_line(spice, device, |fields| {
@@ -693,17 +442,6 @@ fn with_fingers(spice: &str, device: &str, delta: i64) -> String {
                 }
             }
         }
-    })
-}
-
-/// One parameter of a device line set to a new value
-fn with_param(spice: &str, device: &str, key: &str, value: &str) -> String {
-    edit_line(spice, device, |fields| {
-        let f = fields
-            .iter_mut()
-            .find(|f| f.starts_with(&format!("{key}=")))
-            .expect("the parameter");
-        *f = format!("{key}={value}");
     })
 }
 
@@ -770,13 +508,6 @@ fn poly_tracing_names_metal_as_the_metal_tracing_does() {
         );
         assert!(named.len() > 1, "{name}: nets named");
     }
-}
-
-/// The comparison must refuse a changed input; print why
-fn refused(what: &str, spice: &str, cell: &Cell) -> String {
-    let err = compare(spice, cell).expect_err(what);
-    println!("{what}: {err}");
-    err
 }
 
 #[test]
@@ -858,7 +589,7 @@ fn a_changed_layout_fails_the_comparison() {
     let cell = built("pair_nfet_4");
     let spice = cell.netlist.to_spice();
     let gates = read_gates(&cell.layout).unwrap();
-    let device = gates.iter().find(|g| !g.kind.dummy).expect("a device gate");
+    let device = gates.iter().find(|g| !is_dummy(g)).expect("a device gate");
     println!(
         "pair_nfet_4: {} gates, device at {:?}",
         gates.len(),
@@ -874,7 +605,7 @@ fn a_changed_layout_fails_the_comparison() {
     assert!(err.contains("netlist 4, layout 3"), "{err}");
 
     // Either end dummy taken out
-    let dummies: Vec<&Gate> = gates.iter().filter(|g| g.kind.dummy).collect();
+    let dummies: Vec<&Gate> = gates.iter().filter(|g| is_dummy(g)).collect();
     let left = dummies.iter().min_by_key(|g| g.along).unwrap();
     let right = dummies.iter().max_by_key(|g| g.along).unwrap();
     assert!(left.along < right.along);
@@ -997,7 +728,7 @@ fn a_changed_quad_or_chopper_fails_the_comparison() {
         let gates = read_gates(&cell.layout).unwrap();
 
         // The last device finger taken out, a device line one finger more
-        let last = gates.iter().rev().find(|g| !g.kind.dummy).unwrap();
+        let last = gates.iter().rev().find(|g| !is_dummy(g)).unwrap();
         refused(
             &format!("{name}: last device poly taken out"),
             &spice,
@@ -1011,7 +742,7 @@ fn a_changed_quad_or_chopper_fails_the_comparison() {
         );
 
         // No threshold marker
-        if gates.iter().any(|g| g.kind.model.ends_with("_lvt")) {
+        if gates.iter().any(|g| g.flavour.model().ends_with("_lvt")) {
             refused(
                 &format!("{name}: lvtn taken out"),
                 &spice,

@@ -80,24 +80,7 @@ fn one_figure(log: &str, name: &str) -> Result<f64, String> {
 
 /// The relative difference of a figure from its reference, refused past the agreement
 fn agree(what: &str, figure: f64, reference: f64) -> Result<f64, String> {
-    if !figure.is_finite() || !reference.is_finite() || reference <= 0.0 || figure <= 0.0 {
-        return Err(format!(
-            "{what}: {figure} against {reference} is no pair of positive values"
-        ));
-    }
-    let error = figure / reference - 1.0;
-    println!(
-        "{what}: {figure:.4} against {reference:.4} ({:+.2} %)",
-        100.0 * error
-    );
-    if error.abs() > AGREEMENT {
-        return Err(format!(
-            "{what}: {figure:.4} is {:+.2} % from {reference:.4}, past {} %",
-            100.0 * error,
-            100.0 * AGREEMENT
-        ));
-    }
-    Ok(error)
+    common::agree(what, figure, reference, AGREEMENT)
 }
 
 /// The input that an output follows
@@ -293,26 +276,20 @@ fn judge_of_following_refuses_what_it_cannot_judge() {
 
 #[test]
 fn agreement_refuses_a_figure_just_past_ten_percent_either_way() {
-    for (figure, reference, ok) in [
-        (109.9, 100.0, true),
-        (90.1, 100.0, true),
-        (110.1, 100.0, false),
-        (89.9, 100.0, false),
-        (100.0, 95.0, true),
-        (95.0, 100.0, true),
-        (100.0, 89.0, false),
-        (89.0, 100.0, false),
-    ] {
-        let found = agree("case", figure, reference);
-        println!("{figure} against {reference}: {found:?}");
-        assert_eq!(found.is_ok(), ok, "{figure} against {reference}");
-    }
-    for (figure, reference) in [(f64::NAN, 100.0), (100.0, 0.0), (0.0, 100.0), (100.0, -1.0)] {
-        assert!(
-            agree("bad", figure, reference).is_err(),
-            "{figure} {reference}"
-        );
-    }
+    common::agreement_cases(
+        AGREEMENT,
+        &[
+            (109.9, 100.0, true),
+            (90.1, 100.0, true),
+            (110.1, 100.0, false),
+            (89.9, 100.0, false),
+            (100.0, 95.0, true),
+            (95.0, 100.0, true),
+            (100.0, 89.0, false),
+            (89.0, 100.0, false),
+        ],
+        &[(f64::NAN, 100.0), (100.0, 0.0), (0.0, 100.0), (100.0, -1.0)],
+    );
 }
 
 #[test]

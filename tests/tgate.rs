@@ -2,13 +2,13 @@
 
 mod common;
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
-use common::nets::{PolyNets, touches};
+use common::mos::{self, Device, Finger, edit_line, with_param};
+use common::nets::PolyNets;
 use terac::layout::{Cell, Rect};
-use terac::library::{Array, arrays};
+use terac::library::Array;
 use terac::primitives::Built;
 use terac::primitives::mos::{MosSize, NWELL_NET, SUB_NET};
 use terac::primitives::tgate::{GatePins, PIN_METAL, SIGNAL_PORTS, TransGate};
@@ -52,6 +52,16 @@ impl Kind {
             body: body.into(),
         }
     }
+}
+
+impl Finger for Kind {
+    fn of_device(device: &Device) -> Kind {
+        Kind::new(device.model, device.w, device.l, device.nodes)
+    }
+
+    fn of_layout(cell: &Cell) -> Result<Counts, String> {
+        layout_counts(cell)
+    }
 
     fn describe(&self) -> String {
         format!(
@@ -61,14 +71,10 @@ impl Kind {
     }
 }
 
-type Counts = BTreeMap<Kind, usize>;
-
-fn library() -> Vec<Array> {
-    arrays(&common::root().join("arrays/library.toml")).expect("library description")
-}
+type Counts = mos::Counts<Kind>;
 
 fn trim_gate() -> TransGate {
-    library()
+    common::library_arrays()
         .into_iter()
         .find_map(|a| match a {
             Array::TransGate(g) if g.name == "tgate_trim" => Some(g),
@@ -81,6 +87,16 @@ fn gate(n_w: f64, p_w: f64, n_fingers: usize, p_fingers: usize) -> TransGate {
     let n = MosSize::new(Flavour::NfetLvt, n_w, 0.15).unwrap();
     let p = MosSize::new(Flavour::PfetLvt, p_w, 0.35).unwrap();
     TransGate::new("tg_case", n, p, n_fingers, p_fingers).unwrap()
+}
+
+/// The trim gate and gates of the least and of unequal sizes each way round
+fn drawn_cases() -> [(&'static str, TransGate); 4] {
+    [
+        ("tgate_trim", trim_gate()),
+        ("least", gate(0.42, 0.42, 1, 1)),
+        ("unequal widths", gate(1.0, 2.5, 3, 2)),
+        ("unequal widths the other way", gate(2.5, 1.0, 2, 3)),
+    ]
 }
 
 /// The net of the li1 that a contact joins to a region of diffusion, tap or poly; None where no
@@ -142,57 +158,36 @@ fn tap_net(
 }
 
 /// Every finger of a layout read from the shapes: poly across diffusion, its flavour from
-/// the implant and the threshold marker, the nets of its gate and of the diffusion on either
-/// side traced through contacts and metal, and its body from the taps of its well or of the
-/// substrate. Every row must begin and end in a dummy whose gate and terminals are tied off.
+/// the implant and the threshold marker over the whole diffusion, the nets of its gate and of the
+/// diffusion on either side traced through contacts and metal, and its body from the taps of its
+/// well or of the substrate. Every row must begin and end in a dummy whose gate and terminals are
+/// tied off.
 fn layout_counts(cell: &Cell) -> Result<Counts, String> {
     let mut nets = PolyNets::trace(cell);
+    let gates = mos::read_gates(cell, &mut nets)?;
+    let markers = mos::Markers::of(cell);
     let licons: Vec<Rect> = cell.on(LICON).copied().collect();
     let wells: Vec<Rect> = cell.on(NWELL).copied().collect();
-    let covered = |layer: Layer, r: &Rect| {
-        cell.on(layer)
-            .any(|s| s.x0 <= r.x0 && s.y0 <= r.y0 && s.x1 >= r.x1 && s.y1 >= r.y1)
-    };
-    let mut counts = Counts::new();
-    for diff in cell.on(DIFF) {
-        // Gates along the diffusion, left to right
-        let mut gates: Vec<(Rect, Rect)> = cell
-            .on(POLY)
-            .filter(|p| p.overlaps(diff))
-            .map(|p| {
-                let g = Rect::new(p.x0.max(diff.x0), diff.y0, p.x1.min(diff.x1), diff.y1);
-                (*p, g)
-            })
-            .collect();
-        gates.sort_by_key(|(_, g)| g.x0);
-        if gates.is_empty() {
+
+    // Refuse diffusion without a gate
+    for (d, diff) in cell.on(DIFF).enumerate() {
+        if !gates.iter().any(|g| g.diff == d) {
             return Err(format!("diffusion {diff:?} has no gate"));
         }
-        for (p, g) in &gates {
-            if p.y0 >= diff.y0 || p.y1 <= diff.y1 || g.x0 <= diff.x0 || g.x1 >= diff.x1 {
-                return Err(format!("poly {p:?} does not cross diffusion {diff:?}"));
-            }
-        }
-        if gates.windows(2).any(|w| touches(&w[0].1, &w[1].1)) {
-            return Err(format!("two gates touch on diffusion {diff:?}"));
+    }
+    let mut counts = Counts::new();
+    for (diff, row) in mos::rows_of(&gates, cell) {
+        // Refuse poly that runs along the diffusion
+        if let Some(g) = row.iter().find(|g| !g.vertical) {
+            return Err(format!(
+                "poly {:?} does not cross diffusion {diff:?}",
+                g.poly
+            ));
         }
 
         // Flavour and body
-        let p_type = match (covered(NSDM, diff), covered(PSDM, diff)) {
-            (true, false) => false,
-            (false, true) => true,
-            (n, p) => return Err(format!("diffusion {diff:?} under nsdm {n}, psdm {p}")),
-        };
-        let lvt = covered(LVTN, diff);
-        if !lvt && cell.on(LVTN).any(|r| r.overlaps(diff)) {
-            return Err(format!("diffusion {diff:?} is partly under lvtn"));
-        }
-        let flavour = match (p_type, lvt) {
-            (false, false) => Flavour::Nfet,
-            (true, false) => Flavour::Pfet,
-            (false, true) => Flavour::NfetLvt,
-            (true, true) => Flavour::PfetLvt,
-        };
+        let flavour = markers.flavour("diffusion", &diff)?;
+        let p_type = flavour.is_p();
         let well = wells
             .iter()
             .find(|w| w.x0 <= diff.x0 && w.y0 <= diff.y0 && w.x1 >= diff.x1 && w.y1 >= diff.y1);
@@ -211,9 +206,9 @@ fn layout_counts(cell: &Cell) -> Result<Counts, String> {
 
         // Columns of diffusion beside each gate
         let mut edges = vec![diff.x0];
-        for (_, g) in &gates {
-            edges.push(g.x0);
-            edges.push(g.x1);
+        for g in &row {
+            edges.push(g.rect.x0);
+            edges.push(g.rect.x1);
         }
         edges.push(diff.x1);
         let mut columns = Vec::new();
@@ -228,25 +223,16 @@ fn layout_counts(cell: &Cell) -> Result<Counts, String> {
         }
 
         // Fingers, with a tied-off dummy at each end
-        for (k, (p, g)) in gates.iter().enumerate() {
-            let shape = nets.shape_over(POLY, p).expect("the gate's own poly");
-            let gate_net = nets.name(shape);
-            if gate_net == "?" || gate_net.contains('+') {
-                return Err(format!("gate {g:?} is on net {gate_net}"));
-            }
+        for (k, g) in row.iter().enumerate() {
             let (left, right) = (&columns[k], &columns[k + 1]);
-            let end = k == 0 || k + 1 == gates.len();
-            if end && (gate_net != body || left != right) {
+            let end = k == 0 || k + 1 == row.len();
+            if end && (g.net != body || left != right) {
                 return Err(format!(
-                    "gate {g:?} at the end of its row is no dummy: gate {gate_net}, {left} to {right}"
+                    "gate {:?} at the end of its row is no dummy: gate {}, {left} to {right}",
+                    g.rect, g.net
                 ));
             }
-            let kind = Kind::new(
-                flavour.model(),
-                g.height(),
-                g.width(),
-                [left, &gate_net, right, &body],
-            );
+            let kind = Kind::new(flavour.model(), g.w, g.l, [left, &g.net, right, &body]);
             *counts.entry(kind).or_default() += 1;
         }
     }
@@ -256,148 +242,12 @@ fn layout_counts(cell: &Cell) -> Result<Counts, String> {
     Ok(counts)
 }
 
-/// A length in µm as written on a device line, in nm
-fn nm(what: &str, text: &str) -> Result<i64, String> {
-    let um: f64 = text
-        .parse()
-        .map_err(|_| format!("{what}={text} is no number"))?;
-    let nm = um * 1000.0;
-    if !nm.is_finite() || nm <= 0.0 || (nm - nm.round()).abs() > 1e-6 {
-        return Err(format!("{what}={text} is no positive whole number of nm"));
-    }
-    Ok(nm.round() as i64)
-}
-
-/// Fingers of a written netlist by kind, summing m
-fn netlist_counts(spice: &str) -> Result<Counts, String> {
-    let mut counts = Counts::new();
-    let (mut opened, mut closed) = (false, false);
-    for (n, line) in spice.lines().enumerate() {
-        let line = line.trim();
-        let at = || format!("line {}: {line}", n + 1);
-        if line.is_empty() || line.starts_with('*') {
-            continue;
-        }
-        if line.starts_with(".subckt ") && !opened {
-            opened = true;
-            continue;
-        }
-        if line.starts_with(".ends") && opened && !closed {
-            closed = true;
-            continue;
-        }
-        let Some(rest) = line.strip_prefix('X').filter(|_| opened && !closed) else {
-            return Err(format!("unparsed {}", at()));
-        };
-
-        // Name, four nodes, model, parameters
-        let fields: Vec<&str> = rest.split_whitespace().collect();
-        if fields.len() < 6 {
-            return Err(format!("short device {}", at()));
-        }
-        let model = fields[5];
-        let flavour = Flavour::parse(model).map_err(|e| format!("{e}; {}", at()))?;
-        if flavour.model() != model {
-            return Err(format!(
-                "model {model} is not the kit's full name; {}",
-                at()
-            ));
-        }
-        let mut params: BTreeMap<&str, &str> = BTreeMap::new();
-        for f in &fields[6..] {
-            let Some((k, v)) = f.split_once('=') else {
-                return Err(format!("parameter {f} unparsed; {}", at()));
-            };
-            if !["w", "l", "mult", "m"].contains(&k) || params.insert(k, v).is_some() {
-                return Err(format!("parameter {k} unknown or repeated; {}", at()));
-            }
-        }
-        let get = |k: &str| {
-            params
-                .get(k)
-                .copied()
-                .ok_or_else(|| format!("no {k}; {}", at()))
-        };
-        let (w, l) = (nm("w", get("w")?)?, nm("l", get("l")?)?);
-        let m: usize = get("m")?
-            .parse()
-            .map_err(|_| format!("m unparsed; {}", at()))?;
-        let mult: usize = get("mult")?
-            .parse()
-            .map_err(|_| format!("mult unparsed; {}", at()))?;
-        if m == 0 || mult != m {
-            return Err(format!(
-                "m={m} and mult={mult} must be equal and positive; {}",
-                at()
-            ));
-        }
-        let kind = Kind::new(model, w, l, [fields[1], fields[2], fields[3], fields[4]]);
-        *counts.entry(kind).or_default() += m;
-    }
-    if !closed {
-        return Err("no .subckt closed by .ends".into());
-    }
-    if counts.is_empty() {
-        return Err("the netlist has no device".into());
-    }
-    Ok(counts)
-}
-
-/// Compare the fingers of a netlist with those of a layout, kind by kind; an error names every
-/// kind whose counts differ
 fn compare(spice: &str, cell: &Cell) -> Result<Counts, String> {
-    let netlist = netlist_counts(spice)?;
-    let layout = layout_counts(cell)?;
-    let kinds: BTreeSet<&Kind> = netlist.keys().chain(layout.keys()).collect();
-    let differ: Vec<String> = kinds
-        .into_iter()
-        .filter_map(|k| {
-            let a = netlist.get(k).copied().unwrap_or(0);
-            let b = layout.get(k).copied().unwrap_or(0);
-            (a != b).then(|| format!("{}: netlist {a}, layout {b}", k.describe()))
-        })
-        .collect();
-    if differ.is_empty() {
-        Ok(netlist)
-    } else {
-        Err(differ.join("; "))
-    }
+    mos::compare(spice, cell)
 }
 
 fn refused(what: &str, spice: &str, cell: &Cell) -> String {
-    let err = compare(spice, cell).expect_err(what);
-    println!("{what}: {err}");
-    err
-}
-
-/// One device line rewritten by a function of its fields
-fn edit_line(spice: &str, device: &str, f: impl Fn(&mut Vec<String>)) -> String {
-    let mut found = false;
-    let lines: Vec<String> = spice
-        .lines()
-        .map(|line| {
-            let mut fields: Vec<String> = line.split_whitespace().map(String::from).collect();
-            if fields.first().map(String::as_str) == Some(device) {
-                found = true;
-                f(&mut fields);
-                fields.join(" ")
-            } else {
-                line.to_string()
-            }
-        })
-        .collect();
-    assert!(found, "no line of {device}");
-    lines.join("\n") + "\n"
-}
-
-fn with_param(spice: &str, device: &str, key: &str, value: &str) -> String {
-    edit_line(spice, device, |fields| {
-        for f in fields.iter_mut() {
-            if f.starts_with(&format!("{key}=")) {
-                *f = format!("{key}={value}");
-            }
-        }
-    })
+    mos::refused::<Kind>(what, spice, cell)
 }
 
 /// A layout with the shapes of one layer that a test picks taken out
@@ -427,13 +277,7 @@ fn trim_gate_has_the_sizes_of_the_trim_switch() {
 
 #[test]
 fn layout_and_netlist_agree() {
-    let cases = [
-        ("tgate_trim", trim_gate()),
-        ("least", gate(0.42, 0.42, 1, 1)),
-        ("unequal widths", gate(1.0, 2.5, 3, 2)),
-        ("unequal widths the other way", gate(2.5, 1.0, 2, 3)),
-    ];
-    for (what, g) in cases {
+    for (what, g) in drawn_cases() {
         let built = g.build().unwrap_or_else(|e| panic!("{what}: {e}"));
         let counts = compare(&built.netlist.to_spice(), &built.layout)
             .unwrap_or_else(|e| panic!("{what}: {e}"));
@@ -576,13 +420,7 @@ fn a_changed_layout_fails_the_comparison() {
 
 #[test]
 fn signal_pins_are_on_met3_at_the_top_edge_and_rings_on_met1() {
-    let cases = [
-        ("tgate_trim", trim_gate()),
-        ("least", gate(0.42, 0.42, 1, 1)),
-        ("unequal widths", gate(1.0, 2.5, 3, 2)),
-        ("unequal widths the other way", gate(2.5, 1.0, 2, 3)),
-    ];
-    for (what, g) in cases {
+    for (what, g) in drawn_cases() {
         let built = g.build().unwrap();
         let pins = GatePins::of(&built).unwrap();
         let o = pins.outline;
@@ -712,26 +550,6 @@ fn gates_of_other_flavours_or_no_fingers_are_refused() {
     assert!(TransGate::new("tg_case", n, p, 1, 1).is_ok());
 }
 
-fn build_case(case: &str, out: &Path) -> (bool, String, usize) {
-    let output = Command::new(env!("CARGO_BIN_EXE_terac"))
-        .args(["build", "--cells"])
-        .arg(common::root().join("tests/cases").join(case))
-        .arg("--out")
-        .arg(out)
-        .output()
-        .expect("terac runs");
-    let written = ["gds", "spice", "lef"]
-        .iter()
-        .filter_map(|d| std::fs::read_dir(out.join(d)).ok())
-        .map(|d| d.count())
-        .sum();
-    (
-        output.status.success(),
-        String::from_utf8_lossy(&output.stderr).into_owned(),
-        written,
-    )
-}
-
 #[test]
 fn bad_gate_descriptions_fail_with_a_clear_message() {
     let cases: [(&str, &[&str]); 7] = [
@@ -775,30 +593,13 @@ fn bad_gate_descriptions_fail_with_a_clear_message() {
             &["unknown field `nf`", "expected one of `name`, `sizing`"],
         ),
     ];
-    let mut failures = Vec::new();
-    for (case, says) in cases {
-        let out = common::scratch(&format!("tgate_bad_{case}"));
-        let (ok, stderr, written) = build_case(case, &out);
-        println!("{case}: {}", stderr.trim());
-        if ok {
-            failures.push(format!("{case} must fail"));
-        }
-        for part in says {
-            if !stderr.contains(part) {
-                failures.push(format!("{case} must say '{part}', said: {}", stderr.trim()));
-            }
-        }
-        if written != 0 {
-            failures.push(format!("{case} wrote {written} views; it must write none"));
-        }
-    }
-    assert!(failures.is_empty(), "{failures:#?}");
+    common::build::refuse_each("tgate_bad_", &cases);
 }
 
 #[test]
 fn an_explicit_gate_description_writes_three_views() {
     let out = common::scratch("tgate_good_explicit");
-    let (ok, stderr, written) = build_case("tgate_explicit.toml", &out);
+    let (ok, stderr, written) = common::build::build("tgate_explicit.toml", &out);
     println!(
         "tgate_explicit.toml: ok = {ok}, {written} views {}",
         stderr.trim()
@@ -893,20 +694,7 @@ fn within(what: &str, ron: f64, limit: f64) -> Result<(), String> {
 
 /// The relative difference of a figure from its reference, refused past the agreement
 fn agree(what: &str, figure: f64, reference: f64) -> Result<f64, String> {
-    if !figure.is_finite() || !reference.is_finite() || figure <= 0.0 || reference <= 0.0 {
-        return Err(format!(
-            "{what}: {figure} against {reference} is no pair of positive values"
-        ));
-    }
-    let error = figure / reference - 1.0;
-    if error.abs() > AGREEMENT {
-        return Err(format!(
-            "{what}: {figure:.2} is {:+.2} % from {reference:.2}, past {} %",
-            100.0 * error,
-            100.0 * AGREEMENT
-        ));
-    }
-    Ok(error)
+    common::agree(what, figure, reference, AGREEMENT)
 }
 
 #[test]
@@ -919,24 +707,18 @@ fn limit_and_agreement_judge_just_past_their_bounds() {
     for (ron, limit) in [(f64::NAN, 300.0), (0.0, 300.0), (-5.0, 300.0), (200.0, 0.0)] {
         assert!(within("bad", ron, limit).is_err(), "{ron} {limit}");
     }
-    for (figure, reference, ok) in [
-        (109.9, 100.0, true),
-        (110.1, 100.0, false),
-        (90.1, 100.0, true),
-        (89.9, 100.0, false),
-        (100.0, 109.0, true),
-        (100.0, 112.0, false),
-    ] {
-        let found = agree("case", figure, reference);
-        println!("{figure} against {reference}: {found:?}");
-        assert_eq!(found.is_ok(), ok, "{figure} against {reference}");
-    }
-    for (figure, reference) in [(f64::NAN, 100.0), (100.0, 0.0), (0.0, 100.0), (-1.0, 100.0)] {
-        assert!(
-            agree("bad", figure, reference).is_err(),
-            "{figure} {reference}"
-        );
-    }
+    common::agreement_cases(
+        AGREEMENT,
+        &[
+            (109.9, 100.0, true),
+            (110.1, 100.0, false),
+            (90.1, 100.0, true),
+            (89.9, 100.0, false),
+            (100.0, 109.0, true),
+            (100.0, 112.0, false),
+        ],
+        &[(f64::NAN, 100.0), (100.0, 0.0), (0.0, 100.0), (-1.0, 100.0)],
+    );
 }
 
 /// The schematic netlist of tgate_trim, written into a run folder

@@ -1,6 +1,8 @@
 //! Test helpers
 #![allow(dead_code)]
 
+pub mod build;
+pub mod mos;
 pub mod nets;
 
 use std::path::{Path, PathBuf};
@@ -18,6 +20,11 @@ pub fn scratch(name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).expect("scratch folder");
     dir
+}
+
+/// The arrays that the library describes, not yet built
+pub fn library_arrays() -> Vec<terac::library::Array> {
+    terac::library::arrays(&root().join("arrays/library.toml")).expect("library description")
 }
 
 pub fn library() -> Vec<Built> {
@@ -156,6 +163,45 @@ pub fn ngspice_status(dir: &Path, deck: &str) -> (bool, String) {
 /// Every value printed as `name = number`, in order; an unparsed value fails the test
 pub fn figures(log: &str, name: &str) -> Vec<f64> {
     terac::sizing::bench::figures(log, name).unwrap_or_else(|e| panic!("{e}"))
+}
+
+/// The relative difference of a figure from its reference, refused past the agreement (a
+/// share, 0.10 for ten percent)
+pub fn agree(what: &str, figure: f64, reference: f64, agreement: f64) -> Result<f64, String> {
+    if !figure.is_finite() || !reference.is_finite() || figure <= 0.0 || reference <= 0.0 {
+        return Err(format!(
+            "{what}: {figure} against {reference} is no pair of positive values"
+        ));
+    }
+    let error = figure / reference - 1.0;
+    println!(
+        "{what}: {figure:.4} against {reference:.4} ({:+.2} %)",
+        100.0 * error
+    );
+    if error.abs() > agreement {
+        return Err(format!(
+            "{what}: {figure:.4} is {:+.2} % from {reference:.4}, past {} %",
+            100.0 * error,
+            100.0 * agreement
+        ));
+    }
+    Ok(error)
+}
+
+/// Judge each (figure, reference) case at an agreement, accepted or refused as it expects, and
+/// refuse each pair that is no pair of positive values
+pub fn agreement_cases(agreement: f64, cases: &[(f64, f64, bool)], bad: &[(f64, f64)]) {
+    for &(figure, reference, ok) in cases {
+        let found = agree("case", figure, reference, agreement);
+        println!("{figure} against {reference}: {found:?}");
+        assert_eq!(found.is_ok(), ok, "{figure} against {reference}");
+    }
+    for &(figure, reference) in bad {
+        assert!(
+            agree("bad", figure, reference, agreement).is_err(),
+            "{figure} {reference}"
+        );
+    }
 }
 
 /// Extract a cell whose views lie under `dir` (gds, spice and lef folders) with the

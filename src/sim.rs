@@ -13,8 +13,7 @@ fn bench_error(why: impl Into<String>) -> Error {
 
 /// The kit's combined model folder under PDK_ROOT
 pub fn kit_combined() -> Result<PathBuf> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| bench_error("PDK_ROOT is not set"))?;
-    let dir = Path::new(&root).join("sky130A/libs.tech/combined");
+    let dir = crate::tech::pdk_root()?.join("sky130A/libs.tech/combined");
     if !dir.is_dir() {
         return Err(bench_error(format!(
             "the kit's model folder {} is missing",
@@ -34,11 +33,6 @@ pub fn kit_models() -> Result<PathBuf> {
         )));
     }
     Ok(lib)
-}
-
-/// The kit's resistor model file, which holds the res_xhigh_po card
-pub fn kit_resistors() -> Result<PathBuf> {
-    Ok(kit_combined()?.join("continuous/models_resistors.spice"))
 }
 
 /// Model includes of a corner in the order that the sign-off loads them, with the

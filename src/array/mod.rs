@@ -547,88 +547,85 @@ pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled>
     }
     let (corners, spread) = measure(&desc, path, includes, run)?;
     let gate = trim_gate(&desc, path)?;
+    let plan = |form: Form| cell::Plan {
+        name: &desc.name,
+        sides: desc.device_names(),
+        form,
+        gate: &gate,
+    };
+    let compiled = |t: Trim, built, placement| Compiled {
+        coverage: Some(coverage_table(&desc, &t)),
+        built,
+        trim: Some(t),
+        placement,
+    };
     match desc.kind {
         Kind::Mim => {
+            // Size the trim, then again with the excess that the array of those counts predicts
             let coupling = crate::tech::magic::kit_met4_over_met3()?;
             let sides = desc.device_names();
-
-            // Size the trim, then again with the excess that the drawn array predicts
-            let mut overlap: Option<Vec<f64>> = None;
-            let mut last: Option<(Trim, crate::primitives::mim_array::MimArray)> = None;
-            for _ in 0..3 {
-                let previous = last.as_ref().map(|l| l.0.clone());
+            let t = settle(path, |previous| {
+                let overlap = match previous {
+                    Some(p) => Some(
+                        trimmed_mim(&desc, path, &p.counts)?
+                            .plate_overlap()?
+                            .iter()
+                            .map(|o| (o.area_um2 * coupling.area + o.edge_um * coupling.edge) * 1e-18)
+                            .collect::<Vec<f64>>(),
+                    ),
+                    None => None,
+                };
                 let excess = |m: &Measured, netlist: &str| -> [f64; 4] {
-                    match (&overlap, m.c, netlist) {
-                        (Some(x), Some(c), "extracted") => excess_at(x, c, &sides, &previous),
+                    match (&overlap, previous, m.c, netlist) {
+                        (Some(x), Some(p), Some(c), "extracted") => excess_at(x, c, &sides, p),
                         _ => [0.0; 4],
                     }
                 };
-                let t = size_trim(&desc, path, &corners, &spread, &excess)?;
-                let array = trimmed_mim(&desc, path, &t.counts)?;
-                let x: Vec<f64> = array
-                    .plate_overlap()?
-                    .iter()
-                    .map(|o| (o.area_um2 * coupling.area + o.edge_um * coupling.edge) * 1e-18)
-                    .collect();
-                let settled = last.as_ref().is_some_and(|(l, _)| l.counts == t.counts && l.design.form == t.design.form)
-                    && overlap.as_ref() == Some(&x);
-                overlap = Some(x);
-                last = Some((t, array));
-                if settled {
-                    break;
-                }
-            }
-            let (t, array) = last.expect("at least one pass");
-            let plan = cell::Plan {
-                name: &desc.name,
-                sides,
-                form: t.design.form,
-                gate: &gate,
-            };
-            let built = cell::mim(&plan, &array)?;
-            let coverage = coverage_table(&desc, &t);
-            Ok(Compiled {
-                built,
-                trim: Some(t),
-                coverage: Some(coverage),
-                placement: array.placement.clone(),
-            })
+                size_trim(&desc, path, &corners, &spread, &excess)
+            })?;
+            let array = trimmed_mim(&desc, path, &t.counts)?;
+            let built = cell::mim(&plan(t.design.form), &array)?;
+            Ok(compiled(t, built, array.placement.clone()))
         }
         Kind::Res => {
             // Size the trim, then again with the gates' on-resistance at the counts found
-            let mut previous: Option<Trim> = None;
-            for _ in 0..3 {
+            let t = settle(path, |previous| {
                 let excess = |m: &Measured, _: &str| -> [f64; 4] {
-                    match (&previous, m.r, m.ron) {
-                        (Some(t), Some(r), Some(ron)) => gate_excess(t, &desc, r, ron),
+                    match (previous, m.r, m.ron) {
+                        (Some(p), Some(r), Some(ron)) => gate_excess(p, &desc, r, ron),
                         _ => [0.0; 4],
                     }
                 };
-                let t = size_trim(&desc, path, &corners, &spread, &excess)?;
-                let settled = previous.as_ref().is_some_and(|p| p.counts == t.counts && p.design.form == t.design.form);
-                previous = Some(t);
-                if settled {
-                    break;
-                }
-            }
-            let t = previous.expect("at least one pass");
+                size_trim(&desc, path, &corners, &spread, &excess)
+            })?;
             let array = trimmed_strips(&desc, path, &t.counts)?;
-            let plan = cell::Plan {
-                name: &desc.name,
-                sides: desc.device_names(),
-                form: t.design.form,
-                gate: &gate,
-            };
-            let built = cell::res(&plan, &array)?;
-            let coverage = coverage_table(&desc, &t);
-            Ok(Compiled {
-                built,
-                trim: Some(t),
-                coverage: Some(coverage),
-                placement: strip_placement(&array)?,
-            })
+            let built = cell::res(&plan(t.design.form), &array)?;
+            Ok(compiled(t, built, strip_placement(&array)?))
         }
     }
+}
+
+/// Passes of the trim sizing that may go by before its unit counts settle
+const SETTLE_PASSES: usize = 4;
+
+/// Size a trim again with what the previous pass's counts give, until a pass keeps the form
+/// and the counts of the one before; the trim then covers the points of its own counts
+fn settle(path: &Path, mut size: impl FnMut(Option<&Trim>) -> Result<Trim>) -> Result<Trim> {
+    let mut previous: Option<Trim> = None;
+    for _ in 0..SETTLE_PASSES {
+        let t = size(previous.as_ref())?;
+        if previous
+            .as_ref()
+            .is_some_and(|p| p.counts == t.counts && p.design.form == t.design.form)
+        {
+            return Ok(t);
+        }
+        previous = Some(t);
+    }
+    Err(refused(
+        path,
+        format!("the unit counts of the trim did not settle in {SETTLE_PASSES} passes"),
+    ))
 }
 
 /// An array without trim: its devices in the ratio asked, in common centroid
@@ -689,10 +686,7 @@ fn untrimmed(desc: &Description, path: &Path) -> Result<Compiled> {
 
 /// Relative excess of the extracted netlist at each code, the sides' mean: each side's
 /// coupling over the devices switched in, against their capacitance at the corner
-fn excess_at(coupling: &[f64], unit_c: f64, sides: &[String], trim: &Option<Trim>) -> [f64; 4] {
-    let Some(t) = trim else {
-        return [0.0; 4];
-    };
+fn excess_at(coupling: &[f64], unit_c: f64, sides: &[String], t: &Trim) -> [f64; 4] {
     let form = t.design.form;
     let per_side = form.segments() + 1;
     let mut out = [0.0; 4];

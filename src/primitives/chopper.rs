@@ -4,7 +4,6 @@ use super::Built;
 use super::mos::{MosDevice, MosSize, NWELL_NET, Row, RowSet, RowShapes, SUB_NET, ring_rows};
 use crate::error::Result;
 use crate::layout::{Cell, Orient, Rect, Transform, cut_grid};
-use crate::netlist::Subckt;
 use crate::tech::{
     MET2, MET3, MET4, METALS, NWELL, VIA2 as VIA2_LAYER, VIA3 as VIA3_LAYER, rules::*,
 };
@@ -328,18 +327,6 @@ impl ChopperQuad {
         );
 
         // Ring pins: the substrate through each nfet ring, the n-well through each pfet ring
-        let netlist = Subckt {
-            name: self.name.clone(),
-            ports: self.ports(),
-            devices,
-        };
-        let bbox = layout.bbox().expect("cell has shapes");
-        layout.translate(-bbox.x0, -bbox.y0);
-        Ok(Built {
-            layout,
-            netlist,
-            ground: vec![SUB_NET.into()],
-            power: vec![NWELL_NET.into()],
-        })
+        Ok(super::tgate::gate_cell(&self.name, self.ports(), devices, layout))
     }
 }

@@ -4,7 +4,7 @@ use super::Built;
 use super::mos::{MosDevice, MosSize, NWELL_NET, Row, RowSet, RowShapes, SUB_NET, ring_rows};
 use crate::error::{Error, Result};
 use crate::layout::{Cell, Rect, Transform, cut_grid};
-use crate::netlist::Subckt;
+use crate::netlist::{Device, Subckt};
 use crate::tech::{MET2, MET3, METALS, Metal, VIA2 as VIA2_LAYER, rules::*};
 
 // Wiring
@@ -239,19 +239,24 @@ impl TransGate {
             layout.port(net, PIN_METAL, pin);
         }
 
-        let netlist = Subckt {
-            name: self.name.clone(),
-            ports: self.ports(),
+        Ok(gate_cell(&self.name, self.ports(), devices, layout))
+    }
+}
+
+/// A cell of low-threshold gates: its layout moved to the origin, its netlist, the substrate
+/// as its ground and the n-well as its supply
+pub(crate) fn gate_cell(name: &str, ports: Vec<String>, devices: Vec<Device>, mut layout: Cell) -> Built {
+    let bbox = layout.bbox().expect("cell has shapes");
+    layout.translate(-bbox.x0, -bbox.y0);
+    Built {
+        layout,
+        netlist: Subckt {
+            name: name.into(),
+            ports,
             devices,
-        };
-        let bbox = layout.bbox().expect("cell has shapes");
-        layout.translate(-bbox.x0, -bbox.y0);
-        Ok(Built {
-            layout,
-            netlist,
-            ground: vec![SUB_NET.into()],
-            power: vec![NWELL_NET.into()],
-        })
+        },
+        ground: vec![SUB_NET.into()],
+        power: vec![NWELL_NET.into()],
     }
 }
 

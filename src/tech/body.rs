@@ -135,10 +135,7 @@ fn missing(path: &Path, why: impl std::fmt::Display) -> Error {
 
 /// Read the card from the kit under PDK_ROOT
 pub fn read_kit() -> Result<Card> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| Error::Bench {
-        why: "PDK_ROOT is not set".into(),
-    })?;
-    let root = Path::new(&root);
+    let root = super::pdk_root()?;
     read_named(
         &root.join(RESISTORS),
         &root.join(WRAPPERS),

@@ -7,10 +7,7 @@ use crate::error::{Error, Result};
 
 /// The kit's Magic tech file under PDK_ROOT
 pub fn tech_file() -> Result<PathBuf> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| Error::Bench {
-        why: "PDK_ROOT is not set".into(),
-    })?;
-    Ok(PathBuf::from(root).join("sky130A/libs.tech/magic/sky130A.tech"))
+    Ok(super::pdk_root()?.join("sky130A/libs.tech/magic/sky130A.tech"))
 }
 
 /// Met4 over met3 as Magic extracts it: area coupling in aF/um2 and edge fringe in aF/um

@@ -122,6 +122,15 @@ pub fn metal_of(layer: Layer) -> Option<Metal> {
         .find(|m| m.drawn == layer || m.pin == layer || m.label == layer)
 }
 
+/// The folder of the kit's installation, PDK_ROOT
+pub fn pdk_root() -> Result<std::path::PathBuf> {
+    std::env::var("PDK_ROOT")
+        .map(std::path::PathBuf::from)
+        .map_err(|_| Error::Bench {
+            why: "PDK_ROOT is not set".into(),
+        })
+}
+
 /// Convert a length in µm to nm, refusing values off the 5 nm grid
 pub fn to_grid(what: &str, um: f64) -> Result<i64> {
     if !um.is_finite() || um <= 0.0 {

@@ -161,3 +161,38 @@ fn ratio_to_unit_counts() {
     assert!(counts(&[1.0, f64::NAN], None, 10).is_err());
     assert!(counts(&[1.0, 1.0], Some(0), 10).is_err());
 }
+
+#[test]
+fn trim_counts_that_do_not_settle_are_refused_and_settled_ones_kept() {
+    use terac::array::{Trim, settle};
+    use terac::array::trim::Counts;
+    let points = ends(2.0);
+    let design = trim::design(Form::Thermometer, &points).unwrap();
+    let trim = |base: usize| Trim {
+        design: design.clone(),
+        counts: Counts {
+            base,
+            segments: vec![2, 2, 2],
+        },
+        points: points.clone(),
+        tolerance: TOLERANCE,
+        margin_asked: 0.0,
+    };
+    let path = std::path::Path::new("settle.toml");
+
+    // Counts that alternate with what the pass before gave never settle
+    let alternating = settle(path, |previous| Ok(trim(if previous.is_some_and(|p| p.counts.base == 10) { 12 } else { 10 })));
+    let message = alternating.expect_err("alternating counts are refused").to_string();
+    println!("alternating: {message}");
+    assert!(message.contains("did not settle"), "{message}");
+
+    // Counts that come back the same on the second pass are kept
+    let mut passes = 0;
+    let settled = settle(path, |_| {
+        passes += 1;
+        Ok(trim(10))
+    })
+    .unwrap();
+    println!("settled after {passes} passes");
+    assert_eq!((settled.counts.base, passes), (10, 2));
+}

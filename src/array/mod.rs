@@ -610,7 +610,7 @@ const SETTLE_PASSES: usize = 4;
 
 /// Size a trim again with what the previous pass's counts give, until a pass keeps the form
 /// and the counts of the one before; the trim then covers the points of its own counts
-fn settle(path: &Path, mut size: impl FnMut(Option<&Trim>) -> Result<Trim>) -> Result<Trim> {
+pub fn settle(path: &Path, mut size: impl FnMut(Option<&Trim>) -> Result<Trim>) -> Result<Trim> {
     let mut previous: Option<Trim> = None;
     for _ in 0..SETTLE_PASSES {
         let t = size(previous.as_ref())?;

@@ -11,6 +11,7 @@ fn point(corner: &str, factor: f64) -> Point {
         netlist: "schematic".into(),
         factor,
         overhead: Curve::constant(1.0),
+        overhead_name: "least".into(),
         excess: [0.0; 4],
     }
 }

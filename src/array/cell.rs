@@ -241,7 +241,7 @@ fn row_place(plan: &Plan, frame: &Rect, nets: usize, gates: usize, fixed: &[i64]
 /// in row order, the channel nets of its a, b, on and on_b pins; `below` gives the nets'
 /// taps that the caller has brought up to the channel's bottom; the nets named in `ports`
 /// are labelled at the cell's left edge. The gates' rings are joined, the substrate ring to
-/// the array's ring. Returns the gates' netlist template.
+/// the array's ring. Returns the gates' netlist template and where the wiring runs.
 fn gates_and_channel(
     cell: &mut Cell,
     plan: &Plan,
@@ -250,7 +250,7 @@ fn gates_and_channel(
     below: &[(String, Vec<i64>)],
     ports: &[String],
     place: RowPlace,
-) -> Result<Built> {
+) -> Result<(Built, Channel)> {
     let frame = source.bbox().ok_or_else(|| cell_error(plan.name, "the array is empty"))?;
     let gate = plan.gate.build()?;
     let names = channel_names(gate_nets, &below.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>());
@@ -274,6 +274,13 @@ fn gates_and_channel(
     let pin_bottom = gates.iter().map(|g| g.a.y0).min().unwrap_or(row_y);
     let left = frame.x0.min(row.x0) - PORT_LENGTH - WIRE_PITCH;
     wire_channel(cell, &nets, ports, channel_y0, pin_bottom, left)?;
+    let channel = Channel {
+        gates: gates.iter().map(|g| (centre_x(&g.a), centre_x(&g.b))).collect(),
+        nets: nets.clone(),
+        left,
+        bottom: channel_y0,
+        top: pin_bottom,
+    };
     for g in &gates {
         for pin in [g.a, g.b, g.on, g.on_b] {
             land_on_pin(cell, &pin, centre_x(&pin));
@@ -303,7 +310,20 @@ fn gates_and_channel(
         METALS[2],
         Rect::new(nwell_strap.x0, nwell_strap.y0, nwell_strap.x0 + PORT_LENGTH, nwell_strap.y1),
     );
-    Ok(gate)
+    Ok((gate, channel))
+}
+
+/// Where a compiled array's channel runs: its nets in track order, each with its taps on the
+/// channel's lower edge in the order they were brought up and its gate pins on the upper edge;
+/// the columns of every gate's a and b pins in gate order; the x of the port labels at the
+/// cell's left edge; and the channel's lower and upper edges
+#[derive(Debug, Clone, PartialEq)]
+pub struct Channel {
+    pub nets: Vec<ChannelNet>,
+    pub gates: Vec<(i64, i64)>,
+    pub left: i64,
+    pub bottom: i64,
+    pub top: i64,
 }
 
 /// The gates' devices, gate by gate, on the nets of each gate's a, b, on and on_b
@@ -346,8 +366,9 @@ fn array_devices(built: &Built, rename: &dyn Fn(&str) -> String) -> Vec<Device> 
         .collect()
 }
 
-/// Finish a compiled cell: ports in order, the lower-left corner at the origin
-fn finish(plan: &Plan, mut cell: Cell, mut ports: Vec<String>, devices: Vec<Device>) -> Built {
+/// Finish a compiled cell: ports in order, the lower-left corner at the origin, and every port
+/// both drawn and netlisted
+fn finish(plan: &Plan, mut cell: Cell, mut ports: Vec<String>, devices: Vec<Device>) -> Result<Built> {
     for (a, b) in controls(plan.form) {
         ports.push(a);
         ports.push(b);
@@ -356,7 +377,8 @@ fn finish(plan: &Plan, mut cell: Cell, mut ports: Vec<String>, devices: Vec<Devi
     ports.push(NWELL_NET.into());
     let bbox = cell.bbox().expect("cell has shapes");
     cell.translate(-bbox.x0, -bbox.y0);
-    Built {
+    crate::layout::lef::check_ports(&cell, &ports)?;
+    Ok(Built {
         layout: cell,
         netlist: Subckt {
             name: plan.name.into(),
@@ -365,7 +387,7 @@ fn finish(plan: &Plan, mut cell: Cell, mut ports: Vec<String>, devices: Vec<Devi
         },
         ground: vec![SUB_NET.into()],
         power: vec![NWELL_NET.into()],
-    }
+    })
 }
 
 /// Gates in segment order, the sides of one segment side by side
@@ -443,7 +465,7 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     let mut ports: Vec<String> = plan.sides.iter().map(|s| format!("{s}_top")).collect();
     ports.push(HOLD_NET.into());
     ports.extend(control_names.iter().flat_map(|(a, b)| [a.clone(), b.clone()]));
-    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
+    let (gate, _) = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
 
     // Bottom plates of each side joined by a met2 strap across their met1 trunks
     let mut bottoms = Vec::new();
@@ -499,12 +521,14 @@ pub fn mim(plan: &Plan, array: &MimArray) -> Result<Built> {
     devices.extend(gate_devices(&gate, &gate_nets));
     let mut ports: Vec<String> = plan.sides.iter().flat_map(|s| [format!("{s}_top"), format!("{s}_bot")]).collect();
     ports.push(HOLD_NET.into());
-    Ok(finish(plan, cell, ports, devices))
+    finish(plan, cell, ports, devices)
 }
 
 /// The strip array with a gate across every segment: each side is a string of its base and
-/// segments from its p to its n port, and a gate shorts a segment that the code leaves out
-pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
+/// segments from its p to its n port, and a gate shorts a segment that the code leaves out.
+/// Returns the cell and its channel; a joint's taps come in string order, the end of the
+/// string before it first.
+pub fn res(plan: &Plan, array: &StripArray) -> Result<(Built, Channel)> {
     let built = array.build()?;
     let source = &built.layout;
     let (mut cell, frame) = start(plan, &built)?;
@@ -563,7 +587,7 @@ pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
     let fixed: Vec<i64> = below.iter().flat_map(|(_, xs)| xs.clone()).collect();
     let names = channel_names(&gate_nets, &below.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>());
     let (place, _) = row_place(plan, &frame, names.len(), gate_nets.len(), &fixed)?;
-    let gate = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
+    let (gate, channel) = gates_and_channel(&mut cell, plan, source, &gate_nets, &below, &ports, place)?;
 
     // Netlist: each string's ends and joints
     let rename = |net: &str| -> String {
@@ -586,5 +610,5 @@ pub fn res(plan: &Plan, array: &StripArray) -> Result<Built> {
     let mut devices = array_devices(&built, &rename);
     devices.extend(gate_devices(&gate, &gate_nets));
     let ports: Vec<String> = plan.sides.iter().flat_map(|s| [format!("{s}_p"), format!("{s}_n")]).collect();
-    Ok(finish(plan, cell, ports, devices))
+    Ok((finish(plan, cell, ports, devices)?, channel))
 }

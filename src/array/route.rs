@@ -30,6 +30,22 @@ const _: () = {
 /// Least side of a via stack's area
 pub const STACK_MIN: i64 = 2 * STACK_MARGIN + rules::VIA2;
 
+/// The cuts of one via level of a stack over an area: via from met1 (1), via2 from met2 (2) or
+/// via3 from met3 (3), with its layer
+fn stack_cuts(area: &Rect, level: usize) -> (Layer, Vec<Rect>) {
+    let (layer, size, space) = match level {
+        1 => (VIA, rules::VIA, rules::VIA_SPACE),
+        2 => (VIA2, rules::VIA2, rules::VIA2_SPACE),
+        _ => (VIA3, rules::VIA3, rules::VIA3_SPACE),
+    };
+    (layer, cut_grid(area, size, space, STACK_MARGIN))
+}
+
+/// Number of cuts that a stack puts on one via level over an area
+pub fn stack_cut_count(area: &Rect, level: usize) -> usize {
+    stack_cuts(area, level).1.len()
+}
+
 /// Cuts from one metal to another over an area, with a pad of the area on every metal between
 pub fn via_stack(cell: &mut Cell, area: Rect, from: usize, to: usize) {
     let (low, high) = (from.min(to), from.max(to));
@@ -37,12 +53,8 @@ pub fn via_stack(cell: &mut Cell, area: Rect, from: usize, to: usize) {
         cell.rect(metal.drawn, area);
     }
     for k in low..high {
-        let (layer, size, space) = match k {
-            1 => (VIA, rules::VIA, rules::VIA_SPACE),
-            2 => (VIA2, rules::VIA2, rules::VIA2_SPACE),
-            _ => (VIA3, rules::VIA3, rules::VIA3_SPACE),
-        };
-        for cut in cut_grid(&area, size, space, STACK_MARGIN) {
+        let (layer, cuts) = stack_cuts(&area, k);
+        for cut in cuts {
             cell.rect(layer, cut);
         }
     }

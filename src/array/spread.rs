@@ -46,8 +46,10 @@ pub struct Measured {
     pub r: Option<f64>,
     /// Capacitance of the unit in farad
     pub c: Option<f64>,
-    /// On-resistance of the gate in ohm
+    /// On-resistance of the gate in ohm, and of its nfet and its pfet each alone
     pub ron: Option<f64>,
+    pub ron_n: Option<f64>,
+    pub ron_p: Option<f64>,
 }
 
 // Test current of the strip, and frequency of the unit's admittance
@@ -72,8 +74,11 @@ fn deck(probe: &Probe, corner: &Corner, include: &str) -> Result<String> {
     }
     if let Some((gate, cm)) = probe.gate {
         deck += &gate.to_spice();
+        // Whole gate, then the nfet alone and the pfet alone
         deck += &format!(
-            "xg ga gb gon 0 0 gon {}\nvgon gon 0 {{vdd}}\nvga ga 0 {}\nvgb gb 0 {}\n",
+            "xg ga gb gon 0 0 gon {0}\nvgon gon 0 {{vdd}}\nvga ga 0 {1}\nvgb gb 0 {2}\n\
+             xgn na nb gon gon 0 gon {0}\nvna na 0 {1}\nvnb nb 0 {2}\n\
+             xgp pa pb 0 0 0 gon {0}\nvpa pa 0 {1}\nvpb pb 0 {2}\n",
             gate.name,
             cm + 0.005,
             cm - 0.005
@@ -81,7 +86,9 @@ fn deck(probe: &Probe, corner: &Corner, include: &str) -> Result<String> {
     }
     deck += ".control\nop\n";
     if probe.gate.is_some() {
-        deck += "let ron = 0.01 / abs(i(vga))\necho \"ron_ohm = $&ron\"\n";
+        for (figure, source) in [("ron_ohm", "vga"), ("ron_n_ohm", "vna"), ("ron_p_ohm", "vpa")] {
+            deck += &format!("let {figure} = 0.01 / abs(i({source}))\necho \"{figure} = $&{figure}\"\n");
+        }
     }
     if probe.resistor.is_some() {
         deck += &format!("let r = v(r) / {I_TEST:e}\necho \"r_ohm = $&r\"\n");
@@ -120,6 +127,8 @@ pub fn measure(corners: &[Corner], probe: &Probe<'_>, includes: &Includes, run: 
                         r: probe.resistor.map(|_| sim::figure(&log, "r_ohm")).transpose()?,
                         c: probe.capacitor.map(|_| sim::figure(&log, "c_f")).transpose()?,
                         ron: probe.gate.map(|_| sim::figure(&log, "ron_ohm")).transpose()?,
+                        ron_n: probe.gate.map(|_| sim::figure(&log, "ron_n_ohm")).transpose()?,
+                        ron_p: probe.gate.map(|_| sim::figure(&log, "ron_p_ohm")).transpose()?,
                     })
                 })
             })

@@ -113,6 +113,8 @@ pub struct Point {
     /// Relative value of the element product against nominal
     pub factor: f64,
     pub overhead: Curve,
+    /// Which overhead the point takes: least, greatest, or the table's at its corner
+    pub overhead_name: String,
     /// Relative excess of the netlist over the schematic at each code
     pub excess: [f64; 4],
 }
@@ -409,4 +411,31 @@ pub fn choose(
             margin * 100.0
         ),
     })
+}
+
+/// The design of a trimmed array: its form, whole unit counts and worst error
+#[derive(Debug, Clone)]
+pub struct Trim {
+    pub design: Design,
+    pub counts: Counts,
+    pub points: Vec<Point>,
+    pub tolerance: f64,
+    pub margin_asked: f64,
+}
+
+impl Trim {
+    pub fn margin(&self) -> f64 {
+        self.tolerance - self.design.worst
+    }
+}
+
+/// Points that no code brings within the tolerance, with the error of the code picked
+pub fn misses(points: &[Point], levels: &[f64; 4], tolerance: f64) -> Vec<(Point, usize, f64)> {
+    points
+        .iter()
+        .filter_map(|p| {
+            let (code, error) = p.pick(levels);
+            (error.abs() > tolerance).then(|| (p.clone(), code, error))
+        })
+        .collect()
 }

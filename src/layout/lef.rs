@@ -51,17 +51,7 @@ pub fn to_library(
     mac.size = Some((um(bbox.x1), um(bbox.y1)));
 
     // Pins, in the netlist's port order
-    let drawn = cell.port_names();
-    if let Some(missing) = ports
-        .iter()
-        .find(|p| !drawn.contains(p))
-        .or(drawn.iter().find(|d| !ports.contains(d)))
-    {
-        return Err(Error::Cell {
-            cell: cell.name.clone(),
-            why: format!("port {missing} is not both drawn and netlisted"),
-        });
-    }
+    check_ports(cell, ports)?;
     for net in ports.iter().cloned() {
         let mut layers = Vec::new();
         for metal in METALS {
@@ -175,4 +165,20 @@ pub fn read(path: &Path) -> Result<LefLibrary> {
         path: path.display().to_string(),
         why: format!("{e:?}"),
     })
+}
+
+/// Refuse a cell whose drawn pins and netlisted ports are not the same nets
+pub fn check_ports(cell: &Cell, ports: &[String]) -> Result<()> {
+    let drawn = cell.port_names();
+    if let Some(missing) = ports
+        .iter()
+        .find(|p| !drawn.contains(p))
+        .or(drawn.iter().find(|d| !ports.contains(d)))
+    {
+        return Err(Error::Cell {
+            cell: cell.name.clone(),
+            why: format!("port {missing} is not both drawn and netlisted"),
+        });
+    }
+    Ok(())
 }

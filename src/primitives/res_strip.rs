@@ -231,14 +231,14 @@ impl StripArray {
     fn layout(&self, strips: &[Strip]) -> Result<Cell> {
         let w = self.width.nm();
         let l = self.unit_length;
-        let pitch = w + RES_SPACE;
+        let pitch = self.pitch();
         let height = 2 * RES_HEAD + l;
         let ports = self.ports();
         let mut cell = Cell::new(self.name.clone());
         let x_of = |i: usize| i as i64 * pitch;
 
         // Widen the tracks with the strips so that a long jumper adds little more than a short one
-        let track_width = TRACK_MIN_WIDTH.max(w / 2 - (w / 2).rem_euclid(crate::tech::GRID));
+        let track_width = self.track_width();
         let track_pitch = track_width + TRACK_SPACE;
         let head = |i: usize, side: Side| self.head(side).shifted(x_of(i), 0);
 
@@ -376,6 +376,22 @@ impl StripArray {
         let bbox = cell.bbox().expect("cell has shapes");
         cell.translate(-bbox.x0, -bbox.y0);
         Ok(cell)
+    }
+
+    /// Distance between the left edges of two neighbouring strips, in nm
+    pub fn pitch(&self) -> i64 {
+        self.width.nm() + RES_SPACE
+    }
+
+    /// Width of the met2 jumper tracks, which widen with the strips, in nm
+    pub fn track_width(&self) -> i64 {
+        let w = self.width.nm();
+        TRACK_MIN_WIDTH.max(w / 2 - (w / 2).rem_euclid(crate::tech::GRID))
+    }
+
+    /// Height of a head's met1 pad, in nm
+    pub fn head_height(&self) -> i64 {
+        RES_HEAD + LI1_ENCLOSE_SLOT
     }
 
     /// The li1 over one head of a strip whose poly starts at the origin

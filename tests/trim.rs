@@ -196,3 +196,35 @@ fn trim_counts_that_do_not_settle_are_refused_and_settled_ones_kept() {
     println!("settled after {passes} passes");
     assert_eq!((settled.counts.base, passes), (10, 2));
 }
+
+#[test]
+fn segment_counts_that_alternate_under_a_fixed_base_are_refused() {
+    use terac::array::{Trim, settle};
+    use terac::array::trim::Counts;
+    let points = ends(2.0);
+    let design = trim::design(Form::Thermometer, &points).unwrap();
+    let trim = |segments: Vec<usize>| Trim {
+        design: design.clone(),
+        counts: Counts { base: 10, segments },
+        points: points.clone(),
+        tolerance: TOLERANCE,
+        margin_asked: 0.0,
+    };
+    let path = std::path::Path::new("settle.toml");
+
+    // Segments that alternate with what the pass before gave, the base held at 10, never settle
+    let mut passes = 0;
+    let alternating = settle(path, |previous| {
+        passes += 1;
+        let segments = match previous {
+            Some(p) if p.counts.segments == [2, 2, 2] => vec![3, 2, 2],
+            _ => vec![2, 2, 2],
+        };
+        println!("pass {passes}: base 10, segments {segments:?}");
+        Ok(trim(segments))
+    });
+    let outcome = alternating.as_ref().map(|t| t.counts.clone()).map_err(|e| e.to_string());
+    println!("after {passes} passes: {outcome:?}");
+    let message = alternating.expect_err("alternating segments are refused").to_string();
+    assert!(message.contains("did not settle"), "{message}");
+}

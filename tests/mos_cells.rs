@@ -751,3 +751,67 @@ fn a_changed_quad_or_chopper_fails_the_comparison() {
         }
     }
 }
+
+/// A row as one character a finger: '.' for a dummy, a letter for each gate net in order of use
+fn row_keys(row: &[Gate], nets: &mut Vec<String>) -> String {
+    row.iter()
+        .map(|g| {
+            if is_dummy(g) {
+                return '.';
+            }
+            let i = nets.iter().position(|n| *n == g.net).unwrap_or_else(|| {
+                nets.push(g.net.clone());
+                nets.len() - 1
+            });
+            (b'A' + (i % 26) as u8) as char
+        })
+        .collect()
+}
+
+#[test]
+fn every_mos_row_ends_in_one_dummy_each_side_and_isolates_with_one() {
+    let mut isolated = Vec::new();
+    for a in mos_arrays() {
+        let cell = a.build().unwrap_or_else(|e| panic!("{}: {e}", a.name()));
+        let gates = read_gates(&cell.layout).unwrap_or_else(|e| panic!("{}: {e}", a.name()));
+        let mut nets = Vec::new();
+        let rows: Vec<String> = rows_of(&gates, &cell.layout)
+            .iter()
+            .map(|row| row_keys(row, &mut nets))
+            .collect();
+        let shown = rows.join(" ");
+        if shown.len() <= 100 {
+            println!("{}: {} rows, {shown}", a.name(), rows.len());
+        } else {
+            let fingers: usize = rows.iter().map(|r| r.len()).sum();
+            let inner: usize = rows.iter().map(|r| r.trim_matches('.').matches('.').count()).sum();
+            println!(
+                "{}: {} rows of {fingers} fingers, {inner} dummies inside",
+                a.name(),
+                rows.len()
+            );
+        }
+        assert!(!rows.is_empty(), "{}: no row", a.name());
+        for row in &rows {
+            let fingers = row.as_bytes();
+            let n = fingers.len();
+
+            // One dummy at each end, the next finger in a device
+            assert!(n >= 3, "{}: row {row} is too short for two end dummies", a.name());
+            assert!(fingers[0] == b'.' && fingers[n - 1] == b'.', "{}: row {row} ends in a device", a.name());
+            assert!(
+                fingers[1] != b'.' && fingers[n - 2] != b'.',
+                "{}: row {row} ends in two dummies",
+                a.name()
+            );
+
+            // Two dummies never side by side inside a row
+            assert!(!row.contains(".."), "{}: row {row} isolates with two dummies", a.name());
+            if row[1..n - 1].contains('.') {
+                isolated.push(a.name().to_string());
+            }
+        }
+    }
+    println!("cells with an isolating dummy: {isolated:?}");
+    assert!(isolated.iter().any(|n| n == "pair_pfet_2"), "pair_pfet_2 isolates with a dummy");
+}

@@ -767,3 +767,123 @@ fn a_model_file_without_a_piece_of_the_card_fails_and_names_the_file() {
 fn wrappers(card: &Card) -> Vec<String> {
     card.wrappers.iter().map(|w| w.name.clone()).collect()
 }
+
+/// Strip length of the generated card view's check, whose heads make about 1 % of it
+const GENERATED_LENGTH: f64 = 8.0;
+
+/// Card view against the kit alone at the card's tnom, where the body's drift is nil
+const TNOM_LIMIT: f64 = 0.001;
+
+/// The body's tc1 as the kit writes it, offset + slope * rs: the two numbers and the name of rs
+fn tc1_terms(expression: &str) -> (f64, f64, String) {
+    let (numbers, rs) = expression
+        .replace(' ', "")
+        .split_once('*')
+        .map(|(n, r)| (n.to_string(), r.to_string()))
+        .unwrap_or_else(|| panic!("tc1 = {expression} is no offset and slope of a parameter"));
+    let bytes = numbers.as_bytes();
+    let split = (1..bytes.len())
+        .rev()
+        .find(|&i| matches!(bytes[i], b'+' | b'-') && !matches!(bytes[i - 1], b'e' | b'E'))
+        .unwrap_or_else(|| panic!("tc1 = {expression} has no slope"));
+    let number = |text: &str| -> f64 {
+        text.parse()
+            .unwrap_or_else(|_| panic!("tc1 = {expression}: '{text}' is no number"))
+    };
+    (number(&numbers[..split]), number(&numbers[split..]), rs)
+}
+
+/// One strip with the generated include, or the kit alone, at tt and one temperature: its
+/// resistance and the kit's rs there
+fn generated_run(dir: &Path, include: Option<&str>, rs: &str, temp: f64) -> Result<(f64, f64), String> {
+    let corner = corner(Spread::Typical, temp);
+    let mut deck = format!("* TERAC generated card view at {}\n", corner.name);
+    deck += include.unwrap_or("");
+    deck += "\n";
+    deck += &sim::header(&corner).map_err(|e| e.to_string())?;
+    deck += &format!(
+        "xstrip strip 0 0 {STRIP} l={GENERATED_LENGTH}\nistrip 0 strip dc 1u\nvrs rs 0 {{{rs}}}\n\
+         .control\nset numdgt=12\nop\nlet strip_ohm = v(strip) / 1u\nlet rs = v(rs)\n\
+         print strip_ohm\nprint rs\n.endc\n.end\n"
+    );
+    let log = match include {
+        Some(text) => sim::ngspice_over(dir, &deck, &sim::defined(text)),
+        None => sim::ngspice(dir, &deck),
+    }
+    .map_err(|e| e.to_string())?;
+    let figure = |name: &str| sim::figure(&log, name).map_err(|e| e.to_string());
+    Ok((figure("strip_ohm")?, figure("rs")?))
+}
+
+/// The card view as the library generates it, on one strip at tt, against the card's body drift
+/// worked out here from the kit's coefficients
+#[test]
+fn generated_card_view_follows_the_body_drift_about_tnom() {
+    let card = card();
+    let include = body::include(&card, View::Card);
+
+    // Take the body's coefficients as the kit writes them
+    let (offset, slope, rs_name) = tc1_terms(&card.body.tc1);
+    let number = |what: &str, text: &str| -> f64 {
+        text.trim()
+            .parse()
+            .unwrap_or_else(|_| panic!("body {what} = {text} is no number"))
+    };
+    let tc2 = number("tc2", &card.body.tc2);
+    let tnom = number("tnom", &card.body.tnom);
+    println!("kit body: tc1 = {offset:e} {slope:+e} * {rs_name}, tc2 = {tc2:e}, tnom = {tnom}");
+
+    // Run the card view at -40, tnom and 85 C, and the kit alone at tnom, on their own threads
+    let root = common::scratch("body_generated_card");
+    let temperatures = [-40.0, tnom, 85.0];
+    let (card_runs, kit) = std::thread::scope(|scope| {
+        let runs: Vec<_> = temperatures
+            .iter()
+            .map(|&temp| {
+                let dir = root.join(format!("card_{temp}"));
+                let (include, rs_name) = (&include, &rs_name);
+                scope.spawn(move || generated_run(&dir, Some(include), rs_name, temp))
+            })
+            .collect();
+        let kit = generated_run(&root.join(format!("kit_{tnom}")), None, &rs_name, tnom);
+        let runs: Vec<(f64, f64)> = runs
+            .into_iter()
+            .map(|r| r.join().expect("a run").unwrap_or_else(|e| panic!("card view: {e}")))
+            .collect();
+        (runs, kit.unwrap_or_else(|e| panic!("kit alone: {e}")))
+    });
+    let ((reference, rs), (kit_ohm, _)) = (card_runs[1], kit);
+    let tc1 = offset + slope * rs;
+    let drift = |temp: f64| 1.0 + tc1 * (temp - tnom) + tc2 * (temp - tnom).powi(2);
+    println!("rs {rs} ohm/sq at tt, body tc1 {tc1:.4e} per K");
+
+    // Hold the card view at tnom to the kit alone. A tnom moved by a few degrees scales every
+    // temperature alike and leaves the ratios below within their limit, so only this sees it.
+    let mut failed = Vec::new();
+    let at_tnom = reference / kit_ohm;
+    println!(
+        "{tnom} C: card view {reference:.3} ohm, kit alone {kit_ohm:.3} ohm, {:+.4} %",
+        100.0 * (at_tnom - 1.0)
+    );
+    failed.extend(
+        within(at_tnom, drift(tnom), TNOM_LIMIT)
+            .err()
+            .map(|e| format!("R({tnom}) over the kit's: {e}")),
+    );
+
+    // Drift of the card view against the card's body
+    for (&temp, &(ohm, _)) in temperatures.iter().zip(&card_runs).filter(|(t, _)| **t != tnom) {
+        let ratio = ohm / reference;
+        let expected = drift(temp) / drift(tnom);
+        println!(
+            "{temp} C: {ohm:.3} ohm, R({temp})/R({tnom}) {ratio:.6}, card {expected:.6}, {:+.4} %",
+            100.0 * (ratio / expected - 1.0)
+        );
+        failed.extend(
+            within(ratio, expected, CARD_LIMIT)
+                .err()
+                .map(|e| format!("R({temp})/R({tnom}): {e}")),
+        );
+    }
+    assert!(failed.is_empty(), "{failed:#?}");
+}

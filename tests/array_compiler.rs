@@ -75,11 +75,21 @@ fn ratio_one_eight_and_a_quarter_compiles_to_four_thirty_two_and_five_units() {
     assert_eq!(counts, vec![4, 32, 5]);
 }
 
-/// The coverage table's header and rows
+/// The coverage table's header and rows, each row's fields by column name
 struct Table {
     margin: f64,
     form: String,
-    rows: Vec<Vec<String>>,
+    levels: Vec<f64>,
+    rows: Vec<std::collections::BTreeMap<String, String>>,
+}
+
+impl Table {
+    fn number(row: &std::collections::BTreeMap<String, String>, column: &str) -> f64 {
+        row.get(column)
+            .unwrap_or_else(|| panic!("no column {column}"))
+            .parse()
+            .unwrap_or_else(|_| panic!("column {column} is not a number: {row:?}"))
+    }
 }
 
 fn read_table(text: &str) -> Table {
@@ -93,14 +103,21 @@ fn read_table(text: &str) -> Table {
             .to_string()
     };
     let margin = field("margin ").split_whitespace().next().unwrap().parse().unwrap();
+    let levels = field("levels ").split_whitespace().map(|v| v.parse().unwrap()).collect();
+    let columns: Vec<String> = text.lines().nth(2).expect("a column line").split('\t').map(str::to_string).collect();
     let rows = text
         .lines()
         .skip(3)
-        .map(|l| l.split('\t').map(str::to_string).collect())
+        .map(|l| {
+            let fields: Vec<&str> = l.split('\t').collect();
+            assert_eq!(fields.len(), columns.len(), "a row of {} fields: {l}", columns.len());
+            columns.iter().cloned().zip(fields.iter().map(|f| f.to_string())).collect()
+        })
         .collect();
     Table {
         margin,
         form: field("form "),
+        levels,
         rows,
     }
 }
@@ -120,7 +137,7 @@ fn c1_trim_covers_the_union_with_its_printed_margin() {
     let worst = table
         .rows
         .iter()
-        .map(|r| r[9].parse::<f64>().unwrap().abs())
+        .map(|r| Table::number(r, "error").abs())
         .fold(0.0, f64::max);
     println!("worst picked error {worst:.4}, margin {:.4}", table.margin);
     assert!(worst <= TOLERANCE - table.margin + 1e-4);
@@ -128,6 +145,52 @@ fn c1_trim_covers_the_union_with_its_printed_margin() {
     // The levels come out near equal-ratio levels about 0.69, 0.85, 1.06 and 1.32
     for (level, near) in trim.design.levels.iter().zip([0.69, 0.85, 1.06, 1.32]) {
         assert!((level - near).abs() < 0.04, "level {level} against {near}");
+    }
+}
+
+#[test]
+fn every_coverage_row_gives_the_values_of_its_levels_and_the_code_picked() {
+    for name in compiled_names() {
+        let compiled = compile("coverage", &name);
+        let (Some(trim), Some(text)) = (compiled.trim.as_ref(), compiled.coverage.as_ref()) else {
+            println!("{name}: untrimmed, no coverage");
+            continue;
+        };
+        let table = read_table(text);
+        assert_eq!(table.rows.len(), trim.points.len(), "{name}: a row for every point");
+        for (level, printed) in trim.design.levels.iter().zip(&table.levels) {
+            assert!((level - printed).abs() < 1e-4, "{name}: level {level} printed {printed}");
+        }
+
+        // Every row names its point and overhead, and its codes are the point's values
+        let desc = array::read(&description(&name)).unwrap();
+        let named = match desc.trim.as_ref().unwrap().overhead {
+            array::OverheadEntry::Range(_) => vec!["least", "greatest"],
+            array::OverheadEntry::File(_) => vec!["table"],
+        };
+        for (row, point) in table.rows.iter().zip(&trim.points) {
+            assert_eq!(row["corner"], point.corner);
+            assert_eq!(row["view"], point.view);
+            assert_eq!(row["netlist"], point.netlist);
+            assert_eq!(row["overhead"], point.overhead_name);
+            assert!(named.contains(&row["overhead"].as_str()), "{name}: overhead {}", row["overhead"]);
+            let values = point.values(&trim.design.levels);
+            let printed: Vec<f64> = (0..4).map(|k| Table::number(row, &format!("code{k}"))).collect();
+            for k in 0..4 {
+                assert!((values[k] - printed[k]).abs() < 1e-5, "{name}: code{k} prints {} for {}", printed[k], values[k]);
+            }
+
+            // The code column is the code nearest one, and the error its distance
+            let nearest = (0..4).min_by(|&a, &b| (printed[a] - 1.0).abs().total_cmp(&(printed[b] - 1.0).abs())).unwrap();
+            let code = Table::number(row, "code") as usize;
+            assert_eq!(code, nearest, "{name}: code {code} printed where {nearest} is nearest: {row:?}");
+            assert!((Table::number(row, "error") - (printed[code] - 1.0)).abs() < 1e-5, "{name}: error of {row:?}");
+        }
+        for overhead in &named {
+            let count = table.rows.iter().filter(|r| r["overhead"] == *overhead).count();
+            println!("{name}: {count} rows with the {overhead} overhead");
+            assert_eq!(count * named.len(), table.rows.len(), "{name}: every point with each overhead");
+        }
     }
 }
 
@@ -239,23 +302,24 @@ fn the_time_constant_of_every_code_agrees_with_the_coverage_table() {
 }
 
 #[test]
-fn the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column() {
+fn the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_column() {
     let compiled = c1();
     let trim = compiled.trim.as_ref().unwrap();
     let rin = compile("extracted", "rin_pair");
     let run = common::scratch("array_extracted");
     let views = run.join("views");
     array::write(compiled, &views).unwrap();
+    array::write(&rin, &views).unwrap();
     let extracted = common::extract("c1_trim", &views);
+    let rin_extracted = common::extract("rin_pair", &views);
     let corner = corners().into_iter().find(|c| c.name == "tt").unwrap();
-    let rin_netlist = rin.built.netlist.to_spice();
     let schematic = taus(
         &run.join("schematic"),
         &corner,
         View::Ngspice,
-        &format!("{rin_netlist}{}", compiled.built.netlist.to_spice()),
+        &format!("{}{}", rin.built.netlist.to_spice(), compiled.built.netlist.to_spice()),
     );
-    let layout = taus(&run.join("extracted"), &corner, View::Ngspice, &format!("{rin_netlist}{extracted}"));
+    let layout = taus(&run.join("extracted"), &corner, View::Ngspice, &format!("{rin_extracted}{extracted}"));
     let point = |netlist: &str| {
         trim.points
             .iter()
@@ -265,12 +329,16 @@ fn the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column() {
     };
     let (sch, ext) = (point("schematic"), point("extracted"));
     for k in 0..4 {
-        let simulated = layout[k] / schematic[k];
-        let predicted = ext[k] / sch[k];
+        let simulated = layout[k] / schematic[k] - 1.0;
+        let predicted = ext[k] / sch[k] - 1.0;
+        let off = (predicted - simulated) / simulated;
         println!(
-            "code {k}: extracted over schematic {simulated:.4} simulated, {predicted:.4} in the coverage table"
+            "code {k}: extracted over schematic {:+.3} % simulated, {:+.3} % in the coverage table ({:+.1} % of the excess)",
+            simulated * 100.0,
+            predicted * 100.0,
+            off * 100.0
         );
-        assert!((simulated - predicted).abs() <= 0.01);
+        assert!(off.abs() <= 0.2);
     }
 }
 
@@ -316,4 +384,16 @@ fn a_missing_garbled_or_refused_description_fails_and_writes_no_view() {
         assert!(stderr.contains(says), "{case}: {stderr}");
         assert_eq!(written, 0, "{case} wrote views");
     }
+}
+
+#[test]
+fn a_compiled_mim_cell_without_its_hold_pin_is_refused() {
+    let compiled = compile("hold", "cap_trim_small");
+    let built = &compiled.built;
+    terac::layout::lef::check_ports(&built.layout, &built.netlist.ports).expect("the compiled cell's ports are drawn");
+    let mut layout = built.layout.clone();
+    layout.pins.retain(|p| p.net != "hold");
+    let refused = terac::layout::lef::check_ports(&layout, &built.netlist.ports).expect_err("a cell without its hold pin");
+    println!("{refused}");
+    assert!(refused.to_string().contains("port hold is not both drawn and netlisted"));
 }

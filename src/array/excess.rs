@@ -134,47 +134,81 @@ impl Network {
         self.elements.push((a, b, ohm));
     }
 
-    /// Resistance between two nodes, by elimination on the conductance matrix with `b` at ground;
-    /// None where they are not joined
     fn between(&self, a: usize, b: usize) -> Option<f64> {
-        let n = self.nodes;
-        let mut g = vec![vec![0.0; n]; n];
-        for &(i, j, r) in &self.elements {
-            let y = 1.0 / r.max(1e-9);
-            g[i][i] += y;
-            g[j][j] += y;
-            g[i][j] -= y;
-            g[j][i] -= y;
-        }
-        let keep: Vec<usize> = (0..n).filter(|&k| k != b).collect();
-        let mut m: Vec<Vec<f64>> = keep.iter().map(|&i| keep.iter().map(|&j| g[i][j]).collect()).collect();
-        let mut rhs: Vec<f64> = keep.iter().map(|&i| if i == a { 1.0 } else { 0.0 }).collect();
-        let size = keep.len();
-        for col in 0..size {
-            let pivot = (col..size).max_by(|&x, &y| m[x][col].abs().total_cmp(&m[y][col].abs()))?;
-            if m[pivot][col].abs() < 1e-15 {
-                return None;
-            }
-            m.swap(col, pivot);
-            rhs.swap(col, pivot);
-            for row in col + 1..size {
-                let f = m[row][col] / m[col][col];
-                if f != 0.0 {
-                    for k in col..size {
-                        m[row][k] -= f * m[col][k];
-                    }
-                    rhs[row] -= f * rhs[col];
-                }
-            }
-        }
-        let mut v = vec![0.0; size];
-        for row in (0..size).rev() {
-            let tail: f64 = (row + 1..size).map(|k| m[row][k] * v[k]).sum();
-            v[row] = (rhs[row] - tail) / m[row][row];
-        }
-        let at = keep.iter().position(|&k| k == a)?;
-        Some(v[at])
+        resistance_between(self.nodes, &self.elements, a, b)
     }
+}
+
+/// Resistance between nodes `a` and `b` of a network of `nodes` nodes and resistors (node,
+/// node, ohm), by elimination on the conductance matrix with `b` at ground; None where a node
+/// is out of range, a resistance is not positive, or the two nodes are not joined
+pub fn resistance_between(nodes: usize, elements: &[(usize, usize, f64)], a: usize, b: usize) -> Option<f64> {
+    if a >= nodes || b >= nodes || a == b || elements.iter().any(|&(i, j, r)| i >= nodes || j >= nodes || !(r > 0.0 && r.is_finite())) {
+        return None;
+    }
+
+    // Keep the nodes joined to a, which must include b
+    let mut joined = vec![false; nodes];
+    joined[a] = true;
+    let mut grew = true;
+    while grew {
+        grew = false;
+        for &(i, j, _) in elements {
+            if joined[i] != joined[j] {
+                joined[i] = true;
+                joined[j] = true;
+                grew = true;
+            }
+        }
+    }
+    if !joined[b] {
+        return None;
+    }
+    let keep: Vec<usize> = (0..nodes).filter(|&k| joined[k] && k != b).collect();
+    let index = |node: usize| keep.iter().position(|&k| k == node);
+    let size = keep.len();
+    let mut m = vec![vec![0.0; size]; size];
+    for &(i, j, r) in elements {
+        let y = 1.0 / r;
+        if let Some(p) = index(i) {
+            m[p][p] += y;
+        }
+        if let Some(q) = index(j) {
+            m[q][q] += y;
+        }
+        if let (Some(p), Some(q)) = (index(i), index(j)) {
+            m[p][q] -= y;
+            m[q][p] -= y;
+        }
+    }
+    let at = index(a)?;
+    let mut rhs = vec![0.0; size];
+    rhs[at] = 1.0;
+
+    // Forward elimination with partial pivoting, then back substitution
+    for col in 0..size {
+        let pivot = (col..size).max_by(|&x, &y| m[x][col].abs().total_cmp(&m[y][col].abs()))?;
+        if m[pivot][col].abs() < 1e-300 {
+            return None;
+        }
+        m.swap(col, pivot);
+        rhs.swap(col, pivot);
+        for row in col + 1..size {
+            let f = m[row][col] / m[col][col];
+            if f != 0.0 {
+                for k in col..size {
+                    m[row][k] -= f * m[col][k];
+                }
+                rhs[row] -= f * rhs[col];
+            }
+        }
+    }
+    let mut v = vec![0.0; size];
+    for row in (0..size).rev() {
+        let tail: f64 = (row + 1..size).map(|k| m[row][k] * v[k]).sum();
+        v[row] = (rhs[row] - tail) / m[row][row];
+    }
+    Some(v[at])
 }
 
 /// Element values of a compiled resistor array at one corner

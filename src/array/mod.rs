@@ -16,12 +16,12 @@ use std::path::Path;
 use crate::error::{Error, Result};
 use crate::tech::ResWidth;
 use crate::tech::corner::{self, Corner};
-use description::{Description, Kind, SpreadKind, overheads, refused, relative};
+use description::{overheads, refused, relative};
 use spread::{Includes, Measured, Probe, View};
 use trim::{Counts, Curve, Form, Point};
 
 pub use coverage::{coverage_path, coverage_table};
-pub use description::{UNIT_BUDGET, descriptions, read};
+pub use description::{Description, Kind, OverheadEntry, SpreadKind, TrimEntry, UNIT_BUDGET, descriptions, read};
 pub use trim::{Trim, misses};
 
 /// The elements a description's spread needs

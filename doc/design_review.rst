@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, rows 19 to 21 while the MOS primitives were built, and rows 22 to 27 while the array compiler was built: rows 22 to 26 carry the findings of the third review of the plan (Design review of the TERAC plan, third review and its second look, findings 14, 19, 20, 22 and 23), and row 27 was found in the compiler's own sign-off. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, rows 19 to 21 while the MOS primitives were built, and rows 22 to 27 while the array compiler was built: rows 22 to 26 carry the findings of the third review of the plan (Design review of the TERAC plan, third review and its second look, findings 14, 19, 20, 22 and 23), and row 27 was found in the compiler's own sign-off. Rows 28 and 29 come from a check of the compiled arrays after they landed: a second simulation of their coverage tables against `signoff extract`. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -133,7 +133,7 @@ Where the covering test is not written yet, the row says so and names the step o
      - The extracted netlists read every MiM unit about 5 % high, because Magic charges the met4 over the capm against the met3 below it. The trim bench runs both resistor views on the extracted netlist, so the excess takes ss_cold in the card view past code 0.
      - high
      - The top plate's met4 covers the capm only as a 0.405 µm strap over one column of via3 cuts, which takes cap_pair_2 from 4.96 % to 0.86 % over the schematic. The compiler predicts what remains from the drawn met4 over met3 and Magic's coefficients, and its levels cover the extracted points as well.
-     - ``tests/mim_array.rs`` (the overlap figures of one unit against a hand figure); ``tests/array_compiler.rs`` (``the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column``: the sign-off's extraction of c1_trim against the coverage table's extracted column within 1 % at every code).
+     - ``tests/mim_array.rs`` (the overlap figures of one unit against a hand figure); ``tests/array_compiler.rs`` (``the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_column``: the sign-off's extraction of c1_trim and rin_pair against the coverage table's extracted column within 20 % of the excess at every code) and ``tests/array_excess.rs`` (cap_trim_medium and a 1 : 3 array the same way).
    * - 25
      - Asking every point to lie within the tolerance less the margin (±10 %) lets four windows cover only 2.23 times, so c1_trim would be refused; and the bandwidth overhead grows as C1 shrinks (4.1 % at code 0 at ss_cold against 2.9 % at 20 pF), which a single overhead figure misses.
      - medium
@@ -149,3 +149,13 @@ Where the covering test is not written yet, the row says so and names the step o
      - medium
      - A second gate holds every left-out segment's top plate at the ``hold`` port, which the block ties to a fixed level; the arrays bench measures side against side at each code.
      - ``signoff run signoff/library.toml`` (the arrays bench at tt, ss_hot and ff_cold on the extracted compiled arrays).
+   * - 28
+     - A resistor array's coverage table gave extracted rows equal to its schematic rows. The netlists that ``signoff extract`` writes read higher at tt: res_trim_small +1.65 % at code 0 and +1.33 % at code 3, res_trim_medium +1.23 % and +1.27 %, nearly all of it Magic's charge at the strips' heads. c1_trim's extracted rows also left out the wiring of its partner RIN (+0.31 %). A resistor array with a thinner margin than the description's would then be accepted while its extracted netlist lay outside the tolerance at a corner.
+     - high
+     - The compiler predicts each side's extracted resistance at each code from the drawn cell: heads as Magic's extraction of the library's strip pairs charges them at each width, met2 jumpers, taps, channel tracks and vias from the tech file's sheet and contact resistance, and each closed gate's diffusion contacts in series with its nfet and pfet. For an ``rc`` spread the partner's strings enter c1_trim's extracted rows as well. Every compiled array kept its levels and counts; c1_trim keeps 0.57 points of margin.
+     - ``tests/array_excess.rs`` (``the_predicted_wiring_of_res_trim_small_and_medium_agrees_with_their_extraction``: within 20 % of the excess at every code, −10.3 % at worst; ``strip_heads_agree_with_a_fresh_extraction``: the head figures within 2 % of a fresh extraction); ``tests/array_compiler.rs`` (c1_trim with rin_pair, +4.5 % to +7.3 % of the excess); ``tests/array_codes.rs`` (every side of every trimmed resistor array at every code, corner and view against the coverage table on the schematic within 1 %, which a trim run backwards fails).
+   * - 29
+     - The MiM excess of every side was divided by the first side's unit count, so a side with more units had its excess multiplied: an array of ratio 1 : 3 predicted +1.83 % at every code where its extraction reads +0.84 % to +0.92 %.
+     - medium
+     - Each side's coupling is taken over that side's own units switched in, and the sides' figures are averaged.
+     - ``tests/array_excess.rs`` (``each_side_of_a_one_to_three_mim_array_takes_its_own_excess``: the compiled 1 : 3 case against its extraction within 20 % of the excess, +1.4 % to +6.1 %; ``the_mim_excess_takes_each_sides_coupling_over_its_own_units``: equal and unequal sides in both orders by hand).

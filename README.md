@@ -9,7 +9,7 @@ Two commands set up and check a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
-| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the chopper phases, the resistor noise floor and the sizing, the common-centroid test of every array in the library and of every compiled placement, the comparison of every MOS cell's layout with its netlist, the trim sizing, both views of the resistor body, and the compiler's second simulations (the time constant of every code of c1_trim, and its extraction by `signoff extract`, against the coverage table) |
+| `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the chopper phases, the resistor noise floor and the sizing, the common-centroid test of every array in the library and of every compiled placement, the comparison of every MOS cell's layout with its netlist, the trim sizing, both views of the resistor body, and the compiler's second simulations (the time constant of every code of c1_trim and the resistance of every side and code of each trimmed resistor array against the coverage table, and the extraction by `signoff extract` of c1_trim with rin_pair, cap_trim_medium, res_trim_small, res_trim_medium and a 1 : 3 MiM array against the coverage table's extracted rows) |
 
 `make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator (`tests/cases/strip_limits.toml`) and of the MOS generators (`tests/cases/mos_limits.toml`) into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 31 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever a generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 
@@ -187,30 +187,43 @@ sizes = "../sizing/sizes.toml"
 `terac array arrays/NAME.toml --out DIR` compiles one description, and `terac build` compiles every one in `arrays/` after the library cells. The compiler works in four steps:
 
 1. It converts the ratio into whole unit counts (1 : 8 : 1.25 gives 4, 32 and 5 units) and refuses a ratio that the budget cannot meet.
-2. It simulates one strip and one MiM unit at every corner in both views of the resistor body (as ngspice computes it, and with the model card's temperature coefficient), from the includes that `terac includes` (`make includes`) generates from the kit's model file into `benches/body_ngspice.inc` and `benches/body_card.inc`. Every corner, view and netlist (schematic, and extracted with the MiM excess predicted from the drawn met4 over met3 and Magic's coupling coefficients) is a point to cover, times the overhead at each level. It then picks the levels: two binary-weighted segments (levels base, base + b0, base + b1, base + b0 + b1, at most about 2.41 times at ±12 %) where they cover the points with the margin, else three segments switched in by a thermometer decoding of the code (at most about 2.62 times). The worst error counts every point at the code that the search picks and every join between neighbouring codes, so the whole range between the corners is covered. It rounds the levels to even unit counts that fill a grid of aspect 1.5 or less and keeps the counts with the least worst error. A description that neither form covers is refused with the spread asked, the spread each form reaches and the margin reached.
+2. It simulates one strip and one MiM unit at every corner in both views of the resistor body (as ngspice computes it, and with the model card's temperature coefficient), from the includes that `terac includes` (`make includes`) generates from the kit's model file into `benches/body_ngspice.inc` and `benches/body_card.inc`. Every corner, view and netlist (schematic, and extracted with the excess that the compiler predicts from the drawn wiring, see Extracted excess below) is a point to cover, times the overhead at each level. It then picks the levels: two binary-weighted segments (levels base, base + b0, base + b1, base + b0 + b1, at most about 2.41 times at ±12 %) where they cover the points with the margin, else three segments switched in by a thermometer decoding of the code (at most about 2.62 times). The worst error counts every point at the code that the search picks and every join between neighbouring codes, so the whole range between the corners is covered. It rounds the levels to even unit counts that fill a grid of aspect 1.5 or less and keeps the counts with the least worst error. A description that neither form covers is refused with the spread asked, the spread each form reaches and the margin reached.
 3. It places the units of every side's base and segments in common centroid: on a grid inside a dummy ring for a MiM array, in one row between end dummies for a strip array.
 4. It draws a row of trim gates (`tgate_trim`, an nfet_01v8_lvt beside a pfet_01v8_lvt) above the array, wires them through a channel of met3 tracks and met4 verticals, and writes the netlist, GDS, LEF and the coverage table `NAME.coverage.tsv` beside the netlist.
 
 A MiM array's gates sit on the top-plate side, which is the virtual ground in int1: each segment's top plate reaches its side's `SIDE_top` port through one gate while the code takes the segment in, and the `hold` port through a second gate while it does not, so no plate floats. The bottom plates of a side are joined to `SIDE_bot`. A resistor array's sides are strings of the base and the segments from `SIDE_p` to `SIDE_n`, with a gate across every segment that shorts it while the code leaves it out. The controls are `segK` and `segK_b`, asserted when segment K is part of the level; the block that uses the array decodes the 2-bit code into them (code 1 takes segment 1, code 2 segments 1 and 2, code 3 all three in thermometer form; bit 0 and bit 1 in binary form). `sub` is the guard rings and `vnw` the gates' n-wells.
 
-The coverage table gives, for every corner, view and netlist, the element factor, the predicted time constant over nominal at each code (overhead included), the code that the search picks and its error. The int1 benches read it, never a copy of its numbers. The first lines of the table of c1_trim, as `terac build` writes it:
+The coverage table gives, for every corner, view and netlist, the overhead that the row takes (`least` or `greatest` for a range, `table` for the overhead file), the element factor, the predicted time constant over nominal at each code (overhead and excess included), the code that the search picks and its error. The int1 benches read it, never a copy of its numbers. The first lines of the table of c1_trim, as `terac build` writes it:
 
 ```
 # form thermometer; tolerance 0.12; margin 0.0057 against 0.0050 asked; levels 0.6917 0.8646 1.0721 1.3488; units base 40 segments 10 12 16
-corner	view	netlist	factor	code0	code1	code2	code3	code	error
-tt	ngspice	schematic	0.99938	...
+corner	view	netlist	overhead	factor	code0	code1	code2	code3	code	error
+tt	ngspice	schematic	table	0.99938	0.72537	0.89913	1.10866	1.38822	1	-0.10087
+tt	ngspice	extracted	table	0.99938	0.73269	0.90821	1.11985	1.40224	1	-0.09179
 ```
 
-| Cell | Kind | Spread, corners | Sides × units at code 3 | Form | Levels |
-|---|---|---|---|---|---|
-| c1_trim | MiM 13 × 13 µm, 20 pF nominal | R·C with RIN, int1 (7 corners) | 2 × 78 | thermometer | 0.692, 0.865, 1.072, 1.349 |
-| cap_trim_small | MiM 6 × 6 µm, 0.8 pF | MiM, library (3 corners) | 2 × 12 | binary | 0.567, 0.756, 0.946, 1.135 |
-| cap_trim_medium | MiM 10 × 10 µm, 8 pF | MiM, library | 2 × 44 | binary | 0.876, 0.979, 1.030, 1.133 |
-| cap_trim_large | MiM 10 × 10 µm, 24 pF | MiM, library | 2 × 128 | binary | 0.893, 0.962, 1.030, 1.099 |
-| res_trim_small | strips 1.41 × 0.815 µm, 16 kΩ | res_xhigh_po, library | 2 × 14 | binary | 0.626, 0.783, 0.939, 1.096 |
-| res_trim_medium | strips 1.41 × 0.815 µm, 60 kΩ | res_xhigh_po, library | 2 × 54 | binary | 0.877, 0.960, 1.044, 1.127 |
-| res_trim_large | strips 1.41 × 0.815 µm, 200 kΩ | res_xhigh_po, library | 2 × 180 | binary | 0.902, 0.977, 1.052, 1.127 |
-| rin_pair | strips 1.41 × 3.35 µm, no trim | | 2 × 4 | | |
+### Extracted excess
+
+The extracted rows carry what `signoff extract` adds over the schematic, predicted from the drawn cell:
+
+- A MiM array's top-plate met4 over its own bottom-plate met3, area and edges, times the met4-to-met3 coefficients of the kit's Magic tech file, taken for each side over that side's own units switched in at each code. The figure is the extra capacitance between a side's top and bottom plates; the capacitance from one side's top plate to the other side's bottom plate is not part of it.
+- A resistor array's wiring at each code, solved as a network of each side's strings, heads, met2 jumpers, taps, channel tracks and closed trim gates. Met2, met3, met4 and every via are charged with the sheet and contact resistance of the Magic tech file over their drawn length and cut count. The heads are charged as Magic's extraction of the library's strip pairs gives them for each width (`tech::magic::strip_heads`: 10.57 Ω for a labelled head and 12.94 Ω for two heads joined by a jumper of no length at 1.41 µm), because Magic charges a joint less than two labelled heads and no sum of the tech file's figures gives both. A closed gate adds its diffusion contacts (185 Ω per n and 585 Ω per p cut, over the cuts of each column) in series with its nfet and its pfet, each at its simulated on-resistance.
+- For an `rc` spread, the partner resistor's own wiring: a pair of strings of its units in common centroid, as rin_pair is built, with both ends labelled.
+
+The test `strip_heads_agree_with_a_fresh_extraction` extracts the library's strip pairs again and holds the head figures within 2 %, and the tests of `tests/array_excess.rs` and `tests/array_compiler.rs` hold the predicted excess of res_trim_small, res_trim_medium, cap_trim_medium, a MiM array of ratio 1 : 3 and c1_trim with rin_pair to the extraction within 20 % of the excess at every code.
+
+| Cell | Kind | Spread, corners | Sides × units at code 3 | Form | Levels | Excess at tt, code 0 and 3: predicted, extracted |
+|---|---|---|---|---|---|---|
+| c1_trim | MiM 13 × 13 µm, 20 pF nominal | R·C with RIN, int1 (7 corners) | 2 × 78 | thermometer | 0.692, 0.865, 1.072, 1.349 | +1.010 % and +1.010 %; +0.941 % and +0.960 % (with rin_pair) |
+| cap_trim_small | MiM 6 × 6 µm, 0.8 pF | MiM, library (3 corners) | 2 × 12 | binary | 0.567, 0.756, 0.946, 1.135 | +1.562 % and +1.563 %; +1.562 % and +1.581 % (side a) |
+| cap_trim_medium | MiM 10 × 10 µm, 8 pF | MiM, library | 2 × 44 | binary | 0.876, 0.979, 1.030, 1.133 | +0.914 % and +0.914 %; +0.887 % and +0.900 % |
+| cap_trim_large | MiM 10 × 10 µm, 24 pF | MiM, library | 2 × 128 | binary | 0.893, 0.962, 1.030, 1.099 | +0.914 % and +0.914 %; +0.973 % and +0.963 % (side a) |
+| res_trim_small | strips 1.41 × 0.815 µm, 16 kΩ | res_xhigh_po, library | 2 × 14 | binary | 0.626, 0.783, 0.939, 1.096 | +1.484 % and +1.311 %; +1.654 % and +1.330 % |
+| res_trim_medium | strips 1.41 × 0.815 µm, 60 kΩ | res_xhigh_po, library | 2 × 54 | binary | 0.877, 0.960, 1.044, 1.127 | +1.190 % and +1.256 %; +1.231 % and +1.266 % |
+| res_trim_large | strips 1.41 × 0.815 µm, 200 kΩ | res_xhigh_po, library | 2 × 180 | binary | 0.902, 0.977, 1.052, 1.127 | +1.142 % and +1.247 %; +1.161 % and +1.259 % (side a) |
+| rin_pair | strips 1.41 × 3.35 µm, no trim | | 2 × 4 | | | +0.312 % as c1_trim's partner; +0.310 % (side a) |
+
+The excess is the extracted netlist over the schematic, less one, at tt as ngspice computes the body. The extracted figures of c1_trim, cap_trim_medium, res_trim_small and res_trim_medium come from the tests `the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_column`, `the_predicted_excess_of_cap_trim_medium_agrees_with_its_extraction` and `the_predicted_wiring_of_res_trim_small_and_medium_agrees_with_their_extraction` on the tree of commit a64b5ce (the mean of both sides). Those of cap_trim_small, cap_trim_large, res_trim_large and rin_pair come from the same kind of deck run by hand on `signoff extract`'s netlists of the same tree, side a only (`doc/library.md`, Extracted excess).
 
 The arrays bench of the library sign-off measures every compiled array side against side at code 0, and its post script `benches/compiled_arrays.sh` runs `benches/compiled_arrays.sp` for codes 1 to 3 on the same models and extracted cells, so that the bench's one operating point and one AC run do not also carry every code of every compiled array. Both decks hold the arrays at their common modes in int1 (1.1 V on a MiM array's top plates and hold port, 0.9 V on its bottom plates and on a resistor array's strings), where the gates conduct.
 
@@ -260,8 +273,8 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 
 | Folder | Contents |
 |---|---|
-| `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`), the design rules the generators respect, the corners of a limits file, the body includes and Magic's met4-to-met3 coupling |
-| `src/array/` | the array compiler: the spread runs, trim sizing, unit counts, the cell with its gates and channel, and the coverage table |
+| `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`), the design rules the generators respect, the corners of a limits file, the body includes, and Magic's met4-to-met3 coupling, sheet and contact resistance and charges at the strips' heads |
+| `src/array/` | the array compiler: the description reader, the spread runs, trim sizing, unit counts, the cell with its gates and channel, the extracted excess and the coverage table |
 | `src/sim.rs` | the ngspice runner and the sign-off's model includes for a corner |
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |

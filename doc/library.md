@@ -123,7 +123,7 @@ The arrays bench solves the extracted netlists with KLU (`.options klu`). With n
 
 ## Compiled arrays
 
-The compiled cells are described in `arrays/` and compiled by `terac build` (README, Compiled arrays). Their levels, forms and unit counts are those of the README's table, as `terac build` compiles them on the tree of commit d604e23.
+The compiled cells are described in `arrays/` and compiled by `terac build` (README, Compiled arrays). Their levels, forms and unit counts are those of the README's table, as `terac build` compiles them on the tree of commit d604e23 and again, unchanged, on that of commit a64b5ce, whose extracted rows carry the resistor wiring.
 
 ### Ratios
 
@@ -157,7 +157,42 @@ The test `the_time_constant_of_every_code_agrees_with_the_coverage_table` in `te
 | ss_cold | ngspice | 0.8976 (−0.06 %) | 1.1220 (−0.06 %) | 1.3912 (−0.06 %) | 1.7502 (−0.06 %) |
 | ss_cold | card | 1.0565 (−0.05 %) | 1.3206 (−0.05 %) | 1.6376 (−0.05 %) | 2.0602 (−0.05 %) |
 
-The values are τ over 400 ns. The test `the_extracted_c1_trim_agrees_with_the_coverage_tables_extracted_column` runs the same bench at tt in the ngspice view on c1_trim as `signoff extract` gives it. The extracted time constant over the schematic one read 1.0063, 1.0065, 1.0064 and 1.0065 at codes 0 to 3, against 1.0070 at every code in the coverage table, which predicts the excess from the drawn met4 over met3 and Magic's coefficients (the test asks 1 %). Before the hold gates, a segment that a code left out floated behind its open gate and coupled to its side through the channel's wiring, and the same test read up to 1.0119 (code 1).
+The values are τ over 400 ns. The test `the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_column` runs the same bench at tt in the ngspice view on c1_trim and rin_pair as `signoff extract` gives them (Extracted excess, below). Before the hold gates, a segment that a code left out floated behind its open gate and coupled to its side through the channel's wiring, and the bench then read up to +1.19 % at code 1 on c1_trim alone.
+
+### Extracted excess
+
+The coverage table's extracted rows carry the excess that the compiler predicts from the drawn cell (README, Extracted excess). Until commit 48e26d9 a resistor array's extracted rows equalled its schematic rows, c1_trim's left out the wiring of its partner RIN, and a MiM array divided every side's coupling by the first side's units, so a side with more units had its excess multiplied (design review, rows 28 and 29).
+
+Each figure below is the extracted netlist over the schematic, less one, at tt in the ngspice view of the body, on the tree of commit a64b5ce. The tests drive each side in turn: a resistor side takes 1 µA into its p port with its n port at 0.9 V, a MiM side takes 1 V AC at 125 kHz on its bottom plate (0.9 V) with its top plate held at 1.1 V and the other side's plates held, and c1_trim's p side sits with rin_pair's string a around an ideal integrator. The figures of res_trim_small, res_trim_medium, cap_trim_medium, the 1 : 3 case and c1_trim are the mean of both sides as the tests printed them; those of res_trim_large, cap_trim_small, cap_trim_large and rin_pair come from the same decks run by hand on their extraction, side a only.
+
+| Cell | Predicted, codes 0 to 3 (%) | Extracted, codes 0 to 3 (%) | Off, in parts of the excess |
+|---|---|---|---|
+| res_trim_small | +1.484, +1.431, +1.352, +1.311 | +1.654, +1.513, +1.423, +1.330 | −10.3 % to −1.5 % |
+| res_trim_medium | +1.190, +1.227, +1.223, +1.256 | +1.231, +1.252, +1.246, +1.266 | −3.3 % to −0.8 % |
+| res_trim_large | +1.142, +1.204, +1.195, +1.247 | +1.161, +1.219, +1.210, +1.259 | −1.6 % to −1.0 % |
+| cap_trim_small | +1.562, +1.563, +1.563, +1.563 | +1.562, +1.572, +1.577, +1.581 | −1.1 % to 0 % |
+| cap_trim_medium | +0.914 at every code | +0.887, +0.911, +0.879, +0.900 | +0.3 % to +3.9 % |
+| cap_trim_large | +0.914 at every code | +0.973, +0.966, +0.968, +0.963 | −6.1 % to −5.1 % |
+| ratio 1 : 3 (`tests/cases/array/ratio_of_one_and_three.toml`) | +0.914 at every code | +0.861, +0.869, +0.901, +0.899 | +1.4 % to +6.1 % |
+| c1_trim with rin_pair | +1.010 at every code | +0.941, +0.966, +0.956, +0.960 | +4.5 % to +7.3 % |
+| rin_pair, as c1_trim's partner | +0.312 | +0.310 | +0.6 % |
+
+The tests allow 20 % of the excess. With every side's coupling divided by the first side's units, the 1 : 3 case predicted +1.83 % at every code.
+
+The resistor figure is mostly heads. At 1.41 µm Magic's extraction charges 10.57 Ω from a port label on a head's pad to the body, and 12.94 Ω for two heads joined by a met2 jumper of no length, less than two labelled heads, and no sum of the tech file's sheet and contact figures gives both. The compiler therefore takes both head figures from `signoff extract` of the library's strip pairs at each width, and `strip_heads_agree_with_a_fresh_extraction` holds them there within 2 %:
+
+| Width (µm) | Labelled head (Ω) | Joint of no length (Ω) | Cell |
+|---|---|---|---|
+| 0.35 | 16.571 | 43.604 | res_pair_0p35 |
+| 0.69 | 21.574 | 28.478 | res_pair_0p69 |
+| 1.41 | 10.574 | 12.935 | res_ab_5k |
+| 2.85 | 5.236 | 6.227 | res_pair_2p85 |
+| 5.73 | 2.605 | 3.120 | res_pair_5p73 |
+
+The rest of the resistor wiring (met2 jumpers, taps, channel tracks and the gates' diffusion contacts) is charged from the tech file. The prediction is lowest where the gates carry most of the current, at code 0 of res_trim_small (−10 % of the excess): it gives a closed trim gate 11 Ω for its contacts at tt, where the extracted tgate_trim reads 17.6 Ω over its schematic at 0.9 V, the rest being its li1 and metal. Nothing in the prediction is fitted to the compiled arrays themselves.
+
+The MiM figure is the capacitance between one side's top and bottom plates. Each top plate also couples to the other side's bottom plate: 0.40 % to 0.52 % of the side in cap_trim_small, 0.26 % to 0.30 % in cap_trim_medium, 0.32 % to 0.37 % in cap_trim_large and 0.08 % to 0.12 % in c1_trim at tt (side a, from the same runs). In int1 the two bottom plates move in opposite senses, so that coupling takes away from C1; the compiler does not predict it.
+
 
 ### The two views of the body
 

@@ -400,3 +400,75 @@ fn strip_heads_agree_with_a_fresh_extraction() {
         assert!((joint / heads.joint - 1.0).abs() < 0.02, "{name}: joint");
     }
 }
+
+/// A small channel of one side with two binary segments: each joint's taps, the gates' pins
+fn small_channel() -> terac::array::cell::Channel {
+    use terac::array::route::ChannelNet;
+    let net = |name: &str, below: Vec<i64>, above: Vec<i64>| ChannelNet {
+        name: name.into(),
+        below,
+        above,
+    };
+    terac::array::cell::Channel {
+        nets: vec![
+            net("a_j1", vec![0, 3000], vec![1500]),
+            net("a_j2", vec![6000, 9000], vec![4500, 7500]),
+            net("a_n", vec![12000], vec![10500]),
+        ],
+        gates: vec![(1500, 4500), (7500, 10500)],
+        left: -5000,
+        bottom: 10000,
+        top: 30000,
+    }
+}
+
+#[test]
+fn the_wiring_of_a_side_is_refused_when_its_channel_lacks_a_joint_or_a_pin() {
+    let device = |name: &str, key: char, units: usize| terac::primitives::UnitDevice {
+        name: name.into(),
+        key,
+        units,
+    };
+    let array = terac::primitives::res_strip::StripArray::new(
+        "wiring",
+        1.41,
+        0.815,
+        vec![device("a_base", 'A', 2), device("a_s1", 'B', 1), device("a_s2", 'C', 1)],
+        "ABCA",
+    )
+    .unwrap();
+    let sheet = terac::tech::magic::kit_resistance().unwrap();
+    let values = excess::CornerValues {
+        r_unit: 1250.0,
+        ron: 200.0,
+        gate_extra: 10.0,
+    };
+    let wiring = |channel: &terac::array::cell::Channel| -> Result<[f64; 4], String> {
+        excess::Wiring {
+            array: &array,
+            channel,
+            form: Form::Binary,
+            sides: vec!["a".into()],
+            sheet,
+        }
+        .excess(&values)
+        .map_err(|e| e.to_string())
+    };
+
+    // The whole channel gives a positive excess at every code
+    let good = wiring(&small_channel()).unwrap();
+    println!("excess at codes 0 to 3: {good:?}");
+    assert!(good.iter().all(|e| *e > 0.0 && *e < 0.1));
+
+    // A joint that is not in the channel, and a gate pin off its track
+    let mut without = small_channel();
+    without.nets.remove(1);
+    let refused = wiring(&without).unwrap_err();
+    println!("without a_j2: {refused}");
+    assert!(refused.contains("no net a_j2"), "{refused}");
+    let mut moved = small_channel();
+    moved.gates[0].1 += 5;
+    let refused = wiring(&moved).unwrap_err();
+    println!("pin moved: {refused}");
+    assert!(refused.contains("tap or pin at x = 4505 nm on joint 2"), "{refused}");
+}

@@ -213,7 +213,7 @@ pub fn resistance_between(nodes: usize, elements: &[(usize, usize, f64)], a: usi
 
 /// Element values of a compiled resistor array at one corner
 #[derive(Debug, Clone, Copy)]
-pub struct Corner {
+pub struct CornerValues {
     /// One strip of the array, in ohm
     pub r_unit: f64,
     /// The trim gate's on-resistance as simulated, in ohm
@@ -265,7 +265,7 @@ impl Wiring<'_> {
     }
 
     /// Resistance of one side at a code with the wiring, and as the schematic gives it
-    pub fn side(&self, side: usize, code: usize, at: &Corner) -> Result<(f64, f64)> {
+    pub fn side(&self, side: usize, code: usize, at: &CornerValues) -> Result<(f64, f64)> {
         let heads = strip_heads(self.array.width);
         let head = heads.joint / 2.0;
         let segments = self.form.segments();
@@ -298,8 +298,13 @@ impl Wiring<'_> {
             }
             joints.push((index, nodes));
         }
-        let on_track = |joints: &[(usize, Vec<(i64, usize)>)], k: usize, x: i64| -> usize {
-            joints[k - 1].1.iter().find(|(at, _)| *at == x).map(|(_, n)| *n).expect("a node at every tap and pin")
+        let on_track = |joints: &[(usize, Vec<(i64, usize)>)], k: usize, x: i64| -> Result<usize> {
+            joints[k - 1]
+                .1
+                .iter()
+                .find(|(at, _)| *at == x)
+                .map(|(_, n)| *n)
+                .ok_or_else(|| missing(format!("tap or pin at x = {x} nm on joint {k}")))
         };
 
         // Strings: the base from the labelled p head, each segment between its two taps
@@ -314,13 +319,13 @@ impl Wiring<'_> {
         let base = self.device(side, 0);
         let end = net.node();
         net.add(p, end, heads.labelled + strings(base) + string_wiring(self.array, base, &self.sheet) + head);
-        net.add(end, on_track(&joints, 1, tap_x(1, 0)?), self.tap(joints[0].0));
+        net.add(end, on_track(&joints, 1, tap_x(1, 0)?)?, self.tap(joints[0].0));
         for k in 1..=segments {
             let d = self.device(side, k);
             let (start, stop) = (net.node(), net.node());
-            net.add(on_track(&joints, k, tap_x(k, 1)?), start, self.tap(joints[k - 1].0));
+            net.add(on_track(&joints, k, tap_x(k, 1)?)?, start, self.tap(joints[k - 1].0));
             net.add(start, stop, head + strings(d) + string_wiring(self.array, d, &self.sheet) + head);
-            net.add(stop, on_track(&joints, k + 1, tap_x(k + 1, 0)?), self.tap(joints[k].0));
+            net.add(stop, on_track(&joints, k + 1, tap_x(k + 1, 0)?)?, self.tap(joints[k].0));
         }
 
         // Gates across the segments that the code leaves out
@@ -338,9 +343,9 @@ impl Wiring<'_> {
                 .get((k - 1) * self.sides.len() + side)
                 .ok_or_else(|| missing(format!("gate of segment {k}")))?;
             let ohm = self.landing(joints[k - 1].0) + at.ron + at.gate_extra + self.landing(joints[k].0);
-            net.add(on_track(&joints, k, xa), on_track(&joints, k + 1, xb), ohm);
+            net.add(on_track(&joints, k, xa)?, on_track(&joints, k + 1, xb)?, ohm);
         }
-        let n = on_track(&joints, segments + 1, self.channel.left);
+        let n = on_track(&joints, segments + 1, self.channel.left)?;
         let extracted = net
             .between(p, n)
             .ok_or_else(|| Error::Trim { why: "the side's wiring does not join its ports".into() })?;
@@ -354,7 +359,7 @@ impl Wiring<'_> {
     }
 
     /// Relative excess of the wiring at each code, the sides' mean
-    pub fn excess(&self, at: &Corner) -> Result<[f64; 4]> {
+    pub fn excess(&self, at: &CornerValues) -> Result<[f64; 4]> {
         let mut out = [0.0; 4];
         for (code, value) in out.iter_mut().enumerate() {
             let mut sum = 0.0;

@@ -337,7 +337,7 @@ pub fn compile(path: &Path, includes: &Includes, run: &Path) -> Result<Compiled>
                         sides: desc.device_names(),
                         sheet,
                     }
-                    .excess(&excess::Corner {
+                    .excess(&excess::CornerValues {
                         r_unit: r,
                         ron,
                         gate_extra: excess::gate_extra(ron_n, ron_p, contacts),

@@ -180,7 +180,7 @@ fn every_code_of_every_trimmed_resistor_array_agrees_with_its_coverage() {
                         sim::figure(log, &format!("r_{side}_{code}")).unwrap_or_else(|e| panic!("{name}: {e}"));
                     let error = simulated / predicted - 1.0;
                     shown.push(format!("{side} {:.3} ({:+.2} %)", simulated / 1e3, 100.0 * error));
-                    if !(error.abs() <= AGREEMENT) {
+                    if error.abs() > AGREEMENT || error.is_nan() {
                         failed.push(format!(
                             "{name} {} {} side {side} code {code}: {simulated:.1} ohm against {predicted:.1} ohm",
                             corner.name,

@@ -328,6 +328,7 @@ fn the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_c
             .values(&trim.design.levels)
     };
     let (sch, ext) = (point("schematic"), point("extracted"));
+    let mut misses = Vec::new();
     for k in 0..4 {
         let simulated = layout[k] / schematic[k] - 1.0;
         let predicted = ext[k] / sch[k] - 1.0;
@@ -338,8 +339,11 @@ fn the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_c
             predicted * 100.0,
             off * 100.0
         );
-        assert!(off.abs() <= 0.2);
+        if off.abs() > 0.2 || off.is_nan() {
+            misses.push(format!("code {k}: {:+.1} % of the excess", off * 100.0));
+        }
     }
+    assert!(misses.is_empty(), "predicted excess off by more than 20 % of the extraction's: {misses:?}");
 }
 
 /// Run terac array on a case and return (success, stderr, files written)

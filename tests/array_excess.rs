@@ -192,7 +192,7 @@ fn judge(name: &str, schematic: &[[f64; 4]], extracted: &[[f64; 4]], predicted: 
             predicted[code] * 100.0,
             off * 100.0
         );
-        if !(off.abs() <= AGREEMENT) {
+        if off.abs() > AGREEMENT || off.is_nan() {
             misses.push(format!("{name} code {code}: predicted {:+.3} %, extracted {:+.3} %", predicted[code] * 100.0, mean * 100.0));
         }
     }
@@ -241,8 +241,8 @@ fn each_side_of_a_one_to_three_mim_array_takes_its_own_excess() {
     let ext = capacitances(&dir.join("extracted"), schematic, &extracted, form);
 
     // The sides hold one and three times the units at every code
-    for code in 0..4 {
-        let ratio = sch[1][code] / sch[0][code];
+    for (code, (a, b)) in sch[0].iter().zip(&sch[1]).enumerate() {
+        let ratio = b / a;
         println!("code {code}: side b over side a {ratio:.4} on the schematic");
         assert!((ratio - 3.0).abs() < 0.03, "code {code}: {ratio}");
     }

@@ -102,7 +102,7 @@ pub fn gate_contacts(gate: &Built, n_fingers: usize, p_fingers: usize, sheet: &R
             return 0.0;
         }
         let per_column = cols.values().sum::<usize>() as f64 / cols.len() as f64;
-        let (sources, drains) = ((fingers + 2) / 2, (fingers + 1) / 2);
+        let (sources, drains) = (fingers / 2 + 1, fingers.div_ceil(2));
         contact / per_column * (1.0 / sources as f64 + 1.0 / drains as f64)
     };
     (
@@ -193,13 +193,15 @@ pub fn resistance_between(nodes: usize, elements: &[(usize, usize, f64)], a: usi
         }
         m.swap(col, pivot);
         rhs.swap(col, pivot);
-        for row in col + 1..size {
-            let f = m[row][col] / m[col][col];
+        let (upper, lower) = m.split_at_mut(col + 1);
+        let pivot_row = &upper[col];
+        for (offset, row) in lower.iter_mut().enumerate() {
+            let f = row[col] / pivot_row[col];
             if f != 0.0 {
-                for k in col..size {
-                    m[row][k] -= f * m[col][k];
+                for (value, above) in row[col..].iter_mut().zip(&pivot_row[col..]) {
+                    *value -= f * above;
                 }
-                rhs[row] -= f * rhs[col];
+                rhs[col + 1 + offset] -= f * rhs[col];
             }
         }
     }

@@ -4,6 +4,7 @@ pub mod array;
 pub mod error;
 pub mod layout;
 pub mod library;
+pub mod linear;
 pub mod netlist;
 pub mod primitives;
 pub mod sim;

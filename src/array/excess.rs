@@ -7,6 +7,7 @@ use super::route::{WIRE, WIRE_PITCH, stack_cut_count};
 use super::trim::{Counts, Form};
 use crate::error::{Error, Result};
 use crate::layout::Rect;
+use crate::linear::{Complex, solve};
 use crate::primitives::Built;
 use crate::primitives::res_strip::StripArray;
 use crate::tech::magic::{Resistance, strip_heads};
@@ -165,52 +166,33 @@ pub fn resistance_between(nodes: usize, elements: &[(usize, usize, f64)], a: usi
         return None;
     }
     let keep: Vec<usize> = (0..nodes).filter(|&k| joined[k] && k != b).collect();
-    let index = |node: usize| keep.iter().position(|&k| k == node);
+    let mut row = vec![None; nodes];
+    for (r, &k) in keep.iter().enumerate() {
+        row[k] = Some(r);
+    }
+    let index = |node: usize| row[node];
     let size = keep.len();
-    let mut m = vec![vec![0.0; size]; size];
+    let mut m = vec![vec![Complex::ZERO; size]; size];
+    let mut stamp = |p: usize, q: usize, y: f64| m[p][q] = m[p][q] + Complex::new(y, 0.0);
     for &(i, j, r) in elements {
         let y = 1.0 / r;
         if let Some(p) = index(i) {
-            m[p][p] += y;
+            stamp(p, p, y);
         }
         if let Some(q) = index(j) {
-            m[q][q] += y;
+            stamp(q, q, y);
         }
         if let (Some(p), Some(q)) = (index(i), index(j)) {
-            m[p][q] -= y;
-            m[q][p] -= y;
+            stamp(p, q, -y);
+            stamp(q, p, -y);
         }
     }
-    let at = index(a)?;
-    let mut rhs = vec![0.0; size];
-    rhs[at] = 1.0;
 
-    // Forward elimination with partial pivoting, then back substitution
-    for col in 0..size {
-        let pivot = (col..size).max_by(|&x, &y| m[x][col].abs().total_cmp(&m[y][col].abs()))?;
-        if m[pivot][col].abs() < 1e-300 {
-            return None;
-        }
-        m.swap(col, pivot);
-        rhs.swap(col, pivot);
-        let (upper, lower) = m.split_at_mut(col + 1);
-        let pivot_row = &upper[col];
-        for (offset, row) in lower.iter_mut().enumerate() {
-            let f = row[col] / pivot_row[col];
-            if f != 0.0 {
-                for (value, above) in row[col..].iter_mut().zip(&pivot_row[col..]) {
-                    *value -= f * above;
-                }
-                rhs[col + 1 + offset] -= f * rhs[col];
-            }
-        }
-    }
-    let mut v = vec![0.0; size];
-    for row in (0..size).rev() {
-        let tail: f64 = (row + 1..size).map(|k| m[row][k] * v[k]).sum();
-        v[row] = (rhs[row] - tail) / m[row][row];
-    }
-    Some(v[at])
+    // Drive one ampere into a; its voltage is the resistance
+    let at = index(a)?;
+    let mut current = vec![Complex::ZERO; size];
+    current[at] = Complex::new(1.0, 0.0);
+    solve(m, current).map(|v| v[at].re)
 }
 
 /// Element values of a compiled resistor array at one corner

@@ -102,21 +102,15 @@ pub struct Resistance {
 /// extraction style's default variant; the file gives them in milliohm
 pub fn resistance(text: &str, shown: &str) -> Result<Resistance> {
     let default = default_extract(text, shown)?;
-    let sheet = |layer: &str, plane: &str| -> Result<f64> {
-        let key = format!("({layer})/{plane}");
-        one_value(&default, shown, &format!("resist {key}"), |w| match w {
-            ["resist", k, v] if *k == key => Some(v.to_string()),
+    let value = |keyword: &str, key: String| -> Result<f64> {
+        one_value(&default, shown, &format!("{keyword} {key}"), |w| match w {
+            [word, k, v] if *word == keyword && *k == key => Some(v.to_string()),
             _ => None,
         })
         .map(|v| v / 1000.0)
     };
-    let contact = |types: &str| -> Result<f64> {
-        one_value(&default, shown, &format!("contact {types}"), |w| match w {
-            ["contact", k, v] if *k == types => Some(v.to_string()),
-            _ => None,
-        })
-        .map(|v| v / 1000.0)
-    };
+    let sheet = |layer: &str, plane: &str| value("resist", format!("({layer})/{plane}"));
+    let contact = |types: &str| value("contact", types.to_string());
     Ok(Resistance {
         li1: sheet("allli", "locali")?,
         met1: sheet("allm1", "metal1")?,

@@ -81,14 +81,15 @@ pub fn solve(mut a: Vec<Vec<Complex>>, mut b: Vec<Complex>) -> Option<Vec<Comple
         }
         a.swap(col, pivot);
         b.swap(col, pivot);
-        for row in col + 1..n {
-            let factor = a[row][col] / a[col][col];
-            for k in col..n {
-                let sub = factor * a[col][k];
-                a[row][k] = a[row][k] - sub;
+        let (upper, lower) = a.split_at_mut(col + 1);
+        let pivot_row = &upper[col];
+        for (offset, row) in lower.iter_mut().enumerate() {
+            let factor = row[col] / pivot_row[col];
+            for (value, above) in row[col..].iter_mut().zip(&pivot_row[col..]) {
+                *value = *value - factor * *above;
             }
             let sub = factor * b[col];
-            b[row] = b[row] - sub;
+            b[col + 1 + offset] = b[col + 1 + offset] - sub;
         }
     }
     let mut x = vec![Complex::ZERO; n];

@@ -276,6 +276,7 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 | `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`), the design rules the generators respect, the corners of a limits file, the body includes, and Magic's met4-to-met3 coupling, sheet and contact resistance and charges at the strips' heads |
 | `src/array/` | the array compiler: the description reader, the spread runs, trim sizing, unit counts, the cell with its gates and channel, the extracted excess and the coverage table |
 | `src/sim.rs` | the ngspice runner and the sign-off's model includes for a corner |
+| `src/linear.rs` | dense linear systems, solved for the sizing's loop model and the compiler's wiring network |
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
 | `src/netlist/` | the SPICE netlister |
 | `src/primitives/` | the resistor strip array, the MiM unit array, the MOS finger rows with the transistor, matched pair and cross-coupled quad (`mos.rs`), the chopper quad, the transmission gate (`tgate.rs`), the placement module and the guard ring |

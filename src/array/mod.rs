@@ -188,11 +188,6 @@ pub fn grid(total: usize) -> Option<(usize, usize)> {
         .min_by_key(|&(cols, rows)| cols - rows)
 }
 
-/// Segments of each form, for the names of devices and controls
-pub fn segment_names(form: Form) -> Vec<String> {
-    (1..=form.segments()).map(|i| format!("s{i}")).collect()
-}
-
 /// The trim gate of a description, sized from its switch in the sizes file
 pub fn trim_gate(desc: &Description, path: &Path) -> Result<crate::primitives::tgate::TransGate> {
     let trim = desc.trim.as_ref().ok_or_else(|| refused(path, "the array has no trim"))?;

@@ -126,26 +126,25 @@ pub fn resistance(text: &str, shown: &str) -> Result<Resistance> {
     })
 }
 
-/// The kit's sheet and contact resistances
-pub fn kit_resistance() -> Result<Resistance> {
+/// Read the kit's tech file with one of the readers above
+fn from_kit<T>(reader: fn(&str, &str) -> Result<T>) -> Result<T> {
     let path = tech_file()?;
     let shown = path.display().to_string();
     let text = fs::read_to_string(&path).map_err(|e| Error::Io {
         path: shown.clone(),
         source: e,
     })?;
-    resistance(&text, &shown)
+    reader(&text, &shown)
+}
+
+/// The kit's sheet and contact resistances
+pub fn kit_resistance() -> Result<Resistance> {
+    from_kit(resistance)
 }
 
 /// The kit's met4-to-met3 coupling
 pub fn kit_met4_over_met3() -> Result<Coupling> {
-    let path = tech_file()?;
-    let shown = path.display().to_string();
-    let text = fs::read_to_string(&path).map_err(|e| Error::Io {
-        path: shown.clone(),
-        source: e,
-    })?;
-    met4_over_met3(&text, &shown)
+    from_kit(met4_over_met3)
 }
 
 /// What Magic's extraction charges at the heads of a res_xhigh_po strip, in ohm: from a port

@@ -396,10 +396,10 @@ impl StripArray {
 
     /// The li1 over one head of a strip whose poly starts at the origin
     fn head(&self, side: Side) -> Rect {
-        let (w, l) = (self.width.nm(), self.unit_length);
+        let (w, l, h) = (self.width.nm(), self.unit_length, self.head_height());
         match side {
-            Side::Bottom => Rect::new(0, 0, w, RES_HEAD + LI1_ENCLOSE_SLOT),
-            Side::Top => Rect::new(0, RES_HEAD + l - LI1_ENCLOSE_SLOT, w, 2 * RES_HEAD + l),
+            Side::Bottom => Rect::new(0, 0, w, h),
+            Side::Top => Rect::new(0, 2 * RES_HEAD + l - h, w, 2 * RES_HEAD + l),
         }
     }
 

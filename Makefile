@@ -4,14 +4,18 @@ CARGO ?= cargo
 TERAC := target/release/terac
 CONFIGS := signoff/library.toml
 
-.PHONY: all build signoff sweep test clean gmid size mos_bins
+.PHONY: all build check signoff sweep test clean gmid size mos_bins
 
-all: signoff
+all: check signoff
 
 # Every layout, netlist and LEF from source
 build:
 	$(CARGO) build --release --locked
 	$(TERAC) build
+
+# Guard rings and dummy rows of every built cell, read from its GDS
+check: build
+	$(TERAC) check build/gds/*.gds
 
 # Every sign-off configuration, each run whole
 signoff: build

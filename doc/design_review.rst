@@ -108,12 +108,12 @@ Where the covering test is not written yet, the row says so and names the step o
      - The input pair has 722 fingers per device. Two fingers that share a drain must belong to one device, so with sources at both ends of every row each device is made of two-finger units, 361 of them, and no full grid of 722 such units has both devices' mean positions on its centre in x and y (every factorisation leaves an odd coordinate sum for one axis).
      - medium
      - The quad is interleaved finger by finger: each row is ABBA repeated, whose single end fingers put a drain at each end of the row, and the rows alternate ABBA and BAAB. Every row then holds both devices equally and is symmetric in itself, so the input pair is 19 rows of ABBA × 19 with each device's mean position on the centre. The end dummies sit on drains, 20 on a's and 18 on b's across the 19 rows.
-     - ``tests/mos_cells.rs`` (the placement read from the layout is common-centroid, and a column moved is refused) and ``tests/mim_array.rs`` (the common-centroid test of every library array).
+     - ``tests/mos_cells.rs`` (the placement read from the layout is common-centroid, and a column moved is refused) and ``tests/mim_array.rs`` (the common-centroid test of every library array). ``terac check`` (``make check`` in ``.ci/run``) finds a finger whose gate is tied to the ring at each end of all 19 rows of ota_input_pair, and ``tests/layout_check.rs`` fails a row without its left or its right end dummy.
    * - 20
      - A quad of many rows inside one guard ring leaves the inner rows far from any tap: Magic's full rules reported LU.2 ("N-diff distance to P-tap must be < 15.0um") 1207 times on the input pair.
      - medium
      - A tap stripe runs between every two rows of a row set into the ring, with its implant and li1 merged with the ring's.
-     - ``signoff run signoff/library.toml`` (DRC of ota_input_pair and quad_nfet_12) and ``make sweep`` (the least quad).
+     - ``signoff run signoff/library.toml`` (DRC of ota_input_pair and quad_nfet_12) and ``make sweep`` (the least quad). ``terac check`` finds the 19 rows of ota_input_pair and the 2 rows of quad_nfet_12 inside one closed ring each, since the stripes carry no met1 and do not split the ring's space.
    * - 21
      - The extraction charges every diffusion contact (185 Ω for n, 585 Ω for p in Magic's tech file), which the schematic does not carry. At the densest contact pitch the contacts alone raise CHIN from 7.55 Ω to 8.13 Ω at tt (+7.7 %), and with its metal it reads 9.72 Ω, 29 % over the sizing's switch bench, where the project asks 10 %. At ss_cold, the corner that sized it, the extracted gate reads 60.96 Ω against 58.51 Ω (+4.2 %), inside its 65 Ω limit.
      - low

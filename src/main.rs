@@ -59,6 +59,13 @@ enum Command {
         #[arg(long, default_value = "build/size")]
         run: PathBuf,
     },
+    /// Check that every array and MOS row of a GDS has its own closed guard ring and its dummies;
+    /// exits 1 on a miss and 2 on a file that can't be checked
+    Check {
+        /// GDS files of one flat cell each
+        #[arg(required = true)]
+        gds: Vec<PathBuf>,
+    },
     /// Write the ngspice and card views of the res_xhigh_po body from the kit's model files
     Includes {
         /// Output folder
@@ -92,6 +99,10 @@ fn compile_one(description: &std::path::Path, out: &std::path::Path) -> terac::e
         None => println!("compiled {} ({} devices)", cell.layout.name, cell.netlist.devices.len()),
     }
     Ok(())
+}
+
+fn count(n: usize, one: &str, many: &str) -> String {
+    format!("{n} {}", if n == 1 { one } else { many })
 }
 
 fn main() -> ExitCode {
@@ -183,6 +194,35 @@ fn main() -> ExitCode {
                     ExitCode::FAILURE
                 }
             }
+        }
+        Command::Check { gds } => {
+            // Check every file before giving the verdict
+            let mut status = 0u8;
+            for path in &gds {
+                match terac::check::check_file(path) {
+                    Ok(report) if report.passed() => println!(
+                        "terac check: {}: pass ({} in {}; {}, {} and {})",
+                        report.cell,
+                        count(report.arrays.len(), "array or MOS row", "arrays and MOS rows"),
+                        count(report.closed_rings, "closed guard ring", "closed guard rings"),
+                        count(report.bodies, "resistor body", "resistor bodies"),
+                        count(report.units, "MiM unit", "MiM units"),
+                        count(report.fingers, "MOS finger", "MOS fingers"),
+                    ),
+                    Ok(report) => {
+                        for m in &report.misses {
+                            println!("terac check: {}: {m}", report.cell);
+                        }
+                        println!("terac check: {}: FAIL ({})", report.cell, count(report.misses.len(), "miss", "misses"));
+                        status = status.max(1);
+                    }
+                    Err(e) => {
+                        println!("terac check: {}: cannot be checked: {e}", path.display());
+                        status = 2;
+                    }
+                }
+            }
+            ExitCode::from(status)
         }
         Command::Includes { out } => {
             // Read the whole card before writing either view

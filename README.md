@@ -8,10 +8,10 @@ Two commands set up and check a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout, netlist and LEF from source (`terac build`) and runs `signoff run` on every sign-off configuration |
+| `make` | builds every layout, netlist and LEF from source (`terac build`), runs the guard-ring and dummy-row check on them (`terac check`) and runs `signoff run` on every sign-off configuration |
 | `make test` | runs the Rust tests, including the ngspice tests of the device values, the arrays bench, the chopper phases, the resistor noise floor and the sizing, the common-centroid test of every array in the library and of every compiled placement, the comparison of every MOS cell's layout with its netlist, the trim sizing, both views of the resistor body, and the compiler's second simulations (the time constant of every code of c1_trim and the resistance of every side and code of each trimmed resistor array against the coverage table, and the extraction by `signoff extract` of c1_trim with rin_pair, cap_trim_medium, res_trim_small, res_trim_medium and a 1 : 3 MiM array against the coverage table's extracted rows) |
 
-`make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator (`tests/cases/strip_limits.toml`) and of the MOS generators (`tests/cases/mos_limits.toml`) into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 31 s on two cores in the run that `doc/library.md` reports, and it is not part of `.ci/run`, so run it whenever a generator changes. `.ci/run` installs what the machine lacks, runs `make build`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
+`make build` writes only the views, into `build/gds/`, `build/spice/` and `build/lef/`. `make sweep` builds the limit cases of the strip array generator (`tests/cases/strip_limits.toml`) and of the MOS generators (`tests/cases/mos_limits.toml`) into `build/sweep/` and runs the kit's DRC, LVS, extraction and the LEF check on them (`signoff run --only drc,lvs,pex,lef`, which ends in SIGNOFF PARTIAL because it is a study, not a sign-off). It took 3 min 31 s on two cores in the run that Library figures reports, and it is not part of `.ci/run`, so run it whenever a generator changes. `make check` runs the guard-ring and dummy-row check on every built cell (Guard rings and dummies below). `.ci/run` installs what the machine lacks, runs `make build`, `make check`, `make test` and `signoff run signoff/library.toml`, and prints the open items of `signoff/pending`.
 
 ## Tools
 
@@ -85,12 +85,12 @@ The MiM cells:
 Each MiM device is a set of equal units in parallel, with the ports `NAME_top` (the capm top plate) and `NAME_bot` (the met3 bottom plate); `sub` is the guard ring, the substrate and the dummy units. The netlist names the top plate first. The layout of a MiM array is as follows:
 
 - The placement comes from the placement module (`src/primitives/placement.rs`), a grid of device indices. It fills the lower half of the grid along a snake and turns it by 180 degrees for the upper half, so each device's units lie in pairs about the centre and each device's mean position is the centre in x and in y. Two devices of equal count form a checkerboard.
-- Every unit, dummies included, is a capm over its own met3 plate, 0.6 µm larger on each side, with a column of via2 cuts down to a met2 bar in one margin. An active unit reaches its top plate through one column of via3 cuts under a met4 strap 0.405 µm wide along the capm edge that faces its channel, because Magic charges every µm² of met4 over the plate against the met3 below it, which silicon does not (see `doc/library.md`). A dummy keeps a met4 plate over the whole capm and ties it to its met3 plate with a row of via3 cuts.
+- Every unit, dummies included, is a capm over its own met3 plate, 0.6 µm larger on each side, with a column of via2 cuts down to a met2 bar in one margin. An active unit reaches its top plate through one column of via3 cuts under a met4 strap 0.405 µm wide along the capm edge that faces its channel, because Magic charges every µm² of met4 over the plate against the met3 below it, which silicon does not (see Library figures, section MiM arrays). A dummy keeps a met4 plate over the whole capm and ties it to its met3 plate with a row of via3 cuts.
 - Between columns runs a channel with one track for each device and plate that its two columns feed into it: met4 tracks for top plates and met2 tracks for bottom plates. A unit of an even-numbered device takes its top plate out to the right and its bottom plate out to the left; a unit of an odd-numbered device is the mirror image. In a checkerboard of two devices the wiring of b is the mirror image of a's about the vertical centre line. A stub that would cross a nearer track of its group passes under it (top plates on met3, bottom plates on met1). Every channel takes the width of the widest, so the grid stays regular. The generator refuses a placement whose channel would need a gap wider than 40 µm, naming the channel and its devices.
 - Top-plate tracks run up to one met3 trunk per device above the array, and bottom-plate tracks down to one met1 trunk per device below it. Each trunk has its pin at the left end for a and at the right end for b.
 - The dummies are joined by met2 along the top row and met4 along the bottom row and both side columns, and each dummy of the side columns is tied to the p-tap guard ring with met2 and a via.
 
-The sign-off extracts wiring resistance as well as capacitance (`parasitics = "rc"`), so the `ratio` row sees the wiring of each device. `doc/library.md` gives the figures of the last sign-off run.
+The sign-off extracts wiring resistance as well as capacitance (`parasitics = "rc"`), so the `ratio` row sees the wiring of each device. Library figures gives the figures of the last sign-off run.
 
 ### MOS cells
 
@@ -133,7 +133,7 @@ The body is `sub` for n devices (the p-tap ring and the substrate) and `vnw` for
 | quad_nfet_12 | cross-coupled quad | nfet_01v8 | 1 × 1 | 12 each | two rows of ABBA × 3 |
 | ota_input_pair | cross-coupled quad | nfet_01v8 | 5 × 4 | 722 each | 19 rows of ABBA × 19, the input pair of the OTA |
 | chop_small | chopper quad | nfet_01v8_lvt, pfet_01v8_lvt | 1 × 0.15, 1 × 0.35 | 2 n, 3 p per gate | |
-| chin, chfb, chvg, cha, chb | chopper quads of int1 | nfet_01v8_lvt, pfet_01v8_lvt | 5 × 0.15, 5 × 0.35 | as the switch table of `doc/sizing.md` | |
+| chin, chfb, chvg, cha, chb | chopper quads of int1 | nfet_01v8_lvt, pfet_01v8_lvt | 5 × 0.15, 5 × 0.35 | as the switch table of the sizing report | |
 | tgate_trim | transmission gate, the TRIM switch | nfet_01v8_lvt, pfet_01v8_lvt | 5 × 0.15, 5 × 0.35 | 1 n, 9 p | the trim gate of the compiled arrays |
 
 The netlist gives each device once, with `mult` and `m` equal to its finger count, and the dummies as devices of their own. LVS merges the fingers of each device to that size. The layout of a MOS cell is as follows:
@@ -223,11 +223,48 @@ The test `strip_heads_agree_with_a_fresh_extraction` extracts the library's stri
 | res_trim_large | strips 1.41 × 0.815 µm, 200 kΩ | res_xhigh_po, library | 2 × 180 | binary | 0.902, 0.977, 1.052, 1.127 | +1.142 % and +1.247 %; +1.161 % and +1.259 % (side a) |
 | rin_pair | strips 1.41 × 3.35 µm, no trim | | 2 × 4 | | | +0.312 % as c1_trim's partner; +0.310 % (side a) |
 
-The excess is the extracted netlist over the schematic, less one, at tt as ngspice computes the body. The extracted figures of c1_trim, cap_trim_medium, res_trim_small and res_trim_medium come from the tests `the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_column`, `the_predicted_excess_of_cap_trim_medium_agrees_with_its_extraction` and `the_predicted_wiring_of_res_trim_small_and_medium_agrees_with_their_extraction` on the tree of commit a64b5ce (the mean of both sides). Those of cap_trim_small, cap_trim_large, res_trim_large and rin_pair come from the same kind of deck run by hand on `signoff extract`'s netlists of the same tree, side a only (`doc/library.md`, Extracted excess).
+The excess is the extracted netlist over the schematic, less one, at tt as ngspice computes the body. The extracted figures of c1_trim, cap_trim_medium, res_trim_small and res_trim_medium come from the tests `the_extracted_c1_trim_and_rin_pair_agree_with_the_coverage_tables_extracted_column`, `the_predicted_excess_of_cap_trim_medium_agrees_with_its_extraction` and `the_predicted_wiring_of_res_trim_small_and_medium_agrees_with_their_extraction` on the tree of commit a64b5ce (the mean of both sides). Those of cap_trim_small, cap_trim_large, res_trim_large and rin_pair come from the same kind of deck run by hand on `signoff extract`'s netlists of the same tree, side a only (Library figures, section Extracted excess).
 
 The arrays bench of the library sign-off measures every compiled array side against side at code 0, and its post script `benches/compiled_arrays.sh` runs `benches/compiled_arrays.sp` for codes 1 to 3 on the same models and extracted cells, so that the bench's one operating point and one AC run do not also carry every code of every compiled array. Both decks hold the arrays at their common modes in int1 (1.1 V on a MiM array's top plates and hold port, 0.9 V on its bottom plates and on a resistor array's strings), where the gates conduct.
 
 `terac array` refuses, and writes no view for, a missing or garbled description, an unknown key, a trim of other than 2 bits, an `rc` spread without its partner element, a margin outside 0 to the tolerance, a unit of the other kind, a switch that the sizes file lacks, an untrimmed array without `nominal_units`, a ratio past the budget and a spread that neither form covers. A resistor array's gates add their on-resistance to every segment that a code leaves out, and the compiler counts it at every corner from the gate's simulated on-resistance.
+
+## Guard rings and dummies
+
+Extraction and LVS see neither a missing guard ring nor a missing dummy. With the substrate tied elsewhere, both leave the extracted netlist as it was, yet the first opens the array to substrate noise and latch-up paths and the second gives the edge units another etch and a systematic ratio error. `terac check` reads the GDS of a cell (as `terac build` writes it, one flat cell) and checks what the layout holds, not what the description asks for:
+
+```
+terac check build/gds/c1_trim.gds build/gds/rin_pair.gds
+make check
+```
+
+`make check` runs it on every file in `build/gds/`, and `.ci/run` runs `make check` after `make build`. Each array and MOS row must lie inside a closed guard ring of its own and carry its dummies:
+
+| Array | Found in the layout as | Dummies |
+|---|---|---|
+| Strip array | res_xhigh_po bodies (poly.res) side by side | the first and last strip of the row, with both heads tied to the ring's net |
+| MiM array | capm units on a grid | every place of the grid's outer rows and columns, holding a unit whose capm and met3 plates are both tied to the ring's net |
+| MOS row | a diffusion crossed by poly fingers | the first and last finger of the row, with the gate tied to the ring's net |
+
+A guard ring is the area where tap, li1 and met1 overlap. The check cuts the layout at every edge of that area and follows the space around each device; space that reaches the layout's edge, along an edge or through a single corner point, lies in no ring, so a gap of one 5 nm grid step in any of the three layers opens the ring. The ring that closes around a device must be contacted into one net, and it must not also enclose another closed ring, since an array that shares a ring with other rings has none of its own. Nets are traced through tap, poly (cut at every resistor body), li1, met1 to met4 and capm, joined by licon, mcon, via, via2 and via3, where a via3 over capm joins met4 to the top plate. Diffusion carries no net in the trace, so no source or drain joins another.
+
+On a pass the check prints one line per cell with the arrays, rings and devices it found. On a miss it prints one line per miss with the cell, the array with its size and place, `guard ring missing` or `dummy row missing`, where, and why, and exits 1:
+
+```
+terac check: c1_trim: MiM array of 15 x 14 units at (7.700, 16.825) um: guard ring missing at (7.700, 16.825) um: no closed ring of tap, li1 and met1 encloses it
+terac check: c1_trim: FAIL (1 miss)
+```
+
+A file that cannot be checked exits 2 with the reason: a missing file, a file that is not GDS, a GDS that is not one flat cell on the layers the generators draw, and a GDS with no resistor body, MiM unit or MOS device. The check does not tell a p-tap ring from an n-tap ring, so a p device in a p-tap ring passes it (DRC and LVS see that fault), and an array whose own ring is missing while one outer ring encloses it alone passes, because that outer ring is then its own.
+
+The library sign-off plants two faults that only this check sees, each a patch in `tests/faults/` that signoff applies to a copy of the project before `make build`:
+
+| Fault | What the patch changes | What the check says |
+|---|---|---|
+| `guard_ring_missing` | c1_trim's MiM array keeps its ring's li1, met1 and mcons but only one tap with one contact in the bottom side | `guard ring missing` on c1_trim |
+| `dummy_row_missing` | rin_pair is drawn and netlisted without its left end dummy strip | `dummy row missing` on rin_pair |
+
+DRC and LVS of both patched cells pass (`signoff run --only drc,lvs` on a copy of the project with each patch applied; Library figures, section Guard rings and dummies).
 
 ## Sizing
 
@@ -275,6 +312,7 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 |---|---|
 | `src/tech/` | SKY130 layers, the 5 nm grid, the res_xhigh_po widths, the MOS flavours with the kit's model bins (`mos_bins.tsv`, written by `mos_bins.sh`), the design rules the generators respect, the corners of a limits file, the body includes, and Magic's met4-to-met3 coupling, sheet and contact resistance and charges at the strips' heads |
 | `src/array/` | the array compiler: the description reader, the spread runs, trim sizing, unit counts, the cell with its gates and channel, the extracted excess and the coverage table |
+| `src/check/` | the guard-ring and dummy-row check on GDS: the net trace (`nets`), the rings and the space they enclose (`rings`), the devices and arrays (`arrays`) and the verdict (`mod.rs`) |
 | `src/sim.rs` | the ngspice runner and the sign-off's model includes for a corner |
 | `src/linear.rs` | dense linear systems, solved for the sizing's loop model and the compiler's wiring network |
 | `src/layout/` | shapes, cells, and the GDS and LEF writers |
@@ -286,4 +324,4 @@ The crate uses gds21 and lef21 3.0.0-pre.2 (the versions that crates.io serves),
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits copies and the pending list |
 | `doc/` | the design review table, the library figures, the sizing report and the int1 description |
-| `tests/` | Rust tests, `tests/cases/` (inputs the project writes, `tests/cases/sizing/` the table reader's samples) |
+| `tests/` | Rust tests, `tests/faults/` (the planted faults that the sign-off applies), `tests/cases/` (inputs the project writes, `tests/cases/sizing/` the table reader's samples) |

@@ -206,6 +206,51 @@ The MiM figure is the capacitance between one side's top and bottom plates. Each
 
 The card view agrees with the card's expression (heads and body each with their own tc1 and tc2 about 25 °C) within 0.0002 %, and the ngspice view moves by less than 0.05 %, all of it in the heads. Its noise agrees with 4kT/R within 0.003 % in both views at 27 °C and 85 °C (18.27 nV/√Hz at 27 °C as ngspice computes the body, 18.53 nV/√Hz at 85 °C in the card view, where the strip is 17.36 kΩ). Over the seven corners of int1, R·C of RIN and a 13 µm unit spans 0.742 (ff_hot) to 1.304 (ss_cold) as ngspice computes the body and 0.648 (ff_hot) to 1.535 (ss_cold) with the card's coefficient, from the coverage table of c1_trim. TERAC architecture (section Devices) gives 0.649 and 1.551 for a 20 kΩ strip, whose heads weigh less.
 
+## Guard rings and dummies
+
+`make check` (`terac check` on every file of `build/gds/`) on the tree of commit 5aa844e passed every cell of the library sign-off. The table gives what it found in each layout. The devices are counted with their dummies, and the test `every_library_cell_and_compiled_array_passes` in `tests/layout_check.rs` holds each count to the cell's netlist (one instance per strip and per MiM unit, and the multiplier of each MOS instance).
+
+| Cell | Arrays and MOS rows | Closed rings | Resistor bodies | MiM units | MOS fingers |
+|---|---|---|---|---|---|
+| c1_trim | 25 | 25 | 0 | 210 | 168 |
+| cap_pair_16 | 1 | 1 | 0 | 60 | 0 |
+| cap_pair_2 | 1 | 1 | 0 | 16 | 0 |
+| cap_ratio_144 | 1 | 1 | 0 | 25 | 0 |
+| cap_trim_large | 17 | 17 | 0 | 324 | 112 |
+| cap_trim_medium | 17 | 17 | 0 | 130 | 112 |
+| cap_trim_small | 17 | 17 | 0 | 48 | 112 |
+| cha | 8 | 8 | 0 | 0 | 76 |
+| chb | 8 | 8 | 0 | 0 | 32 |
+| chfb | 8 | 8 | 0 | 0 | 536 |
+| chin | 8 | 8 | 0 | 0 | 592 |
+| chop_small | 8 | 8 | 0 | 0 | 36 |
+| chvg | 8 | 8 | 0 | 0 | 128 |
+| mos_nfet_3 | 1 | 1 | 0 | 0 | 5 |
+| mos_pfet_lvt_4 | 1 | 1 | 0 | 0 | 6 |
+| ota_input_pair | 19 | 1 | 0 | 0 | 1482 |
+| ota_load_pair | 1 | 1 | 0 | 0 | 86 |
+| pair_nfet_4 | 1 | 1 | 0 | 0 | 10 |
+| pair_pfet_2 | 1 | 1 | 0 | 0 | 8 |
+| quad_nfet_12 | 2 | 1 | 0 | 0 | 28 |
+| res_ab_5k | 1 | 1 | 10 | 0 | 0 |
+| res_int1_strings | 1 | 1 | 43 | 0 | 0 |
+| res_least_0p35 | 1 | 1 | 6 | 0 | 0 |
+| res_least_5p73 | 1 | 2 | 6 | 0 | 0 |
+| res_pair_0p35 | 1 | 1 | 6 | 0 | 0 |
+| res_pair_0p69 | 1 | 1 | 6 | 0 | 0 |
+| res_pair_2p85 | 1 | 1 | 6 | 0 | 0 |
+| res_pair_5p73 | 1 | 1 | 6 | 0 | 0 |
+| res_rcmin | 1 | 2 | 22 | 0 | 0 |
+| res_trim_large | 9 | 9 | 362 | 0 | 56 |
+| res_trim_medium | 9 | 9 | 110 | 0 | 56 |
+| res_trim_small | 9 | 9 | 30 | 0 | 56 |
+| rin_pair | 1 | 1 | 10 | 0 | 0 |
+| tgate_trim | 2 | 2 | 0 | 0 | 14 |
+
+A compiled array holds its own array and two MOS rows per trim gate, an nfet row in a p-tap ring and a pfet row in an n-tap ring, each in a ring of its own. ota_input_pair and quad_nfet_12 hold all their rows in one ring, because the tap stripes between the rows carry tap and li1 but no met1, so they add no ring material. res_least_5p73 and res_rcmin have the n-well ring around the p-tap ring, which closes a second time around the strips. The check of all 34 files took 3.2 s and 3.9 s of wall time in two runs on the same tree.
+
+The two planted faults were built on copies of the same tree, each with its patch from `tests/faults/` applied and `make build` run. On them `terac check` printed `guard ring missing` for c1_trim (its 15 × 14 MiM array enclosed by no closed ring) and `dummy row missing` for rin_pair (its first strip of nine not tied to the ring), while `signoff run --only drc,lvs` passed both patched cells.
+
 ## Least body length
 
 The strip generator accepts a body of 0.51 µm or longer. Magic's deck counts 0.08 µm of poly at each end of the body as part of the head (the contact surround that it grows from each head toward the body) and then applies P+poly.1a, which asks for at least 0.35 µm of body. A body of L is therefore checked as L − 0.16 µm, so 0.5 µm and 0.505 µm fail and 0.51 µm passes. KLayout's deck passed every length from 0.5 µm up. The rule is written as `RES_BODY_MIN + 2 * MAGIC_HEAD_GROWTH` in the generator's rules, and `terac build` refuses a shorter body with an error that names 0.51 µm.

@@ -111,17 +111,21 @@ fn a_ring_whose_tap_is_not_contacted_fails() {
     fails_with(&c, GUARD_RING_MISSING);
 }
 
+/// The first or the last rectangle along x
+fn end_along_x<'a>(rects: impl Iterator<Item = &'a Rect>, last: bool) -> Rect {
+    let rects: Vec<Rect> = rects.copied().collect();
+    let pick = if last {
+        rects.iter().max_by_key(|r| r.x0)
+    } else {
+        rects.iter().min_by_key(|r| r.x0)
+    };
+    *pick.expect("a rectangle")
+}
+
 /// A copy without the strip whose body is the first (or last) along x: its poly, body and
 /// contacts go, while its li1 head and tie to the ring stay
 fn without_end_strip(cell: &Cell, last: bool) -> Cell {
-    let bodies: Vec<Rect> = cell.on(POLY_RES).copied().collect();
-    let end = if last {
-        bodies.iter().max_by_key(|r| r.x0)
-    } else {
-        bodies.iter().min_by_key(|r| r.x0)
-    }
-    .copied()
-    .expect("a body");
+    let end = end_along_x(cell.on(POLY_RES), last);
     let mut c = cell.clone();
     c.shapes.retain(|s| {
         !(matches!(s.layer.name, "poly" | "poly.res" | "licon1")
@@ -226,13 +230,7 @@ fn a_mos_row_without_its_end_dummy_fails() {
             .copied()
             .collect();
         for last in [false, true] {
-            let end = if last {
-                fingers.iter().max_by_key(|r| r.x0)
-            } else {
-                fingers.iter().min_by_key(|r| r.x0)
-            }
-            .copied()
-            .expect("a finger");
+            let end = end_along_x(fingers.iter(), last);
             println!(
                 "{name}: without its {} dummy finger",
                 if last { "right" } else { "left" }

@@ -131,6 +131,7 @@ pub fn check(cell: &Cell) -> Result<Report> {
         fingers: rows.iter().map(|r| r.fingers.len()).sum(),
         misses: Vec::new(),
     };
+
     // Group the devices by the region they lie in; a device under ring material has none
     let mut groups: BTreeMap<Option<usize>, Group> = BTreeMap::new();
     let region = |r: &Rect| {

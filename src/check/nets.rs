@@ -13,22 +13,28 @@ pub const CONDUCTORS: [Layer; 8] = [TAP, POLY, LI1, MET1, MET2, MET3, MET4, CAPM
 const BUCKET: i64 = 20_000;
 
 /// Rectangles sorted into square buckets, for finding the ones near a rectangle
+#[derive(Default)]
 pub struct Index {
     buckets: HashMap<(i64, i64), Vec<usize>>,
 }
 
 impl Index {
     pub fn new<'a>(rects: impl Iterator<Item = (usize, &'a Rect)>) -> Index {
-        let mut buckets: HashMap<(i64, i64), Vec<usize>> = HashMap::new();
+        let mut index = Index::default();
         for (i, r) in rects {
-            for key in keys(r) {
-                buckets.entry(key).or_default().push(i);
-            }
+            index.insert(i, r);
         }
-        Index { buckets }
+        index
     }
 
-    /// Every rectangle whose bucket meets `r`, each once, in index order
+    pub fn insert(&mut self, i: usize, r: &Rect) {
+        for key in keys(r) {
+            self.buckets.entry(key).or_default().push(i);
+        }
+    }
+
+    /// Every rectangle whose bucket meets `r`, each once, in index order; the caller tests each
+    /// against `r`
     pub fn near(&self, r: &Rect) -> Vec<usize> {
         let mut out: Vec<usize> = keys(r)
             .filter_map(|k| self.buckets.get(&k))

@@ -1,6 +1,6 @@
 //! Guard rings and the regions they enclose
 
-use std::collections::{BTreeSet, VecDeque};
+use std::collections::{BTreeSet, HashSet, VecDeque};
 
 use super::nets::{Nets, common};
 use crate::layout::Rect;
@@ -73,6 +73,29 @@ fn neighbours(i: usize, j: usize, nx: usize, ny: usize, corners: bool) -> Vec<us
     out
 }
 
+/// The cells joined to `start` through cells that `member` accepts, along an edge, and with
+/// `corners` at a corner too
+fn flood(
+    start: usize,
+    nx: usize,
+    ny: usize,
+    corners: bool,
+    member: impl Fn(usize) -> bool,
+) -> Vec<usize> {
+    let mut seen = HashSet::from([start]);
+    let mut queue = VecDeque::from([start]);
+    let mut out = Vec::new();
+    while let Some(c) = queue.pop_front() {
+        out.push(c);
+        for n in neighbours(c / ny, c % ny, nx, ny, corners) {
+            if member(n) && seen.insert(n) {
+                queue.push_back(n);
+            }
+        }
+    }
+    out
+}
+
 fn slot(edges: &[i64], v: i64) -> usize {
     edges
         .partition_point(|&e| e <= v)
@@ -136,83 +159,62 @@ impl Rings {
         }
 
         // Label ring material joined by area
-        let mut cells = vec![Spot::Region(usize::MAX); nx * ny];
+        let cell_box = |members: &[usize]| {
+            members
+                .iter()
+                .map(|&c| Rect::new(xs[c / ny], ys[c % ny], xs[c / ny + 1], ys[c % ny + 1]))
+                .reduce(|a, b| a.union(&b))
+                .expect("a cell")
+        };
+        let mut labels: Vec<Option<Spot>> = vec![None; nx * ny];
         let mut rings: Vec<Ring> = Vec::new();
         for start in 0..nx * ny {
-            if piece_of[start] == SPACE || cells[start] != Spot::Region(usize::MAX) {
+            if piece_of[start] == SPACE || labels[start].is_some() {
                 continue;
             }
-            let id = rings.len();
-            let mut ring = Ring {
-                bbox: Rect::new(
-                    xs[start / ny],
-                    ys[start % ny],
-                    xs[start / ny],
-                    ys[start % ny],
-                ),
-                nets: BTreeSet::new(),
-            };
-            cells[start] = Spot::Ring(id);
-            let mut queue = VecDeque::from([start]);
-            while let Some(c) = queue.pop_front() {
-                let (i, j) = (c / ny, c % ny);
-                ring.bbox = ring
-                    .bbox
-                    .union(&Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]));
+            let members = flood(start, nx, ny, false, |n| piece_of[n] != SPACE);
+            let mut ring_nets = BTreeSet::new();
+            for &c in &members {
+                labels[c] = Some(Spot::Ring(rings.len()));
                 for &s in &pieces[piece_of[c]].shapes {
-                    ring.nets.insert(nets.net(s));
-                }
-                for n in neighbours(i, j, nx, ny, false) {
-                    if piece_of[n] != SPACE && cells[n] == Spot::Region(usize::MAX) {
-                        cells[n] = Spot::Ring(id);
-                        queue.push_back(n);
-                    }
+                    ring_nets.insert(nets.net(s));
                 }
             }
-            rings.push(ring);
+            rings.push(Ring {
+                bbox: cell_box(&members),
+                nets: ring_nets,
+            });
         }
 
         // Label space joined by area or at a corner, so that a ring closed only at a corner point
         // lets its region out
         let mut regions: Vec<Region> = Vec::new();
         for start in 0..nx * ny {
-            if cells[start] != Spot::Region(usize::MAX) {
+            if labels[start].is_some() {
                 continue;
             }
-            let id = regions.len();
+            let members = flood(start, nx, ny, true, |n| piece_of[n] == SPACE);
             let mut region = Region {
                 outside: false,
-                bbox: Rect::new(
-                    xs[start / ny],
-                    ys[start % ny],
-                    xs[start / ny],
-                    ys[start % ny],
-                ),
+                bbox: cell_box(&members),
                 rings: BTreeSet::new(),
             };
-            cells[start] = Spot::Region(id);
-            let mut queue = VecDeque::from([start]);
-            while let Some(c) = queue.pop_front() {
+            for &c in &members {
+                labels[c] = Some(Spot::Region(regions.len()));
                 let (i, j) = (c / ny, c % ny);
-                region.bbox = region
-                    .bbox
-                    .union(&Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]));
                 region.outside |= i == 0 || j == 0 || i + 1 == nx || j + 1 == ny;
                 for n in neighbours(i, j, nx, ny, true) {
-                    match cells[n] {
-                        Spot::Ring(k) => {
-                            region.rings.insert(k);
-                        }
-                        Spot::Region(usize::MAX) => {
-                            cells[n] = Spot::Region(id);
-                            queue.push_back(n);
-                        }
-                        Spot::Region(_) => {}
+                    if let Some(Spot::Ring(k)) = labels[n] {
+                        region.rings.insert(k);
                     }
                 }
             }
             regions.push(region);
         }
+        let cells: Vec<Spot> = labels
+            .into_iter()
+            .map(|l| l.expect("every cell is labelled"))
+            .collect();
         let mut found = Rings {
             xs,
             ys,

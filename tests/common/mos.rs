@@ -4,14 +4,12 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Debug;
 
+use terac::check::nets::Index;
 use terac::layout::{Cell, Rect};
 use terac::tech::mos::Flavour;
 use terac::tech::{DIFF, LVTN, Layer, NSDM, POLY, PSDM};
 
-use super::nets::{Buckets, PolyNets, touches};
-
-/// Side of a bucket square in nm
-const BUCKET: i64 = 4000;
+use super::nets::{PolyNets, touches};
 
 /// Fingers of every kind
 pub type Counts<K> = BTreeMap<K, usize>;
@@ -179,13 +177,13 @@ enum Cover {
 /// The shapes of one marker layer, bucketed
 struct Marker {
     shapes: Vec<Rect>,
-    buckets: Buckets,
+    buckets: Index,
 }
 
 impl Marker {
     fn of(cell: &Cell, layer: Layer) -> Marker {
         let shapes: Vec<Rect> = cell.on(layer).copied().collect();
-        let mut buckets = Buckets::new(BUCKET);
+        let mut buckets = Index::default();
         for (i, r) in shapes.iter().enumerate() {
             buckets.insert(i, r);
         }
@@ -275,7 +273,7 @@ pub struct Gate {
 /// flavour from the implant and the threshold marker, and its gate net traced through poly
 pub fn read_gates(cell: &Cell, nets: &mut PolyNets) -> Result<Vec<Gate>, String> {
     let diffs: Vec<Rect> = cell.on(DIFF).copied().collect();
-    let mut diff_buckets = Buckets::new(BUCKET);
+    let mut diff_buckets = Index::default();
     for (i, d) in diffs.iter().enumerate() {
         diff_buckets.insert(i, d);
     }
@@ -325,7 +323,7 @@ pub fn read_gates(cell: &Cell, nets: &mut PolyNets) -> Result<Vec<Gate>, String>
     }
 
     // Refuse gates that touch, which no finger row draws
-    let mut buckets = Buckets::new(BUCKET);
+    let mut buckets = Index::default();
     for (i, g) in gates.iter().enumerate() {
         buckets.insert(i, &g.rect);
     }

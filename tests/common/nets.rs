@@ -1,8 +1,9 @@
 //! Nets of a flat layout, traced through metal and cuts, for tests that read placement from shapes
 #![allow(dead_code)]
 
-use std::collections::{BTreeMap, HashMap};
+use std::collections::BTreeMap;
 
+use terac::check::nets::Index;
 use terac::layout::{Cell, Rect};
 use terac::tech::{
     CAPM, LI1, LICON, Layer, MCON, MET1, MET2, MET3, MET4, POLY, VIA, VIA2, VIA3, metal_of,
@@ -158,57 +159,6 @@ impl Nets {
     }
 }
 
-/// Shape indices by grid square, so that a query looks only at shapes near it
-pub struct Buckets {
-    size: i64,
-    squares: HashMap<(i64, i64), Vec<usize>>,
-}
-
-impl Buckets {
-    pub fn new(size: i64) -> Buckets {
-        Buckets {
-            size,
-            squares: HashMap::new(),
-        }
-    }
-
-    /// Squares that a closed rectangle covers
-    fn squares_of(&self, r: &Rect) -> impl Iterator<Item = (i64, i64)> + use<> {
-        let s = self.size;
-        let (x0, x1) = (r.x0.div_euclid(s), r.x1.div_euclid(s));
-        let (y0, y1) = (r.y0.div_euclid(s), r.y1.div_euclid(s));
-        (x0..=x1).flat_map(move |x| (y0..=y1).map(move |y| (x, y)))
-    }
-
-    pub fn insert(&mut self, index: usize, r: &Rect) {
-        for key in self.squares_of(r).collect::<Vec<_>>() {
-            self.squares.entry(key).or_default().push(index);
-        }
-    }
-
-    /// Indices of shapes in the squares that a rectangle covers, each once and in order; the
-    /// caller tests each against the rectangle
-    pub fn near(&self, r: &Rect) -> Vec<usize> {
-        let mut out: Vec<usize> = self
-            .squares_of(r)
-            .filter_map(|key| self.squares.get(&key))
-            .flatten()
-            .copied()
-            .collect();
-        out.sort_unstable();
-        out.dedup();
-        out
-    }
-
-    /// Every list of indices that share a square
-    pub fn lists(&self) -> impl Iterator<Item = &Vec<usize>> {
-        self.squares.values()
-    }
-}
-
-/// Side of a bucket square in nm
-const BUCKET: i64 = 4000;
-
 /// Conductors from poly up: as `Nets`, and poly joined to li1 through a licon over poly, so that
 /// a gate finger takes the name of the net its gate is wired to. Shapes are bucketed by position,
 /// so that cells of thousands of fingers trace in time near their shape count.
@@ -216,7 +166,7 @@ pub struct PolyNets {
     pub shapes: Vec<(Layer, Rect)>,
     parent: Vec<usize>,
     names: BTreeMap<usize, Vec<String>>,
-    buckets: BTreeMap<Layer, Buckets>,
+    buckets: BTreeMap<Layer, Index>,
 }
 
 impl PolyNets {
@@ -228,24 +178,18 @@ impl PolyNets {
             .filter(|s| conductors.contains(&s.layer))
             .map(|s| (s.layer, s.rect))
             .collect();
-        let mut buckets: BTreeMap<Layer, Buckets> = conductors
-            .iter()
-            .map(|&l| (l, Buckets::new(BUCKET)))
-            .collect();
+        let mut buckets: BTreeMap<Layer, Index> =
+            conductors.iter().map(|&l| (l, Index::default())).collect();
         for (i, (layer, r)) in shapes.iter().enumerate() {
             buckets.get_mut(layer).expect("a conductor").insert(i, r);
         }
         let mut parent: Vec<usize> = (0..shapes.len()).collect();
 
         // Join shapes of one layer that touch
-        for b in buckets.values() {
-            for list in b.lists() {
-                for (k, &i) in list.iter().enumerate() {
-                    for &j in &list[k + 1..] {
-                        if touches(&shapes[i].1, &shapes[j].1) {
-                            join(&mut parent, i, j);
-                        }
-                    }
+        for (i, (layer, r)) in shapes.iter().enumerate() {
+            for j in buckets[layer].near(r) {
+                if j > i && touches(r, &shapes[j].1) {
+                    join(&mut parent, i, j);
                 }
             }
         }

@@ -357,7 +357,7 @@ fn terac_check_passes_a_clean_file_and_fails_a_miss_with_its_message() {
 }
 
 #[test]
-fn a_missing_file_a_file_that_is_not_gds_and_a_gds_without_an_array_fail() {
+fn a_missing_truncated_or_foreign_file_and_a_gds_without_an_array_fail() {
     let dir = common::scratch("layout_check_inputs");
     let missing = dir.join("missing.gds");
     let text_file = dir.join("not_gds.gds");
@@ -371,9 +371,27 @@ fn a_missing_file_a_file_that_is_not_gds_and_a_gds_without_an_array_fail() {
     .build("ring_only");
     terac::layout::gds::write(&ring.layout, &ring_only).expect("write");
 
+    // A stream cut short, and a cell with a shape on a layer that no generator draws
+    let clean = dir.join("clean.gds");
+    terac::layout::gds::write(&common::cell("res_ab_5k").layout, &clean).expect("write");
+    let bytes = std::fs::read(&clean).expect("read");
+    let truncated = dir.join("truncated.gds");
+    std::fs::write(&truncated, &bytes[..bytes.len() / 2]).expect("write");
+    let foreign = dir.join("foreign_layer.gds");
+    let mut odd = common::cell("res_ab_5k").layout;
+    let unknown = Layer {
+        name: "unknown",
+        gds: 235,
+        datatype: 4,
+    };
+    odd.rect(unknown, Rect::new(0, 0, 1000, 1000));
+    terac::layout::gds::write(&odd, &foreign).expect("write");
+
     for (path, why) in [
         (&missing, "No such file"),
-        (&text_file, "GDS"),
+        (&text_file, "is not a readable GDS stream"),
+        (&truncated, "is not a readable GDS stream"),
+        (&foreign, "unknown layer 235/4"),
         (
             &ring_only,
             "holds no res_xhigh_po body, MiM unit or MOS device",

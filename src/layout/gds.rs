@@ -64,7 +64,8 @@ pub fn write(cell: &Cell, path: &Path) -> Result<()> {
 
 /// Read a one-cell GDS written by [write] back into shapes and labels
 pub fn read(path: &Path) -> Result<Cell> {
-    let lib = GdsLibrary::load(path).map_err(|e| gds_error(path, e))?;
+    let lib = GdsLibrary::load(path)
+        .map_err(|e| gds_error(path, format!("is not a readable GDS stream ({e})")))?;
     if lib.structs.len() != 1 {
         return Err(gds_error(
             path,

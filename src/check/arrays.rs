@@ -1,6 +1,6 @@
 //! Resistor bodies, MiM units and MOS rows of a layout
 
-use super::nets::Nets;
+use super::nets::{Nets, common};
 use crate::layout::{Cell, Rect};
 use crate::tech::{CAPM, DIFF, MET3, POLY, POLY_RES};
 
@@ -74,12 +74,9 @@ pub fn mos_rows(cell: &Cell, nets: &mut Nets) -> Vec<MosRow> {
             if !(across_x || across_y) {
                 continue;
             }
-            let rect = Rect::new(
-                poly.x0.max(diff.x0),
-                poly.y0.max(diff.y0),
-                poly.x1.min(diff.x1),
-                poly.y1.min(diff.y1),
-            );
+            let Some(rect) = common(&poly, &diff) else {
+                continue;
+            };
             let ties = vec![nets.net(p)];
             fingers.push((across_y, Device { rect, ties }));
         }

@@ -111,14 +111,14 @@ pub fn check(cell: &Cell) -> Result<Report> {
     let bodies = arrays::bodies(cell, &mut nets);
     let units = arrays::units(cell, &mut nets);
     let rows = arrays::mos_rows(cell, &mut nets);
-    let extent = match cell.bbox() {
-        Some(b) if !(bodies.is_empty() && units.is_empty() && rows.is_empty()) => b,
-        _ => {
-            return Err(Error::Cell {
-                cell: cell.name.clone(),
-                why: "holds no res_xhigh_po body, MiM unit or MOS device to check".into(),
-            });
-        }
+    let extent = cell
+        .bbox()
+        .filter(|_| !(bodies.is_empty() && units.is_empty() && rows.is_empty()));
+    let Some(extent) = extent else {
+        return Err(Error::Cell {
+            cell: cell.name.clone(),
+            why: "holds no res_xhigh_po body, MiM unit or MOS device to check".into(),
+        });
     };
     let rings = Rings::find(&mut nets, &extent);
 

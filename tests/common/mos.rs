@@ -4,7 +4,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Debug;
 
-use terac::check::nets::Index;
+use terac::check::nets::{Index, common};
 use terac::layout::{Cell, Rect};
 use terac::tech::mos::Flavour;
 use terac::tech::{DIFF, LVTN, Layer, NSDM, POLY, PSDM};
@@ -282,15 +282,9 @@ pub fn read_gates(cell: &Cell, nets: &mut PolyNets) -> Result<Vec<Gate>, String>
     for poly in cell.on(POLY) {
         for d in diff_buckets.near(poly) {
             let diff = diffs[d];
-            if !poly.overlaps(&diff) {
+            let Some(g) = common(poly, &diff) else {
                 continue;
-            }
-            let g = Rect::new(
-                poly.x0.max(diff.x0),
-                poly.y0.max(diff.y0),
-                poly.x1.min(diff.x1),
-                poly.y1.min(diff.y1),
-            );
+            };
 
             // Measure: poly past the diffusion at both ends, diffusion past the poly at both sides
             let vertical = poly.y0 < g.y0 && poly.y1 > g.y1 && diff.x0 < g.x0 && diff.x1 > g.x1;

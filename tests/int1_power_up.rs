@@ -1,0 +1,307 @@
+//! int1 powered up without node values at 1.62 V and -40 C: with the library's extracted load
+//! pair at ss_cold and at tt and ff, and in mismatch samples of the schematic at ss_cold. Each
+//! run is judged on the closed-loop DC gain, RFB/RIN, and on the drain-source voltage of the
+//! common-mode feedback's sensing device, whose collapse leaves int1 with both outputs at avdd.
+
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use terac::sim;
+use terac::tech::corner::{Corner, Spread};
+
+/// Closed-loop DC gain, RFB/RIN
+const RATIO: f64 = 8.0;
+
+/// Largest distance of the closed-loop DC gain from RATIO, in parts of RATIO; the OTA's
+/// loop gain takes about 1 % and a dead integrator reads about 0
+const GAIN_TOLERANCE: f64 = 0.05;
+
+/// Least drain-source voltage of the sensing device on the output side, in V
+const SENSE_VDS_LEAST: f64 = 0.2;
+
+/// Mismatch samples of the schematic at ss_cold, seeds 1 to SAMPLES
+const SAMPLES: u64 = 10;
+
+/// The pending row that lists these cases while they fail
+const MISS: &str = "miss:case_ss_cold_cmfb_range";
+
+/// What one power-up printed
+#[derive(Debug, Clone, PartialEq)]
+struct Figures {
+    dc_gain: f64,
+    output_cm: f64,
+    output_cm_error: f64,
+    vcmfb: f64,
+    sense_vds: f64,
+}
+
+/// Read the figures of one run; a missing or unparsed figure is an error
+fn read_figures(log: &str) -> Result<Figures, String> {
+    let f = |name: &str| sim::figure(log, name).map_err(|e| e.to_string());
+    Ok(Figures {
+        dc_gain: f("dc_gain")?,
+        output_cm: f("output_cm")?,
+        output_cm_error: f("output_cm_error")?,
+        vcmfb: f("vcmfb")?,
+        sense_vds: f("sense_vds")?,
+    })
+}
+
+/// The verdict on one run
+fn judge(f: &Figures) -> Result<(), String> {
+    let mut why = Vec::new();
+    let error = f.dc_gain / RATIO - 1.0;
+    if !(error.abs() <= GAIN_TOLERANCE) {
+        why.push(format!(
+            "DC gain {:.4} is {:+.1} % from {RATIO} (limit {:.0} %)",
+            f.dc_gain,
+            100.0 * error,
+            100.0 * GAIN_TOLERANCE
+        ));
+    }
+    if !(f.sense_vds >= SENSE_VDS_LEAST) {
+        why.push(format!(
+            "the sensing device's drain-source voltage is {:.3} V (least {SENSE_VDS_LEAST} V)",
+            f.sense_vds
+        ));
+    }
+    if why.is_empty() {
+        Ok(())
+    } else {
+        Err(why.join("; "))
+    }
+}
+
+/// Index of the run whose DC gain lies furthest from RATIO; the first of equals is kept
+fn furthest(gains: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (i, g) in gains.iter().enumerate() {
+        let d = (g - RATIO).abs();
+        if best.is_none_or(|b| d > (gains[b] - RATIO).abs() || d.is_nan()) {
+            best = Some(i);
+        }
+    }
+    best
+}
+
+/// One power-up: a corner, a netlist and a mismatch seed (none: the nominal devices)
+struct Case {
+    name: String,
+    corner: Corner,
+    netlist: PathBuf,
+    seed: Option<u64>,
+}
+
+/// The deck of one case: the corner's models, mismatch on when a seed is given, the netlist
+/// and the bench
+fn deck(case: &Case) -> String {
+    let mut header = sim::header(&case.corner).expect("the kit's models");
+    if let Some(seed) = case.seed {
+        assert!(header.contains(".param MC_MM_SWITCH=0\n"));
+        header = header.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n");
+        header += &format!(".options seed={seed}\n");
+    }
+    format!(
+        "int1 power-up: {}\n{header}.include {}\n{}",
+        case.name,
+        case.netlist.display(),
+        common::bench_body("int1_power_up.sp")
+    )
+}
+
+fn corner(name: &str, process: &str) -> Corner {
+    Corner {
+        name: name.into(),
+        process: process.into(),
+        vdd: 1.62,
+        temp: -40.0,
+        res: Spread::Typical,
+        cap: Spread::Typical,
+    }
+}
+
+/// int1's netlist with the library's extracted ota_load_pair in place of its schematic
+fn with_extracted_load(dir: &Path) -> PathBuf {
+    let views = dir.join("views");
+    terac::library::write_all(&[common::cell("ota_load_pair")], &views)
+        .expect("the load pair's views");
+    let extracted = common::extract("ota_load_pair", &views);
+    let schematic = std::fs::read_to_string(common::root().join("views/int1.spice"))
+        .expect("views/int1.spice");
+    let start = schematic
+        .find(".subckt ota_load_pair ")
+        .expect("int1 holds ota_load_pair");
+    let end = start
+        + schematic[start..]
+            .find(".ends ota_load_pair")
+            .expect("ota_load_pair ends")
+        + ".ends ota_load_pair".len();
+    let text = format!("{}{}\n{}", &schematic[..start], &schematic[end..], extracted);
+    assert_eq!(text.matches(".subckt ota_load_pair ").count(), 1);
+    let path = dir.join("int1_extracted_load.spice");
+    std::fs::write(&path, text).expect("write the netlist");
+    path
+}
+
+/// Run every case, as many at once as the machine has cores, and return each one's figures
+fn run(dir: &Path, cases: &[Case]) -> Vec<Result<Figures, String>> {
+    let jobs = std::thread::available_parallelism().map_or(2, |n| n.get());
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<Result<Figures, String>>>> =
+        Mutex::new(cases.iter().map(|_| None).collect());
+    std::thread::scope(|s| {
+        for _ in 0..jobs.min(cases.len()) {
+            s.spawn(|| {
+                loop {
+                    let i = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(case) = cases.get(i) else { break };
+                    let run = dir.join(format!("run{i}"));
+                    let _ = std::fs::remove_dir_all(&run);
+                    std::fs::create_dir_all(&run).expect("run folder");
+                    let (ok, log) = common::ngspice_status(&run, &deck(case));
+                    let result = if ok {
+                        read_figures(&log)
+                    } else {
+                        Err(format!("ngspice failed; see {}", run.join("run.log").display()))
+                    };
+                    results.lock().unwrap()[i] = Some(result);
+                }
+            });
+        }
+    });
+    results
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .map(|r| r.expect("every case ran"))
+        .collect()
+}
+
+#[test]
+fn int1_works_after_a_power_up_at_ss_cold_with_the_extracted_load_pair_and_in_mismatch() {
+    let dir = common::scratch("int1_power_up");
+    let extracted = with_extracted_load(&dir);
+    let schematic = common::root().join("views/int1.spice");
+    let ss_cold = terac::tech::corner::read(&common::root().join("signoff/int1.limits.toml"))
+        .expect("the int1 corners")
+        .into_iter()
+        .find(|c| c.name == "ss_cold")
+        .expect("an ss_cold corner");
+    let mut cases = vec![
+        Case {
+            name: "extracted load pair, ss_cold".into(),
+            corner: ss_cold.clone(),
+            netlist: extracted.clone(),
+            seed: None,
+        },
+        Case {
+            name: "extracted load pair, tt at 1.62 V and -40 C".into(),
+            corner: corner("tt_1v62_cold", "tt"),
+            netlist: extracted.clone(),
+            seed: None,
+        },
+        Case {
+            name: "extracted load pair, ff at 1.62 V and -40 C".into(),
+            corner: corner("ff_1v62_cold", "ff"),
+            netlist: extracted,
+            seed: None,
+        },
+    ];
+    for seed in 1..=SAMPLES {
+        cases.push(Case {
+            name: format!("schematic, ss_cold, mismatch seed {seed}"),
+            corner: ss_cold.clone(),
+            netlist: schematic.clone(),
+            seed: Some(seed),
+        });
+    }
+
+    let results = run(&dir, &cases);
+    let mut misses = Vec::new();
+    for (case, result) in cases.iter().zip(&results) {
+        match result.as_ref().map_err(|e| e.clone()).and_then(|f| judge(f).map(|_| f)) {
+            Ok(f) => println!(
+                "{}: DC gain {:.4}, output common mode {:.3} V ({:+.3} V from avdd/2), vcmfb {:.3} V, \
+                 sensing device {:.3} V: pass",
+                case.name, f.dc_gain, f.output_cm, f.output_cm_error, f.vcmfb, f.sense_vds
+            ),
+            Err(why) => {
+                println!("{}: {why}: FAIL", case.name);
+                misses.push(format!("{}: {why}", case.name));
+            }
+        }
+    }
+    let gains: Vec<f64> = results
+        .iter()
+        .map(|r| r.as_ref().map_or(f64::NAN, |f| f.dc_gain))
+        .collect();
+    if let Some(i) = furthest(&gains) {
+        println!("furthest from {RATIO}: {} ({:.4})", cases[i].name, gains[i]);
+    }
+
+    if common::pending_lists(MISS) {
+        assert!(
+            !misses.is_empty(),
+            "every power-up case passes while signoff/pending lists {MISS}; drop the row"
+        );
+        println!("{} of {} cases fail, listed as {MISS}", misses.len(), cases.len());
+    } else {
+        assert!(misses.is_empty(), "power-up cases fail:\n{}", misses.join("\n"));
+    }
+}
+
+fn figures(dc_gain: f64, sense_vds: f64) -> Figures {
+    Figures {
+        dc_gain,
+        output_cm: 0.9,
+        output_cm_error: 0.0,
+        vcmfb: 0.3,
+        sense_vds,
+    }
+}
+
+#[test]
+fn the_verdict_turns_just_past_each_limit() {
+    let low = RATIO * (1.0 - GAIN_TOLERANCE);
+    let high = RATIO * (1.0 + GAIN_TOLERANCE);
+    assert!(judge(&figures(low + 1e-6, 0.5)).is_ok());
+    assert!(judge(&figures(low - 1e-6, 0.5)).unwrap_err().contains("DC gain"));
+    assert!(judge(&figures(high - 1e-6, 0.5)).is_ok());
+    assert!(judge(&figures(high + 1e-6, 0.5)).unwrap_err().contains("DC gain"));
+    assert!(judge(&figures(RATIO, SENSE_VDS_LEAST + 1e-6)).is_ok());
+    assert!(
+        judge(&figures(RATIO, SENSE_VDS_LEAST - 1e-6))
+            .unwrap_err()
+            .contains("drain-source")
+    );
+    // A dead integrator, and a figure that is not a number
+    assert!(judge(&figures(0.0002, 0.002)).is_err());
+    assert!(judge(&figures(f64::NAN, 0.5)).is_err());
+    assert!(judge(&figures(RATIO, f64::NAN)).is_err());
+}
+
+#[test]
+fn the_furthest_gain_is_found_in_either_order() {
+    assert_eq!(furthest(&[7.9, 0.01]), Some(1));
+    assert_eq!(furthest(&[0.01, 7.9]), Some(0));
+    assert_eq!(furthest(&[8.3, 7.9]), Some(0));
+    assert_eq!(furthest(&[7.9, 8.3]), Some(1));
+    assert_eq!(furthest(&[7.9, f64::NAN]), Some(1));
+    assert_eq!(furthest(&[]), None);
+}
+
+#[test]
+fn a_missing_or_garbled_figure_fails() {
+    let good = "dc_gain = 7.9\noutput_cm = 0.85\noutput_cm_error = 0.04\nvcmfb = 0.28\nsense_vds = 0.6\n";
+    assert_eq!(read_figures(good).unwrap().dc_gain, 7.9);
+    let missing = good.replace("sense_vds = 0.6\n", "");
+    assert!(read_figures(&missing).is_err());
+    let garbled = good.replace("dc_gain = 7.9", "dc_gain = seven");
+    assert!(read_figures(&garbled).is_err());
+    let twice = format!("{good}dc_gain = 8.0\n");
+    assert!(read_figures(&twice).is_err());
+    assert!(read_figures("").is_err());
+}

@@ -189,3 +189,9 @@ Where the covering test is not written yet, the row says so and names the step o
      - high
      - Every int1 bench starts its operating point from the node values of ``benches/int1_nodeset.inc``, which ``benches/int1_nodeset.sh`` writes from int1's operating point at tt; the segment lines of C1 follow the bench's own code in the decoding of the compiled c1_trim, because segment controls left at zero close both trim gates of every segment and short the virtual ground to vcmref. No bench uses KLU. A transient from zero (ngspice's ``optran``) was tried in its place and left code 1 at tt in a state below ground after 60 µs.
      - ``signoff run signoff/int1.toml`` (every bench at every corner without an error line); ``tests/int1_netlist.rs`` (``bench_node_values_name_the_nets_of_the_current_int1``).
+
+   * - 36
+     - At ss_cold the common-mode feedback's sensing drain sat on a pfet_01v8 diode 1.25 V below avdd; extracted or in mismatch, int1 stuck at avdd.
+     - high
+     - Low-threshold pfet mirror, 200 kΩ degeneration, eightfold load-gate diode.
+     - ``tests/int1_power_up.rs``; ``terac loop``.

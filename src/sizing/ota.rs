@@ -18,7 +18,8 @@ use crate::error::{Error, Result};
 pub const I_FIRST: f64 = 200e-6;
 /// Second-stage currents, both sides, in the order the sizing tries them
 pub const I_SECOND: [f64; 3] = [120e-6, 180e-6, 240e-6];
-pub const I_CMFB: f64 = 20e-6;
+/// The common-mode feedback as built
+pub const I_CMFB: f64 = crate::blocks::cmfb::SUPPLY_CURRENT;
 
 // Design points of the devices that the search does not size
 pub const LOAD_L: f64 = 4.0;

@@ -677,7 +677,7 @@ pub fn markdown(sizing: &Sizing, tables: &Tables, checks: &Checks) -> String {
     let _ = writeln!(o, "## Current\n");
     let _ = writeln!(
         o,
-        "The OTA's currents are the sized ones. The other parts are the design's estimates until they are built.\n"
+        "The OTA's currents are the sized ones, and the common-mode feedback's is its built circuit's at balance. The other parts are the design's estimates.\n"
     );
     let _ = writeln!(o, "| Part | Current (µA) |");
     let _ = writeln!(o, "|---|---|");

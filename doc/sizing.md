@@ -16,7 +16,7 @@ Headroom is judged by each device's gds/gm at its operating point, read from dra
 | Input-referred noise at 10 kHz, every corner | ≤ 40.0 nV/√Hz | 45.6 nV/√Hz at ss_hot | not met at ss_hot, sf_hot |
 | First-stage output inside its window, every corner | see Headroom | 51 mV inside at ff_hot | met |
 | gds/gm of every OTA device, every corner, virtual ground 1.04 V to 1.16 V | ≤ 0.020 | 0.0123 (tail, fs_cold) | met |
-| AVDD current | ≤ 600 µA | 425 µA | met |
+| AVDD current | ≤ 600 µA | 462 µA | met |
 | OTA GBW at tt | 24 MHz | 24.0 MHz | met |
 | OTA DC gain, least over corners (stretch) | ≥ 80 dB | 82.2 dB at ff_hot | met |
 | Phase margin of the integrator loop, least over corners and searched codes | ≥ 60° | 67.7° at ff_cold | met |
@@ -90,17 +90,17 @@ At ss_hot the limit is out of reach by analysis. The resistors are 14.9 % high t
 
 ## Current
 
-The OTA's currents are the sized ones. The other parts are the design's estimates until they are built.
+The OTA's currents are the sized ones, and the common-mode feedback's is its built circuit's at balance. The other parts are the design's estimates.
 
 | Part | Current (µA) |
 |---|---|
 | OTA first stage | 200 |
 | OTA second stage | 120 |
-| OTA CMFB | 20 |
+| OTA CMFB | 57 |
 | CM regulator, including the current it delivers | 50 |
 | bias and references, the 10 µA bias input included | 30 |
 | clock generator | 5 |
-| Total | 425 |
+| Total | 462 |
 
 ## Bandwidth, stability and time constant
 

@@ -4,8 +4,10 @@
 # Runs views/int1.spice with ck held at the corners of signoff/int1.limits.toml, with vcmref
 # at 1.04, 1.10 and 1.16 V (the CM regulator puts the virtual ground there), and prints one
 # markdown row per run: the input pair's drain-source voltage and gds/gm, the first-stage
-# load's margin (source-drain voltage over its saturation voltage) and gds/gm, and CHB's
-# on-resistance at the first-stage output level. A failed run or a missing figure fails.
+# load's margin (source-drain voltage over its saturation voltage) and gds/gm, CHB's
+# on-resistance at the first-stage output level, and the common-mode feedback's state: the
+# outputs' common mode, the load gates (vcmfb) and the drain-source voltage of the sensing device
+# on the output side. A failed run or a missing figure fails.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -17,8 +19,8 @@ mkdir -p "$work"
 corners=$(int1_corners "$root/signoff/int1.limits.toml")
 
 chb='@m.xdut.xota.xchb'
-echo "| Corner | Virtual ground (V) | Input pair VDS (mV) | Input pair gds/gm | Load VSD over Vdsat | Load gds/gm | First-stage output (V) | CHB on-resistance (Ω) |"
-echo "|---|---|---|---|---|---|---|---|"
+echo "| Corner | Virtual ground (V) | Input pair VDS (mV) | Input pair gds/gm | Load VSD over Vdsat | Load gds/gm | First-stage output (V) | CHB on-resistance (Ω) | Output common mode (V) | vcmfb (V) | CMFB sensing VDS (mV) |"
+echo "|---|---|---|---|---|---|---|---|---|---|---|"
 while read -r name process vdd temp res cap; do
   for vg in 1.04 1.10 1.16; do
     deck=$work/${name}_$vg.sp
@@ -70,7 +72,10 @@ let g1 = $chb.xax_n.msky130_fd_pr__nfet_01v8_lvt[gds]+$chb.xax_p.msky130_fd_pr__
 let g2 = $chb.xay_n.msky130_fd_pr__nfet_01v8_lvt[gds]+$chb.xay_p.msky130_fd_pr__pfet_01v8_lvt[gds]
 let ron = 1/max(g1, g2)
 let d1 = v(xdut.d1p)
-echo "row = $name $vg \$&vds \$&pair \$&load_margin \$&load \$&d1 \$&ron"
+let ocm = (v(outp)+v(outn))/2
+let vcmfb = v(xdut.vcmfb)
+let sense = v(xdut.xcmfb.pc1)-v(xdut.xcmfb.ct1)
+echo "row = $name $vg \$&vds \$&pair \$&load_margin \$&load \$&d1 \$&ron \$&ocm \$&vcmfb \$&sense"
 .endc
 .end
 DECK
@@ -83,6 +88,7 @@ DECK
     [ -n "$line" ] || { echo "int1_op: no figures at $name $vg; see ${deck%.sp}.log" >&2; exit 1; }
     set -- $line
     awk -v n="$3" -v g="$4" -v vds="$5" -v pr="$6" -v lm="$7" -v ld="$8" -v d1="$9" -v r="${10}" \
-      'BEGIN { printf "| %s | %s | %.0f | %.3f | %.2f | %.3f | %.3f | %.0f |\n", n, g, vds*1000, pr, lm, ld, d1, r }'
+      -v cm="${11}" -v vc="${12}" -v sv="${13}" \
+      'BEGIN { printf "| %s | %s | %.0f | %.3f | %.2f | %.3f | %.3f | %.0f | %.3f | %.3f | %.0f |\n", n, g, vds*1000, pr, lm, ld, d1, r, cm, vc, sv*1000 }'
   done
 done <<< "$corners"

@@ -1,7 +1,8 @@
 //! int1 powered up without node values at 1.62 V and -40 C: with the library's extracted load
-//! pair at ss_cold and at tt and ff, and in mismatch samples of the schematic at ss_cold. Each
-//! run is judged on the closed-loop DC gain, RFB/RIN, and on the drain-source voltage of the
-//! common-mode feedback's sensing device, whose collapse leaves int1 with both outputs at avdd.
+//! pair at ss_cold and at tt and ff, and in the schematic at ss_cold, nominal and in mismatch
+//! samples. Each run is judged on the closed-loop DC gain, RFB/RIN, and on the drain-source
+//! voltage of the common-mode feedback's sensing device, whose collapse leaves int1 with both
+//! outputs at avdd. The nominal run is held to the user guide's operating-point table.
 
 mod common;
 
@@ -27,6 +28,10 @@ const SAMPLES: u64 = 10;
 
 /// The pending row that lists these cases while they fail
 const MISS: &str = "miss:case_ss_cold_cmfb_range";
+
+/// Agreement of the nominal power-up at ss_cold with the user guide's operating-point table, in
+/// V: output common mode, vcmfb and the sensing device's drain-source voltage
+const TABLE_AGREEMENT: [f64; 3] = [0.005, 0.003, 0.010];
 
 /// What one power-up printed
 #[derive(Debug, Clone, PartialEq)]
@@ -210,6 +215,12 @@ fn int1_works_after_a_power_up_at_ss_cold_with_the_extracted_load_pair_and_in_mi
             seed: None,
         },
     ];
+    cases.push(Case {
+        name: "schematic, ss_cold".into(),
+        corner: ss_cold.clone(),
+        netlist: schematic.clone(),
+        seed: None,
+    });
     for seed in 1..=SAMPLES {
         cases.push(Case {
             name: format!("schematic, ss_cold, mismatch seed {seed}"),
@@ -242,6 +253,34 @@ fn int1_works_after_a_power_up_at_ss_cold_with_the_extracted_load_pair_and_in_mi
         println!("furthest from {RATIO}: {} ({:.4})", cases[i].name, gains[i]);
     }
 
+    // The nominal schematic against the operating-point table at ss_cold and 1.10 V, a second
+    // simulation of the output common mode, vcmfb and the sensing device's drain-source voltage
+    let nominal = cases
+        .iter()
+        .position(|c| c.name == "schematic, ss_cold")
+        .expect("the nominal case");
+    if let Ok(f) = &results[nominal] {
+        let guide = std::fs::read_to_string(common::root().join("doc/int1.md")).expect("doc/int1.md");
+        let table = operating_point(&guide, "ss_cold", "1.10").unwrap_or_else(|e| panic!("{e}"));
+        let ours = [f.output_cm, f.vcmfb, f.sense_vds];
+        for (k, what) in ["output common mode", "vcmfb", "sensing device's drain-source voltage"]
+            .iter()
+            .enumerate()
+        {
+            println!(
+                "{what}: power-up {:.4} V, operating-point table {:.4} V",
+                ours[k], table[k]
+            );
+            if (ours[k] - table[k]).abs() > TABLE_AGREEMENT[k] {
+                misses.push(format!(
+                    "schematic, ss_cold: {what} {:.4} V against {:.4} V in the operating-point table \
+                     (agreement {} V)",
+                    ours[k], table[k], TABLE_AGREEMENT[k]
+                ));
+            }
+        }
+    }
+
     if common::pending_lists(MISS) {
         assert!(
             !misses.is_empty(),
@@ -251,6 +290,50 @@ fn int1_works_after_a_power_up_at_ss_cold_with_the_extracted_load_pair_and_in_mi
     } else {
         assert!(misses.is_empty(), "power-up cases fail:\n{}", misses.join("\n"));
     }
+}
+
+/// Output common mode, vcmfb and the sensing device's drain-source voltage (in V) of one row of
+/// the user guide's operating-point table
+fn operating_point(guide: &str, corner: &str, vg: &str) -> Result<[f64; 3], String> {
+    let header = guide
+        .lines()
+        .find(|l| l.starts_with("| Corner | Virtual ground (V) |"))
+        .ok_or("the user guide has no operating-point table")?;
+    let cells = |l: &str| -> Vec<String> {
+        l.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect()
+    };
+    let names = cells(header);
+    let column = |name: &str| {
+        names
+            .iter()
+            .position(|n| n == name)
+            .ok_or(format!("the operating-point table has no column '{name}'"))
+    };
+    let columns = [
+        column("Output common mode (V)")?,
+        column("vcmfb (V)")?,
+        column("CMFB sensing VDS (mV)")?,
+    ];
+    let rows: Vec<Vec<String>> = guide
+        .lines()
+        .filter(|l| l.starts_with("| "))
+        .map(cells)
+        .filter(|c| c.len() == names.len() && c[0] == corner && c[1] == vg)
+        .collect();
+    let [row] = rows.as_slice() else {
+        return Err(format!(
+            "the operating-point table has {} rows for {corner} at {vg} V",
+            rows.len()
+        ));
+    };
+    let mut out = [0.0; 3];
+    for (k, &c) in columns.iter().enumerate() {
+        let v: f64 = row[c]
+            .parse()
+            .map_err(|_| format!("'{}' in the operating-point table is not a number", row[c]))?;
+        out[k] = if k == 2 { v / 1000.0 } else { v };
+    }
+    Ok(out)
 }
 
 fn figures(dc_gain: f64, sense_vds: f64) -> Figures {
@@ -304,4 +387,18 @@ fn a_missing_or_garbled_figure_fails() {
     let twice = format!("{good}dc_gain = 8.0\n");
     assert!(read_figures(&twice).is_err());
     assert!(read_figures("").is_err());
+}
+
+#[test]
+fn the_operating_point_table_is_read_and_a_garbled_one_fails() {
+    let header = "| Corner | Virtual ground (V) | Output common mode (V) | vcmfb (V) | CMFB sensing VDS (mV) |\n|---|---|---|---|---|\n";
+    let good = format!("{header}| ss_cold | 1.04 | 0.890 | 0.282 | 577 |\n| ss_cold | 1.10 | 0.896 | 0.281 | 572 |\n");
+    assert_eq!(operating_point(&good, "ss_cold", "1.10").unwrap(), [0.896, 0.281, 0.572]);
+    assert_eq!(operating_point(&good, "ss_cold", "1.04").unwrap(), [0.890, 0.282, 0.577]);
+    assert!(operating_point(&good, "tt", "1.10").is_err());
+    assert!(operating_point(&good.replace("0.281", "low"), "ss_cold", "1.10").is_err());
+    assert!(operating_point(&good.replace("vcmfb (V)", "load gates"), "ss_cold", "1.10").is_err());
+    assert!(operating_point("no table here", "ss_cold", "1.10").is_err());
+    let twice = format!("{good}| ss_cold | 1.10 | 0.896 | 0.281 | 572 |\n");
+    assert!(operating_point(&twice, "ss_cold", "1.10").is_err());
 }

@@ -4,8 +4,9 @@ TERAC int1 power-up: closed-loop DC gain and common-mode feedback headroom after
 * state that a power-up finds. ck is held low, so the choppers stay in one phase. The inputs
 * carry +10 mV of differential drive until 26 us and -10 mV after it; the closed-loop DC gain is
 * the change of the output over the change of the input, which a sample's offset leaves out.
-* Each level is read over the last 2 us before the input steps and before the end, 16 us and
-* 18 us after it (more than five RFB*C1 time constants of 3.2 us).
+* The first level is read from 24 us to 26 us, 14 us after the ramp ends, and the second from
+* 42 us to 44 us, 16 us after the step: five RFB*C1 time constants of 3.2 us at nominal C1.
+* The sensing device's drain-source voltage is printed at both levels; the test takes the least.
 
 * Supplies, reference, bias and input common mode, ramped with avdd
 Vavdd avdd 0 pwl(0 0 10u {vdd})
@@ -28,8 +29,8 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * The kit's resistor body changes its value with the voltage across it; with ngspice's default
-* truncation tolerance a time step of this deck can land on a state outside the rails, which a
-* tighter one (trtol 1) and a time step of at most 50 ns avoid
+* truncation tolerance and 100 ns steps some runs of this deck jumped to states outside the
+* rails, and with trtol 1 and steps of at most 50 ns none has
 .options reltol = 1e-4 trtol = 1
 
 .control
@@ -46,14 +47,11 @@ meas tran vcmfb avg v(xint1.vcmfb) from = 42u to = 44u
 meas tran sense_vds_high min sense_vds from = 24u to = 26u
 meas tran sense_vds_low min sense_vds from = 42u to = 44u
 let dc_gain = (od_high - od_low) / 0.02
-let sense_vds_least = sense_vds_high
-if sense_vds_low lt sense_vds_least
-  let sense_vds_least = sense_vds_low
-end
 echo "dc_gain = $&dc_gain"
 echo "output_cm = $&ocm"
 echo "output_cm_error = $&ocm_error"
 echo "vcmfb = $&vcmfb"
-echo "sense_vds = $&sense_vds_least"
+echo "sense_vds_high = $&sense_vds_high"
+echo "sense_vds_low = $&sense_vds_low"
 .endc
 .end

@@ -43,7 +43,8 @@ struct Figures {
     sense_vds: f64,
 }
 
-/// Read the figures of one run; a missing or unparsed figure is an error
+/// Read the figures of one run, the sensing device's drain-source voltage as the least of its
+/// two levels; a missing or unparsed figure is an error
 fn read_figures(log: &str) -> Result<Figures, String> {
     let f = |name: &str| sim::figure(log, name).map_err(|e| e.to_string());
     Ok(Figures {
@@ -51,8 +52,13 @@ fn read_figures(log: &str) -> Result<Figures, String> {
         output_cm: f("output_cm")?,
         output_cm_error: f("output_cm_error")?,
         vcmfb: f("vcmfb")?,
-        sense_vds: f("sense_vds")?,
+        sense_vds: least(f("sense_vds_high")?, f("sense_vds_low")?),
     })
+}
+
+/// The lesser of two values, or NaN when either is NaN
+fn least(a: f64, b: f64) -> f64 {
+    if a.is_nan() || b.is_nan() { f64::NAN } else { a.min(b) }
 }
 
 /// The verdict on one run
@@ -164,14 +170,10 @@ fn run(dir: &Path, cases: &[Case]) -> Vec<Result<Figures, String>> {
                     let i = next.fetch_add(1, Ordering::SeqCst);
                     let Some(case) = cases.get(i) else { break };
                     let run = dir.join(format!("run{i}"));
-                    let _ = std::fs::remove_dir_all(&run);
-                    std::fs::create_dir_all(&run).expect("run folder");
-                    let (ok, log) = common::ngspice_status(&run, &deck(case));
-                    let result = if ok {
-                        read_figures(&log)
-                    } else {
-                        Err(format!("ngspice failed; see {}", run.join("run.log").display()))
-                    };
+                    println!("running {} in {}", case.name, run.display());
+                    let result = sim::ngspice(&run, &deck(case))
+                        .map_err(|e| e.to_string())
+                        .and_then(|log| read_figures(&log));
                     results.lock().unwrap()[i] = Some(result);
                 }
             });
@@ -367,6 +369,14 @@ fn the_verdict_turns_just_past_each_limit() {
 }
 
 #[test]
+fn the_least_sensing_voltage_is_taken_in_either_order() {
+    assert_eq!(least(0.6, 0.5), 0.5);
+    assert_eq!(least(0.5, 0.6), 0.5);
+    assert!(least(f64::NAN, 0.5).is_nan());
+    assert!(least(0.5, f64::NAN).is_nan());
+}
+
+#[test]
 fn the_furthest_gain_is_found_in_either_order() {
     assert_eq!(furthest(&[7.9, 0.01]), Some(1));
     assert_eq!(furthest(&[0.01, 7.9]), Some(0));
@@ -378,9 +388,11 @@ fn the_furthest_gain_is_found_in_either_order() {
 
 #[test]
 fn a_missing_or_garbled_figure_fails() {
-    let good = "dc_gain = 7.9\noutput_cm = 0.85\noutput_cm_error = 0.04\nvcmfb = 0.28\nsense_vds = 0.6\n";
+    let good = "dc_gain = 7.9\noutput_cm = 0.85\noutput_cm_error = 0.04\nvcmfb = 0.28\n\
+                sense_vds_high = 0.6\nsense_vds_low = 0.5\n";
     assert_eq!(read_figures(good).unwrap().dc_gain, 7.9);
-    let missing = good.replace("sense_vds = 0.6\n", "");
+    assert_eq!(read_figures(good).unwrap().sense_vds, 0.5);
+    let missing = good.replace("sense_vds_low = 0.5\n", "");
     assert!(read_figures(&missing).is_err());
     let garbled = good.replace("dc_gain = 7.9", "dc_gain = seven");
     assert!(read_figures(&garbled).is_err());

@@ -58,7 +58,7 @@ pub fn cmfb(sizes: &Sizes, divider: &Built) -> Result<Block> {
     // Mirrors from the sensing side to the load-gate diode. The pfet mirror is a wide
     // low-threshold device, so that its diode sits about 0.8 V below avdd at ss_cold and leaves
     // the sensing device's drain well above its source; the nfet mirror is 2 um long, so that
-    // its output at vcmfb (0.25 V to 0.85 V over the corners) follows its diode
+    // its output at vcmfb (0.28 V to 0.81 V at balance over the corners) follows its diode
     let top = parts::pair("cmfb_pmirror", Flavour::PfetLvt, 5.0, 2.0, 4, true)?;
     b.place_cell(
         "pmirror",

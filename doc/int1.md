@@ -105,13 +105,14 @@ At tt the input pair has 747 mV of drain-source voltage at a 1.10 V virtual grou
 
 ## Power-up
 
-Test `int1_power_up` powers int1 up from every node at 0 V, with every source ramped from 0 V over 10 µs and no node values (`benches/int1_power_up.sp`, ck held), at 1.62 V and −40 °C: with the library's extracted ota_load_pair (its wiring costs the load pair about 4 % of its current) at ss_cold and at tt and ff, and in the schematic at ss_cold, nominal and in ten mismatch samples. The closed-loop DC gain is the change of the differential output over a ±10 mV step of the input, so a sample's offset drops out; it must lie within 5 % of RFB/RIN = 8, and the sensing device of the common-mode feedback must keep at least 0.2 V of drain-source voltage. The nominal run's output common mode, vcmfb and sensing voltage must also agree with the operating-point table's row at ss_cold and 1.10 V within 5 mV, 3 mV and 10 mV. The run on the tree of 53dc976 gave:
+Test `int1_power_up` powers int1 up from every node at 0 V, with every source ramped from 0 V over 10 µs and no node values (`benches/int1_power_up.sp`, ck held), at 1.62 V and −40 °C: with the library's extracted ota_load_pair at ss_cold and at tt and ff, and in the schematic at ss_cold, nominal and in ten mismatch samples. The closed-loop DC gain is the change of the differential output over a ±10 mV step of the input, so a sample's offset drops out; it must lie within 5 % of RFB/RIN = 8, and the sensing device of the common-mode feedback must keep at least 0.2 V of drain-source voltage. The nominal run's output common mode, vcmfb and sensing voltage must also agree with the operating-point table's row at ss_cold and 1.10 V within 5 mV, 3 mV and 10 mV; they read 0.8943 V, 0.2809 V and 0.5734 V against 0.896 V, 0.281 V and 0.572 V. The run on the netlist of 53dc976 gave:
 
 | Case | DC gain | Output common mode (V) | From avdd/2 (mV) | vcmfb (V) | Sensing VDS (mV) |
 |---|---|---|---|---|---|
 | extracted load pair, ss_cold | 7.9036 | 0.945 | +135 | 0.276 | 529 |
 | extracted load pair, tt at 1.62 V and -40 C | 7.9541 | 0.896 | +86 | 0.287 | 629 |
 | extracted load pair, ff at 1.62 V and -40 C | 7.9578 | 0.862 | +51 | 0.298 | 717 |
+| schematic, ss_cold | 7.9032 | 0.894 | +84 | 0.281 | 573 |
 | schematic, ss_cold, mismatch seed 1 | 7.7947 | 0.919 | +113 | 0.279 | 554 |
 | schematic, ss_cold, mismatch seed 2 | 7.9706 | 0.977 | +168 | 0.279 | 500 |
 | schematic, ss_cold, mismatch seed 3 | 7.9122 | 0.929 | +119 | 0.279 | 543 |

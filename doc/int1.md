@@ -43,7 +43,7 @@ The benches probe vgp, vgn, d1p, d1n, m1p, m1n, cms and cmo, which are nets of i
 
 The OTA is a two-stage Miller amplifier. The nfet_01v8 input pair (ota_input_pair, a cross-coupled quad) carries 100 µA per side from a 200 µA tail. Its pfet_01v8 loads take their gates from the common-mode feedback. CHB sits between the first-stage outputs (d1p, d1n) and the Miller nodes (m1p, m1n), so the Miller capacitors and the second stage work in baseband. The second stage is a pfet common-source stage on each side, loaded by an nfet sink that shares vbn with the tail. Each Miller branch runs from m1 through Rz (one 5.73 µm strip per side) to Cc (a common-centroid MiM array with both sides and its dummy ring), with the bottom plates on the outputs.
 
-The common-mode feedback compares the mean of the outputs, taken through two 200 kΩ strips, with avdd/2 from a 500 kΩ divider. Its low-threshold sensing pair has two 5 µA tails joined by a 200 kΩ strip. The sensing side's current flows through a low-threshold pfet mirror of four 5 µm × 2 µm fingers, whose diode sits about 0.8 V below avdd at ss_cold, so the sensing device keeps about 0.5 V of drain-source voltage there. A low-threshold nfet mirror of 2 µm long fingers copies that current eight times into a diode of the load's own finger (17 fingers at 40 µA), whose gate is vcmfb. The feedback can steer the whole 10 µA of its tails to either side, so the load gates reach the range that the corners need (vcmfb about 0.28 V at ss_cold to 0.81 V at ff_hot at balance) with the load current that the extracted load pair and mismatch need. The degeneration holds the loop's crossover at 0.6 MHz to 1.1 MHz, below the pole at vcmfb, which the load gates' capacitance and the diode set. The degeneration also leaves an error in the output common mode: the sensing pair turns the few per cent by which the mirrors and the load-gate diode differ from the loads into −48 mV to +92 mV at balance over the corners (operating-point table below), and up to +205 mV in ten mismatch samples at ss_cold (power-up below).
+The common-mode feedback compares the mean of the outputs, taken through two 200 kΩ strips, with avdd/2 from a 500 kΩ divider. Its low-threshold sensing pair has two 5 µA tails joined by a 200 kΩ strip. The sensing side's current flows through a low-threshold pfet mirror of four 5 µm × 2 µm fingers, whose diode sits about 0.8 V below avdd at ss_cold, so the sensing device keeps about 0.5 V of drain-source voltage there. A low-threshold nfet mirror of 2 µm long fingers copies that current eight times into a diode of the load's own finger (17 fingers at 40 µA), whose gate is vcmfb. The load gates thus reach the levels that the corners need (vcmfb 0.28 V at ss_cold to 0.81 V at ff_hot at balance, operating-point table below), and at ss_cold the extracted load pair and mismatch move vcmfb by a few millivolts only (0.276 V to 0.290 V, power-up below). The degeneration holds the loop's crossover at 0.6 MHz to 1.1 MHz, below the pole at vcmfb, which the load gates' capacitance and the diode set. The degeneration also leaves an error in the output common mode: the sensing pair turns the few per cent by which the mirrors and the load-gate diode differ from the loads into −48 mV to +92 mV at balance over the corners (operating-point table below), and up to +205 mV in ten mismatch samples at ss_cold (power-up below).
 
 ## CM regulator
 
@@ -148,7 +148,7 @@ The OTA gain in the closed loop reads 66.3 dB (ff_hot) to 71.4 dB, below the 80 
 | CHB inside the OTA, ahead of the Miller nodes | chopping at the outputs would swap the Miller capacitors' charge at every edge and cap the running gain near 48 dB |
 | degenerated sensing pairs in both common-mode loops | the load gates' 10 pF pole and the CM regulator's network poles sit near 1 MHz; the degeneration puts each loop's crossover below them |
 | load-gate diode at eight times the sensing current | a stiffer vcmfb moves its pole up, which the loop needs with 200 kΩ of degeneration |
-| low-threshold pfet mirror on the sensing side of the common-mode feedback, nfet mirror 2 µm long | a pfet_01v8 diode would sit 1.25 V below avdd at ss_cold and leave the sensing device no drain-source voltage; the long nfet mirror's output follows its diode at the low vcmfb of ss_cold, where a 1 µm long one adds about 40 mV to the output common mode's error |
+| low-threshold pfet mirror on the sensing side of the common-mode feedback, nfet mirror 2 µm long | a pfet_01v8 diode would sit 1.25 V below avdd at ss_cold and leave the sensing device no drain-source voltage; the long nfet mirror's output follows its diode at the low vcmfb of ss_cold, where a 1 µm long one gives less current than its diode and moves the output common mode further from avdd/2 |
 | low-threshold devices where a node sits within 0.3 V of a rail at ss_cold | the vcmfb pull-down, the regulator's pair and loads and its output device |
 | separate diodes at the mirrored current density | no device carries a full branch current as a diode |
 | C1's off segments held at vcmref | the top plates then stay at the virtual ground's level when a segment is switched back in |

@@ -1,5 +1,6 @@
 * int1 supplies, bias, input common mode, crossed loop and loads
-* Every int1 bench includes this once and sets ck, trim0, trim1 and the input drive itself.
+* Every int1 bench but the power-up deck includes this once and sets ck, trim0, trim1 and the
+* input drive itself.
 
 * Supplies and reference
 Vavdd avdd 0 {vdd}

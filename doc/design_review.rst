@@ -187,7 +187,7 @@ Where the covering test is not written yet, the row says so and names the step o
    * - 35
      - ngspice finds int1's operating point from a partial guess only now and then: gmin stepping and source stepping wander to node voltages where the kit's res_xhigh_po body reads a negative resistance, and settle on states with the virtual ground or the outputs outside the rails, no DC gain, and an error line that voids the sign-off's run. With KLU this happened at tt as well.
      - high
-     - Every int1 bench starts its operating point from the node values of ``benches/int1_nodeset.inc``, which ``benches/int1_nodeset.sh`` writes from int1's operating point at tt; the segment lines of C1 follow the bench's own code in the decoding of the compiled c1_trim, because segment controls left at zero close both trim gates of every segment and short the virtual ground to vcmref. No bench uses KLU. A transient from zero (ngspice's ``optran``) was tried in its place and left code 1 at tt in a state below ground after 60 µs.
+     - Every int1 bench that starts from an operating point takes it from the node values of ``benches/int1_nodeset.inc``, which ``benches/int1_nodeset.sh`` writes from int1's operating point at tt; the segment lines of C1 follow the bench's own code in the decoding of the compiled c1_trim, because segment controls left at zero close both trim gates of every segment and short the virtual ground to vcmref. No bench uses KLU. A transient from zero (ngspice's ``optran``) was tried in its place and left code 1 at tt in a state below ground after 60 µs.
      - ``signoff run signoff/int1.toml`` (every bench at every corner without an error line); ``tests/int1_netlist.rs`` (``bench_node_values_name_the_nets_of_the_current_int1``).
 
    * - 36

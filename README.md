@@ -268,7 +268,7 @@ DRC and LVS of both patched cells pass (`signoff run --only drc,lvs` on a copy o
 
 ## The first integrator
 
-`terac build` also writes int1, the first chopped integrator, at transistor level (`build/spice/int1.spice`, committed as `views/int1.spice`), with three copies that cut one loop each for the loop check (`int1_loop_diff`, `int1_loop_cm`, `int1_loop_reg`). Its user guide is doc/int1.md. `signoff run signoff/int1.toml` runs the trim, gain and supply benches on the schematic at the seven corners, and ends in SIGNOFF OPEN until the layout and the noise and chop benches exist. `terac loop` measures the phase margin of the differential, common-mode and CM regulator loops at every corner and view, at the code that the trim search picks there. Test `int1_power_up` powers int1 up without node values (`benches/int1_power_up.sp`, every source ramped from 0 V over 10 µs) at 1.62 V and −40 °C, with the library's extracted load pair at ss_cold, tt and ff and in the schematic at ss_cold, nominal and in ten mismatch samples, and holds the closed-loop DC gain within 5 % of RFB/RIN and the common-mode feedback's sensing device at 0.2 V of drain-source voltage or more. Run `benches/int1_nodeset.sh` after any change to int1, because every int1 bench starts its operating point from the node values it writes, and `benches/int1_op.sh` for the operating-point table of the user guide.
+`terac build` also writes int1, the first chopped integrator, at transistor level (`build/spice/int1.spice`, committed as `views/int1.spice`), with three copies that cut one loop each for the loop check (`int1_loop_diff`, `int1_loop_cm`, `int1_loop_reg`). Its user guide is doc/int1.md. `signoff run signoff/int1.toml` runs the trim, gain and supply benches on the schematic at the seven corners, and ends in SIGNOFF OPEN until the layout and the noise and chop benches exist. `terac loop` measures the phase margin of the differential, common-mode and CM regulator loops at every corner and view, at the code that the trim search picks there. Test `int1_power_up` powers int1 up without node values (`benches/int1_power_up.sp`, every source ramped from 0 V over 10 µs) at 1.62 V and −40 °C, with the library's extracted load pair at ss_cold, tt and ff and in the schematic at ss_cold, nominal and in ten mismatch samples, and holds the closed-loop DC gain within 5 % of RFB/RIN and the common-mode feedback's sensing device at 0.2 V of drain-source voltage or more. Run `benches/int1_nodeset.sh` after any change to int1, because every int1 bench but the power-up deck starts its operating point from the node values it writes, and `benches/int1_op.sh` for the operating-point table of the user guide.
 
 ## Sizing
 

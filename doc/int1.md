@@ -155,4 +155,4 @@ The OTA gain in the closed loop reads 66.3 dB (ff_hot) to 71.4 dB, below the 80 
 
 ## Benches and their settings
 
-Every int1 bench includes `benches/int1_load.inc`, which holds the supplies, the 10 µA bias source, the crossed loop, the loads and the node values of `benches/int1_nodeset.inc`. The circuit has more than one DC solution in ngspice's eyes: from a partial guess, gmin stepping and source stepping can settle on states with the virtual ground or the outputs outside the rails, where the kit's res_xhigh_po body reads a negative resistance. From the whole set of node values, which `benches/int1_nodeset.sh` writes from the operating point at tt, the operating point converges at every corner. The segment lines of C1 in that file follow the parameters bit0 and bit1 that every bench sets, so a bench must name its code through them. Run the script again whenever int1 changes; a test fails while the file names other nets than int1 holds. Do not use `.options klu` with int1, because it converged on such states at tt.
+Every int1 bench but the power-up deck (`benches/int1_power_up.sp`, which starts from 0 V and ramps its own sources) includes `benches/int1_load.inc`, which holds the supplies, the 10 µA bias source, the crossed loop, the loads and the node values of `benches/int1_nodeset.inc`. The circuit has more than one DC solution in ngspice's eyes: from a partial guess, gmin stepping and source stepping can settle on states with the virtual ground or the outputs outside the rails, where the kit's res_xhigh_po body reads a negative resistance. From the whole set of node values, which `benches/int1_nodeset.sh` writes from the operating point at tt, the operating point converges at every corner. The segment lines of C1 in that file follow the parameters bit0 and bit1 that every bench sets, so a bench must name its code through them. Run the script again whenever int1 changes; a test fails while the file names other nets than int1 holds. Do not use `.options klu` with int1, because it converged on such states at tt.

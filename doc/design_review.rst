@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, rows 19 to 21 while the MOS primitives were built, and rows 22 to 27 while the array compiler was built: rows 22 to 26 carry the findings of the third review of the plan (Design review of the TERAC plan, third review and its second look, findings 14, 19, 20, 22 and 23), and row 27 was found in the compiler's own sign-off. Rows 28 and 29 come from a check of the compiled arrays after they landed: a second simulation of their coverage tables against `signoff extract`. Rows 30 to 33 carry the third review's findings on headroom, the CHB range and loop corners, and the bias current (findings 16, 17, 18 and 21), and rows 34 and 35 were found while int1 was drawn at transistor level. No limit of the specification was changed for any row.
+This table holds every finding against the design described in TERAC architecture, with the fix that was adopted and the test or run that covers it. The first eleven rows come from the review of that design before any design work. Rows 12 and 13 come from a second review of the design and the specification, which was done by reading only. Neither was simulated, because the clock generator and the OTA are not built yet. Row 14 was found while the strip array was built, row 15 when descriptions outside the library were taken through the sign-off, rows 16 and 17 while the OTA and its switches were sized, row 18 while the MiM unit arrays were built, rows 19 to 21 while the MOS primitives were built, and rows 22 to 27 while the array compiler was built: rows 22 to 26 carry the findings of the third review of the plan (Design review of the TERAC plan, third review and its second look, findings 14, 19, 20, 22 and 23), and row 27 was found in the compiler's own sign-off. Rows 28 and 29 come from a check of the compiled arrays after they landed: a second simulation of their coverage tables against `signoff extract`. Rows 30 to 33 carry the third review's findings on headroom, the CHB range and loop corners, and the bias current (findings 16, 17, 18 and 21), rows 34 and 35 were found while int1 was drawn at transistor level, row 36 when int1 ran at ss_cold with the library's extracted load pair and in mismatch samples, and row 37 from runs at a trim code held over temperature and at a high input common mode, which no bench of the project makes. No limit of the specification was changed for any row.
 
 Where the covering test is not written yet, the row says so and names the step of the build order that brings it. The build order is: 1 foundation and the strip array, 2 sizing, 3 MiM arrays, 4 transistor pairs and the chopper quad, 5 the array compiler, 6 the int1 schematic and its benches, 7 the int1 layout and its faults, 8 characterisation, 9 hand-over views.
 
@@ -189,9 +189,13 @@ Where the covering test is not written yet, the row says so and names the step o
      - high
      - Every int1 bench that starts from an operating point takes it from the node values of ``benches/int1_nodeset.inc``, which ``benches/int1_nodeset.sh`` writes from int1's operating point at tt; the segment lines of C1 follow the bench's own code in the decoding of the compiled c1_trim, because segment controls left at zero close both trim gates of every segment and short the virtual ground to vcmref. No bench uses KLU. A transient from zero (ngspice's ``optran``) was tried in its place and left code 1 at tt in a state below ground after 60 µs.
      - ``signoff run signoff/int1.toml`` (every bench at every corner without an error line); ``tests/int1_netlist.rs`` (``bench_node_values_name_the_nets_of_the_current_int1``).
-
    * - 36
      - At ss_cold the common-mode feedback's sensing drain sat on a pfet_01v8 diode 1.25 V below avdd; extracted or in mismatch, int1 stuck at avdd.
      - high
      - Low-threshold pfet mirror, 200 kΩ degeneration, eightfold load-gate diode.
      - ``tests/int1_power_up.rs``; ``terac loop``.
+   * - 37
+     - A code picked at 27 °C fails rc_trim over −40 to 85 °C in the card view; 1.3 V inputs lift the virtual ground past 1.16 V at tt and ff_hot.
+     - medium
+     - Conditions of use in int1's user guide.
+     - None.

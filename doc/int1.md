@@ -14,7 +14,7 @@ int1 is the first chopped active-RC integrator of the fully differential third-o
 | vcmref | input | 1.1 V reference for the virtual-ground common mode; it also holds the top plates of the C1 segments that are switched out |
 | ibias | input | 10 µA bias current into the block |
 | ck | input | 250 kHz clock, CMOS levels, any duty from 30 % to 70 % |
-| trim0, trim1 | input | shared 2-bit trim code, CMOS levels, code = 2·trim1 + trim0. Pick the code at the operating temperature and supply: a code picked at 27 °C and kept over −40 °C to 85 °C fails ±12 % in the card view (Figures on the schematic) |
+| trim0, trim1 | input | shared 2-bit trim code, CMOS levels, code = 2·trim1 + trim0. Pick the code at the operating temperature and supply (Figures on the schematic) |
 
 The integrator is non-inverting: outp − outn = (inp − inn)/(s·RIN·C1). To close it around itself, as the benches do, connect outp to fbn and outn to fbp. This gives a lossy integrator with a DC gain of +RFB/RIN = +8 and a pole at 1/(2π·RFB·C1), about 50 kHz.
 
@@ -47,7 +47,7 @@ The common-mode feedback compares the mean of the outputs, taken through two 200
 
 ## CM regulator
 
-The CM regulator compares RCMin's midpoint (cms) with vcmref in a low-threshold pair with two 5 µA tails joined by a 200 kΩ strip, and drives RCMout from a pfet_01v8_lvt output device. A 10 µA sink on cmo keeps the output device conducting while the regulator sources current into the virtual ground, as it does with the inputs at 0.9 V, and it is also the most current that the regulator can take out of the virtual ground. An input common mode that pushes more than that through the two RIN into the virtual ground, as 1.3 V does, lets the virtual ground rise (Ports). Cm (four MiM units of 17.2 µm) from the error amplifier's output to cmo splits the poles. The regulator sources about 11 µA into each side of the virtual ground, so cmo sits near 1.4 V, and the low-threshold output device stays saturated up to 1.45 V at 1.62 V.
+The CM regulator compares RCMin's midpoint (cms) with vcmref in a low-threshold pair with two 5 µA tails joined by a 200 kΩ strip, and drives RCMout from a pfet_01v8_lvt output device. A 10 µA sink on cmo keeps the output device conducting while the regulator sources current into the virtual ground, as it does with the inputs at 0.9 V; it is also the most current that the regulator can take out of the virtual ground, which bounds the input common mode (Ports). Cm (four MiM units of 17.2 µm) from the error amplifier's output to cmo splits the poles. The regulator sources about 11 µA into each side of the virtual ground, so cmo sits near 1.4 V, and the low-threshold output device stays saturated up to 1.45 V at 1.62 V.
 
 ## Bias
 
@@ -126,7 +126,7 @@ Test `int1_power_up` powers int1 up from every node at 0 V, with every source ra
 
 ## Figures on the schematic
 
-`signoff run signoff/int1.toml` on the tree of 53dc976 measured the rows below on the schematic at the seven corners, and ended in SIGNOFF OPEN, because the layout and the noise and chop benches do not exist yet. Each trim figure is the error at the code that the search picks, in the ngspice view and in the card view. The search picks the code at each corner at that corner's own temperature and supply, as TERAC architecture (Testbenches) asks of every bench, so the figures hold for a code picked where int1 works. A code picked at 27 °C and 1.8 V and kept from −40 °C to 85 °C leaves ±12 % in the card view, because the card's temperature coefficient moves RIN by more than one step of the trim can absorb; the ngspice view gives the body no temperature coefficient and does not show this.
+`signoff run signoff/int1.toml` on the tree of 53dc976 measured the rows below on the schematic at the seven corners, and ended in SIGNOFF OPEN, because the layout and the noise and chop benches do not exist yet. Each trim figure is the error at the code that the search picks, in the ngspice view and in the card view. The search picks the code at each corner at that corner's own temperature and supply, as TERAC architecture (Testbenches) asks of every bench, so the figures hold for a code picked where int1 works. A code picked at 27 °C and 1.8 V and kept from −40 °C to 85 °C falls outside ±12 % in the card view, because the card's temperature coefficient moves RIN by more than one step of the trim can absorb; the ngspice view gives the body no temperature coefficient and does not show this.
 
 | Row | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf_hot | fs_cold | Limit |
 |---|---|---|---|---|---|---|---|---|
